@@ -1,0 +1,4 @@
+module ovphi__fill_1 (VPWR, VGND);
+  inout VPWR;
+  inout VGND;
+endmodule

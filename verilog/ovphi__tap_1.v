@@ -1,0 +1,4 @@
+module ovphi__tap_1 (VPWR, VGND);
+  inout VPWR;
+  inout VGND;
+endmodule
