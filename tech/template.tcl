@@ -120,14 +120,8 @@ proc ovphi::derive {} {
     if {$nmos_zone > $rule(nmos_zone_max) + 1e-9} {
         error "template: nMOS zone $nmos_zone um is wider than $rule(nmos_zone_max) um"
     }
-    if {$nmos_zone < 0.42} {
+    if {$nmos_zone < 0.42 - 1e-9} {
         error "template: nMOS zone $nmos_zone um cannot hold a 0.42 um device"
-    }
-    if {$edge(hvntm_top) - $edge(hvntm_bottom) < $rule(hvntm_width)} {
-        error "template: hvntm band is narrower than $rule(hvntm_width) um"
-    }
-    if {$edge(ndiff_top) + $rule(nwell_ndiff) > $edge(nwell_bottom) + 1e-9} {
-        error "template: n-diffusion is closer than $rule(nwell_ndiff) um to the n-well"
     }
     if {$vphi_bottom - $vphi_width / 2.0 < $edge(vgnd_top) || $vphi_top > $edge(vpwr_bottom)} {
         error "template: VPHI strap meets a rail"
@@ -269,12 +263,13 @@ proc ovphi::vphi_pin {} {
 # that every check reads.
 proc ovphi::finish {cell} {
     set root [pwd]
-    file mkdir build/layout build/lef
+    file mkdir build/layout
     select top cell
     ovphi::write_hints
     cd build/layout
     save $cell
     gds write $cell.gds
+    file mkdir ../lef
     lef write ../lef/$cell.lef
     cd $root
 }

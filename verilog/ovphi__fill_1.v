@@ -1,3 +1,4 @@
+// Filler, one site.
 module ovphi__fill_1 (VPWR, VGND);
   inout VPWR;
   inout VGND;

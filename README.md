@@ -1,0 +1,65 @@
+# ovphi
+
+ovphi is a standard-cell library for the SKY130 thick-oxide devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, 5 V). Its central cells are adiabatic dynamic CMOS logic (ADCL) gates, powered from a triangular supply VPHI, for the key-mixing path of a secure sensor controller. A few static cells from VPWR drive ADCL inputs from block ports and give constants. The library is proved in a placed and routed block of our own.
+
+## Set-up
+
+On a fresh machine, from the project's root:
+
+    make         # netlists, layouts and LEF of every cell, from source
+    make test    # unit tests, then the whole signoff run on what was just built
+
+Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3 (with pytest) and `signoff`, the project's sign-off command. PDK_ROOT must hold sky130A. `make` stops with a message naming a missing tool.
+
+`signoff run signoff/ovphi.toml` judges the built views. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure, cell, bench and fault not met or not built yet.
+
+`make views` copies the rebuilt LEF files into lef/, and `make readme` renews the template table below from tech/template.tcl.
+
+## Cells
+
+| cell | kind | function | ports |
+|---|---|---|---|
+| ovphi__adcl_inv_1 | ADCL, minimum diodes | Y = !A | A, VPHI, Y, VPWR, VGND |
+| ovphi__adcl_inv_1_matched | ADCL, diodes as wide as the logic device on their side | Y = !A | A, VPHI, Y, VPWR, VGND |
+| ovphi__inv_1 | static, from VPWR | Y = !A | A, Y, VPWR, VGND |
+| ovphi__tap_1 | well tap | n-well to VPWR, substrate to VGND | VPWR, VGND |
+| ovphi__fill_1 | filler | none | VPWR, VGND |
+
+In ADCL cells VPWR only biases the n-well and VGND only biases the substrate and holds C0. VPHI is a met2 strap, LEF USE CLOCK.
+
+## Template
+
+Every value below is the one the layouts use. The row cells are tapless and abut in every flip.
+
+<!-- template table: written by `make readme` from tech/template.tcl -->
+| item | value (um, from the cell's bottom edge) |
+|---|---|
+| site | `ovphi_site`, CLASS CORE, 0.48 by 4.07, SYMMETRY Y |
+| rails | VGND and VPWR on li1 and met1, 0.48 wide, centred on the bottom and top edges |
+| signal pins | li1, on a li1 x track crossed by a met1 y track, never on the VPHI column |
+| tracks (pitch, offset) | li1 0.48 / 0.24, met1 0.37 / 0.185, met2 0.48 / 0.24, met3 0.74 / 0.37, met4 0.96 / 0.48, met5 3.33 / 1.665 |
+| n-well | 2.090 to 4.085 |
+| hvi | -0.350 to 4.085 |
+| nMOS diffusion | 0.675 to 1.750 |
+| pMOS diffusion | 2.420 to 3.920 |
+| nsdm | 0.550 to 1.875 |
+| psdm | 2.295 to 4.260, and 0.000 to 0.430 |
+| hvntm | 0.490 to 1.935 |
+| tap_1 p-tap / n-tap | 0.135 to 0.305 / 3.345 to 3.755 |
+| tap spacing | every cell within 15 um of a tap_1 |
+| VPHI strap | met2, 0.28 wide on x = 0.24, y = 0.62 to 3.45 |
+<!-- end of template table -->
+
+The implant bands and the thick-oxide marker are drawn as Magic mask hints over the whole cell width, so that neighbours merge. Taps lie wholly inside tap_1, because a tap of the flipped row beside can sit at any x. The tap's nsdm stops 0.19 um below the top edge and every cell's psdm runs 0.19 um past it, so two n-taps across a shared VPWR rail keep the implant spacing.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `cells/CELL/` | xschem schematic and symbol, Magic Tcl layout script |
+| `tech/` | template, site LEF writer, netlist and layout build scripts |
+| `python/ovphi/` | template reader and report writers |
+| `lef/`, `verilog/` | committed views |
+| `signoff/` | configuration, locked limits, pending list |
+| `tests/` | pytest tests; `tests/cases/` holds inputs that we wrote |
+| `doc/` | design review and results |
