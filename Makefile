@@ -11,6 +11,7 @@ LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ovphi_site.lef
 
 .PHONY: all tools schematics layouts lefs views readme results test unit signoff clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: tools schematics layouts lefs
 
@@ -24,12 +25,12 @@ schematics: $(SCHEMATICS)
 layouts: $(LAYOUTS)
 lefs: $(LEFS)
 
-build/schematic/%.spice: cells/%/%.sch cells/%/%.sym tech/netlist.sh
+build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym tech/netlist.sh
 	@mkdir -p $(@D)
 	bash tech/netlist.sh $* $(@D)
 
 # Magic writes the GDS and its own LEF together
-build/layout/%.gds build/lef/%.raw: cells/%/%.tcl tech/template.tcl tech/build_cell.tcl
+build/layout/%.gds build/lef/%.raw: cells/$$*/$$*.tcl tech/template.tcl tech/build_cell.tcl
 	@mkdir -p build/layout build/lef
 	@rm -f build/layout/$*.gds build/lef/$*.lef
 	OVPHI_CELL=$* $(MAGIC) tech/build_cell.tcl </dev/null >build/layout/$*.out 2>&1 || { tail -5 build/layout/$*.out >&2; echo "make: layout of $* failed" >&2; exit 1; }

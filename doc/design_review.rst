@@ -55,7 +55,7 @@ The table holds every case found against the plan, by the first review, by the s
    * - 9
      - The nMOS zone of a 4.07 um row cannot hold a 1.5 um C0.
      - low
-     - No device in the nMOS zone is wider than the zone. Our template gives 1.075 um (0.675 to 1.75 um) once the hvntm band keeps 0.185 um off the tap's p-tap; ``ovphi::derive`` refuses a zone over 1.43 um or under 0.42 um.
+     - No device in the nMOS zone is wider than the zone. Our template gives 0.99 um (0.675 to 1.665 um) once the hvntm band keeps 0.185 um off the tap's p-tap; ``ovphi::derive`` refuses a zone over 1.43 um or under 0.42 um.
      - ``tests/test_template.py::test_nmos_zone_limit``; pending ``project:study:diode_size``
    * - 10
      - Block pairs are routed with no matching. 20 um more wire on one rail adds about 3 fF to a 20 fF node, so an operation that charges that rail draws about 15% more, and the block bench compares only logic values.

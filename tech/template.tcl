@@ -13,6 +13,8 @@ set ovphi::rule(hvi_space)         0.70
 set ovphi::rule(ptap_height)       0.17   ;# licon with 0.12 overlap along x
 set ovphi::rule(ntap_height)       0.41   ;# licon with 0.12 overlap along y
 set ovphi::rule(diff_space)        0.27   ;# diffusion or tap to tap
+set ovphi::rule(poly_endcap)       0.13   ;# poly past the diffusion of a gate
+set ovphi::rule(poly_space)        0.21
 set ovphi::rule(nmos_zone_max)     1.43   ;# widest device that the nMOS zone may hold
 set ovphi::rule(grid)              0.005
 
@@ -80,12 +82,13 @@ proc ovphi::derive {} {
     set edge(ntap_top)    [expr {$site_height - $rule(sdm_space) / 2.0 - $rule(sdm_diff)}]
     set edge(ntap_bottom) [expr {$edge(ntap_top) - $rule(ntap_height)}]
 
-    # pMOS zone: the flipped row above shares the n-well, so p-diffusion keeps
-    # half the diffusion space from the top edge
-    set edge(pdiff_top)    [expr {$site_height - $rule(diff_space_mv) / 2.0}]
+    # pMOS zone: a gate's end cap keeps half the poly spacing from the top
+    # edge, where the flipped row above has its own gates
+    set margin [expr {max($rule(diff_space_mv), $rule(poly_space) + 2 * $rule(poly_endcap)) / 2.0}]
+    set edge(pdiff_top)    [expr {$site_height - $margin}]
     set edge(pdiff_bottom) [expr {$edge(pdiff_top) - $pmos_width}]
     set edge(nwell_bottom) [expr {$edge(pdiff_bottom) - $rule(nwell_pdiff_mv)}]
-    set edge(nwell_top)    [expr {$edge(ntap_top) + $rule(nwell_pdiff_mv)}]
+    set edge(nwell_top)    [expr {max($edge(ntap_top), $edge(pdiff_top)) + $rule(nwell_pdiff_mv)}]
 
     # nMOS zone: hvntm stays clear of the p-tap of a tap cell in this row and
     # in the flipped row below

@@ -27,18 +27,18 @@ def derive_with(**settings):
 # EDGES
 def test_edges_follow_rules():
     edge = template.load()["edge"]
-    assert edge["pdiff_top"] == pytest.approx(4.07 - 0.15)
+    assert edge["pdiff_top"] == pytest.approx(4.07 - 0.13 - 0.21 / 2)
     assert edge["pdiff_bottom"] == pytest.approx(edge["pdiff_top"] - 1.5)
     assert edge["nwell_bottom"] == pytest.approx(edge["pdiff_bottom"] - 0.33)
     assert edge["ndiff_top"] == pytest.approx(edge["nwell_bottom"] - 0.34)
     assert edge["hvntm_bottom"] == pytest.approx(edge["ptap_top"] + 0.185)
     assert edge["ndiff_bottom"] == pytest.approx(edge["hvntm_bottom"] + 0.185)
-    assert edge["nwell_top"] == pytest.approx(edge["ntap_top"] + 0.33)
+    assert edge["nwell_top"] == pytest.approx(edge["pdiff_top"] + 0.33)
     assert edge["ntap_nsdm_top"] + 0.19 == pytest.approx(4.07)
 
 
 # LIMITS
-@pytest.mark.parametrize("width, fails", [(1.145, False), (1.14, True)])
+@pytest.mark.parametrize("width, fails", [(1.06, False), (1.055, True)])
 def test_nmos_zone_limit(width, fails):
     run = derive_with(pmos_width=width)
     assert (run.returncode != 0) == fails
@@ -46,7 +46,7 @@ def test_nmos_zone_limit(width, fails):
         assert "wider than 1.43" in run.stderr
 
 
-@pytest.mark.parametrize("width, fails", [(2.155, False), (2.16, True)])
+@pytest.mark.parametrize("width, fails", [(2.07, False), (2.075, True)])
 def test_nmos_zone_holds_a_minimum_device(width, fails):
     run = derive_with(pmos_width=width)
     assert (run.returncode != 0) == fails
@@ -108,7 +108,7 @@ def test_missing_template(tmp_path):
 
 def test_broken_template(tmp_path):
     broken = tmp_path / "template.tcl"
-    broken.write_text(TEMPLATE.read_text().replace("set ovphi::pmos_width  1.50", "set ovphi::pmos_width  1.10"))
+    broken.write_text(TEMPLATE.read_text().replace("set ovphi::pmos_width  1.50", "set ovphi::pmos_width  1.00"))
     with pytest.raises(template.TemplateError, match="wider than"):
         template.load(broken)
 

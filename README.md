@@ -38,13 +38,13 @@ Every value below is the one the layouts use. The row cells are tapless and abut
 | rails | VGND and VPWR on li1 and met1, 0.48 wide, centred on the bottom and top edges |
 | signal pins | li1, on a li1 x track crossed by a met1 y track, never on the VPHI column |
 | tracks (pitch, offset) | li1 0.48 / 0.24, met1 0.37 / 0.185, met2 0.48 / 0.24, met3 0.74 / 0.37, met4 0.96 / 0.48, met5 3.33 / 1.665 |
-| n-well | 2.090 to 4.085 |
-| hvi | -0.350 to 4.085 |
-| nMOS diffusion | 0.675 to 1.750 |
-| pMOS diffusion | 2.420 to 3.920 |
-| nsdm | 0.550 to 1.875 |
-| psdm | 2.295 to 4.260, and 0.000 to 0.430 |
-| hvntm | 0.490 to 1.935 |
+| n-well | 2.005 to 4.165 |
+| hvi | -0.350 to 4.165 |
+| nMOS diffusion | 0.675 to 1.665 |
+| pMOS diffusion | 2.335 to 3.835 |
+| nsdm | 0.550 to 1.790 |
+| psdm | 2.210 to 4.260, and 0.000 to 0.430 |
+| hvntm | 0.490 to 1.850 |
 | tap_1 p-tap / n-tap | 0.135 to 0.305 / 3.345 to 3.755 |
 | tap spacing | every cell within 15 um of a tap_1 |
 | VPHI strap | met2, 0.28 wide on x = 0.24, y = 0.62 to 3.45 |
