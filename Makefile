@@ -30,7 +30,7 @@ build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym tech/netlist.sh
 	bash tech/netlist.sh $* $(@D)
 
 # Magic writes the GDS and its own LEF together
-build/layout/%.gds build/lef/%.raw: cells/$$*/$$*.tcl tech/template.tcl tech/build_cell.tcl
+build/layout/%.gds build/lef/%.raw: cells/$$*/$$*.tcl $(wildcard tech/*.tcl)
 	@mkdir -p build/layout build/lef
 	@rm -f build/layout/$*.gds build/lef/$*.lef
 	OVPHI_CELL=$* $(MAGIC) tech/build_cell.tcl </dev/null >build/layout/$*.out 2>&1 || { tail -5 build/layout/$*.out >&2; echo "make: layout of $* failed" >&2; exit 1; }
