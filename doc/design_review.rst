@@ -20,7 +20,7 @@ The table holds every case found against the plan, by the first review, by the s
    * - 2
      - A held output under a switching fanout of four moves far past the swing row (0.70 V to 1.81 V low, 4.13 V to 3.28 V high) because the fanout's channels couple into it, and an nMOS C0 gives about half its capacitance near 0 V.
      - high
-     - C0, the logic pMOS width and the Liberty fanout limit are set together from a fanout bench that measures the held low and the held high. The first cells carry an nMOS C0 of 3.2 um2 (2 x W 1.0 L 1.6); it is not final.
+     - C0, the logic pMOS width and the Liberty fanout limit are set together from a fanout bench that measures the held low and the held high. The first cells carry an nMOS C0 of one gate W 0.95 L 3.4 (3.23 um2); it is not final.
      - pending ``project:bench:swing``, ``project:c0:whole_swing``
    * - 3
      - The energy row compared adcl_inv_1 with an inv_1 driven by a 1 ns edge, about 70% of whose energy was crowbar current. Against an inv_1 driven by an inv_1 the ratio was 0.9 to 1.0.

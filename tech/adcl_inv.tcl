@@ -99,9 +99,10 @@ proc ovphi::adcl_inv {cell d1_width d2_width} {
     set end_region [expr {$end + $contact + $gate_contact}]
     set length 0.5
     set logic_width 0.75           ;# MN, and each finger of MP
-    set c0_length 1.6
-    set c0_widths {0.67 0.67 0.66}  ;# W 2.0 in three fingers under the 0.99 um zone
-    set sites 18                    ;# D2, MN and the three C0 fingers side by side
+    # C0 is one gate of L 3.4 rather than two of L 1.7, because the middle
+    # contact of two gates would push the cell to 15 sites.
+    set c0_gate {0.95 3.4}
+    set sites 14
     set width [ovphi::begin $cell $sites]
     ovphi::frame
 
@@ -125,11 +126,8 @@ proc ovphi::adcl_inv {cell d1_width d2_width} {
 
     # C0
     set c0_left [expr {$n_right + $ovphi::rule(diff_space_mv)}]
-    set fingers {}
-    foreach finger $c0_widths {
-        lappend fingers [list $finger $c0_length]
-    }
-    lassign [ovphi::adcl::strip mvndiff mvndc $c0_left $n_bottom $fingers] c0_gates c0_contacts c0_right
+    lassign [ovphi::adcl::strip mvndiff mvndc $c0_left $n_bottom [list $c0_gate]] c0_gates c0_contacts c0_right
+    set c0 [lindex $c0_gates 0]
     if {$c0_right > $width - 0.15 + 1e-6} {
         error "adcl_inv: C0 ends at $c0_right um, past the cell of $width um"
     }
@@ -181,16 +179,12 @@ proc ovphi::adcl_inv {cell d1_width d2_width} {
         ovphi::adcl::square polycont [ovphi::adcl::middle $gate] $route_y
     }
 
-    # C0 gates meet in a bar that stays one poly space below the pMOS end
-    # caps, and take Y through a contact past the end of the pMOS diffusion.
-    set bar_top [expr {$p_cap - $ovphi::rule(poly_space)}]
-    foreach gate $c0_gates {
-        lassign $gate left right
-        ovphi::adcl::paint poly $left $n_cap $right $bar_top
-    }
-    ovphi::adcl::paint poly [lindex $c0_gates 0 0] [expr {$bar_top - 0.25}] [lindex $c0_gates end 1] $bar_top
+    # C0 stops one poly space below the pMOS end caps and takes Y through a
+    # contact past the end of the pMOS diffusion.
+    lassign $c0 left right
+    ovphi::adcl::paint poly $left $n_cap $right [expr {$p_cap - $ovphi::rule(poly_space)}]
     set c0_x [ovphi::on_grid [expr {$p_right + $polycont_pdiff + 0.085}]]
-    if {$c0_x + 0.165 > [lindex $c0_gates end 1]} {
+    if {$c0_x + 0.165 > $right} {
         error "adcl_inv: no room for the C0 poly contact"
     }
     ovphi::adcl::paint poly [expr {$c0_x - 0.135}] [expr {$poly_y - 0.165}] [expr {$c0_x + 0.135}] [expr {$poly_y + 0.165}]
