@@ -92,3 +92,8 @@ The table holds every case found against the plan, by the first review, by the s
      - medium
      - The GDS that the layout script writes is the layout view that every check reads. The hints are gathered in Tcl and written once before the GDS.
      - ``signoff`` drc, abutment and lvs on the GDS
+   * - 17
+     - A 1.5 um pMOS filling a pMOS zone that reached 0.15 um below the top edge put its gate end cap 0.04 um from the gates of the flipped row above, and the n-well overlapped the p-diffusion by only 0.165 um.
+     - high
+     - The pMOS zone keeps an end cap plus half the poly spacing (0.235 um) from the top edge, and the n-well runs 0.33 um past the zone. The nMOS zone shrank to 0.99 um, so C0 became one gate of W 0.95 L 3.4.
+     - ``signoff`` abutment and drc; ``tests/test_template.py::test_edges_follow_rules``
