@@ -1,0 +1,5 @@
+// Filler, 2 sites.
+module ovphi__fill_2 (VPWR, VGND);
+  inout VPWR;
+  inout VGND;
+endmodule

@@ -1,0 +1,5 @@
+// Filler, 4 sites.
+module ovphi__fill_4 (VPWR, VGND);
+  inout VPWR;
+  inout VGND;
+endmodule

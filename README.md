@@ -23,7 +23,7 @@ Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3
 | ovphi__adcl_inv_1_matched | ADCL, diodes as wide as the logic device on their side | Y = !A | A, VPHI, Y, VPWR, VGND |
 | ovphi__inv_1 | static, from VPWR | Y = !A | A, Y, VPWR, VGND |
 | ovphi__tap_1 | well tap | n-well to VPWR, substrate to VGND | VPWR, VGND |
-| ovphi__fill_1 | filler | none | VPWR, VGND |
+| ovphi__fill_1, ovphi__fill_2, ovphi__fill_4 | filler, 1, 2 and 4 sites | none | VPWR, VGND |
 
 In ADCL cells VPWR only biases the n-well and VGND only biases the substrate and holds C0. VPHI is a met2 strap, LEF USE CLOCK.
 
