@@ -1,4 +1,4 @@
-CELLS := ovphi__adcl_inv_1 ovphi__adcl_inv_1_matched ovphi__inv_1 ovphi__tap_1 ovphi__fill_1 ovphi__fill_2 ovphi__fill_4
+CELLS := ovphi__adcl_inv_1 ovphi__adcl_inv_1_matched ovphi__inv_1 ovphi__tap_1 ovphi__fill_1 ovphi__fill_2 ovphi__fill_4 ovphi__buf_2 ovphi__tie_1
 TOOLS := magic netgen xschem ngspice klayout openroad tclsh signoff
 
 PYTHON ?= python3

@@ -1,0 +1,10 @@
+// Tie cell: HI held at VPWR, LO held at VGND.
+module ovphi__tie_1 (HI, LO, VPWR, VGND);
+  output HI;
+  output LO;
+  inout VPWR;
+  inout VGND;
+
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule

@@ -22,6 +22,8 @@ Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3
 | ovphi__adcl_inv_1 | ADCL, minimum diodes | Y = !A | A, VPHI, Y, VPWR, VGND |
 | ovphi__adcl_inv_1_matched | ADCL, diodes as wide as the logic device on their side | Y = !A | A, VPHI, Y, VPWR, VGND |
 | ovphi__inv_1 | static, from VPWR | Y = !A | A, Y, VPWR, VGND |
+| ovphi__buf_2 | static, from VPWR, twice the output drive | X = A | A, X, VPWR, VGND |
+| ovphi__tie_1 | static constants | HI = 1, LO = 0 | HI, LO, VPWR, VGND |
 | ovphi__tap_1 | well tap | n-well to VPWR, substrate to VGND | VPWR, VGND |
 | ovphi__fill_1, ovphi__fill_2, ovphi__fill_4 | filler, 1, 2 and 4 sites | none | VPWR, VGND |
 
