@@ -272,7 +272,6 @@ proc ovphi::finish {cell} {
     cd build/layout
     save $cell
     gds write $cell.gds
-    file mkdir ../lef
-    lef write ../lef/$cell.lef
+    lef write $cell.lef
     cd $root
 }
