@@ -238,6 +238,18 @@ proc ovphi::frame {{tap 0}} {
     }
 }
 
+# A 0.17 um contact or via centred on x, y, and a column of them on a 0.34 um pitch
+proc ovphi::contact {layer x y} {
+    ovphi::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc ovphi::contact_column {layer x middle count} {
+    set first [expr {$middle - ($count - 1) * 0.17}]
+    for {set index 0} {$index < $count} {incr index} {
+        ovphi::contact $layer $x [expr {$first + $index * 0.34}]
+    }
+}
+
 # A label on metal made into a port
 proc ovphi::pin {name layer x0 y0 x1 y1 class use} {
     box ${x0}um ${y0}um ${x1}um ${y1}um

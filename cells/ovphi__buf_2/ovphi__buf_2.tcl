@@ -4,17 +4,6 @@ set sites 7
 set width [ovphi::begin ovphi__buf_2 $sites]
 ovphi::frame
 
-proc contact {layer x y} {
-    ovphi::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc contact_column {layer x middle count} {
-    set first [expr {$middle - ($count - 1) * 0.17}]
-    for {set index 0} {$index < $count} {incr index} {
-        contact $layer $x [expr {$first + $index * 0.34}]
-    }
-}
-
 # COLUMNS
 # Each zone holds one diffusion strip, ordered middle, A gate, supply, output
 # finger, X drain, output finger and supply.
@@ -39,7 +28,7 @@ set p_top [expr {$p_bottom + 1.5}]
 set p_middle [expr {($p_bottom + $p_top) / 2.0}]
 ovphi::rect mvpdiff $diff_left $p_bottom $diff_right $p_top
 foreach x $columns {
-    contact_column mvpdc $x $p_middle 3
+    ovphi::contact_column mvpdc $x $p_middle 3
 }
 
 # NMOS
@@ -48,7 +37,7 @@ set n_top [expr {$n_bottom + 0.75}]
 set n_middle [expr {($n_bottom + $n_top) / 2.0}]
 ovphi::rect mvndiff $diff_left $n_bottom $diff_right $n_top
 foreach x $columns {
-    contact_column mvndc $x $n_middle 2
+    ovphi::contact_column mvndc $x $n_middle 2
 }
 
 # GATES
@@ -62,7 +51,7 @@ foreach gate [list $input_gate $left_gate $right_gate] {
 # room above it for the middle strip.
 lassign [ovphi::pin_point 1 4 $sites] a_x a_y
 set a_poly_y [expr {$n_top + 0.19 + 0.085}]
-contact polycont $a_x $a_poly_y
+ovphi::contact polycont $a_x $a_poly_y
 set a_pad [list [expr {$a_x - 0.085}] [expr {$a_poly_y - 0.165}] [expr {$a_x + 0.085}] [expr {$a_poly_y + 0.165}]]
 ovphi::rect li1 {*}$a_pad
 
@@ -72,7 +61,7 @@ set strip_top [expr {$strip_bottom + 0.17}]
 set middle_gate_x [expr {$left_gate + $length / 2.0}]
 set middle_poly_y [expr {$p_bottom - 0.235 - 0.085}]
 ovphi::rect poly $left_gate [expr {$middle_poly_y - 0.165}] [expr {$right_gate + $length}] [expr {$middle_poly_y + 0.165}]
-contact polycont $middle_gate_x $middle_poly_y
+ovphi::contact polycont $middle_gate_x $middle_poly_y
 ovphi::rect li1 [expr {$middle_gate_x - 0.085}] [expr {$middle_poly_y - 0.165}] [expr {$middle_gate_x + 0.085}] $strip_top
 ovphi::rect li1 [expr {$middle_x - 0.085}] $strip_bottom [expr {$middle_gate_x + 0.085}] $strip_top
 set column_bottom [expr {$n_middle - 0.17 - 0.085 - 0.08}]

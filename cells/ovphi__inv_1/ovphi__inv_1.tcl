@@ -4,17 +4,6 @@ set sites 3
 set width [ovphi::begin ovphi__inv_1 $sites]
 ovphi::frame
 
-proc contact {layer x y} {
-    ovphi::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc contact_column {layer x middle count} {
-    set first [expr {$middle - ($count - 1) * 0.17}]
-    for {set index 0} {$index < $count} {incr index} {
-        contact $layer $x [expr {$first + $index * 0.34}]
-    }
-}
-
 # COLUMNS
 # The drain sits left of the Y track, because a contact on the track would
 # bring the diffusion within 0.1 um of the right edge.
@@ -34,7 +23,7 @@ set p_top [expr {$p_bottom + 1.5}]
 set p_middle [expr {($p_bottom + $p_top) / 2.0}]
 ovphi::rect mvpdiff $diff_left $p_bottom $diff_right $p_top
 foreach x [list $source_x $drain_x] {
-    contact_column mvpdc $x $p_middle 3
+    ovphi::contact_column mvpdc $x $p_middle 3
 }
 
 # NMOS
@@ -43,7 +32,7 @@ set n_top [expr {$n_bottom + 0.75}]
 set n_middle [expr {($n_bottom + $n_top) / 2.0}]
 ovphi::rect mvndiff $diff_left $n_bottom $diff_right $n_top
 foreach x [list $source_x $drain_x] {
-    contact_column mvndc $x $n_middle 2
+    ovphi::contact_column mvndc $x $n_middle 2
 }
 
 # GATE
@@ -52,7 +41,7 @@ ovphi::rect poly $gate [expr {$n_bottom - $cap}] [expr {$gate + $length}] [expr 
 # The poly contact drops below the pin row where it would come within 0.235 um
 # of the p-diffusion.
 set poly_y [expr {min($a_y, $p_bottom - 0.235 - 0.085)}]
-contact polycont $a_x $poly_y
+ovphi::contact polycont $a_x $poly_y
 set a_pad [list [expr {$a_x - 0.085}] [expr {$poly_y - 0.165}] [expr {$a_x + 0.085}] [expr {$poly_y + 0.165}]]
 ovphi::rect li1 {*}$a_pad
 

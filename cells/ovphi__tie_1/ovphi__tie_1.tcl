@@ -4,17 +4,6 @@ set sites 3
 set width [ovphi::begin ovphi__tie_1 $sites]
 ovphi::frame
 
-proc contact {layer x y} {
-    ovphi::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc contact_column {layer x middle count} {
-    set first [expr {$middle - ($count - 1) * 0.17}]
-    for {set index 0} {$index < $count} {incr index} {
-        contact $layer $x [expr {$first + $index * 0.34}]
-    }
-}
-
 proc pad {x y} {
     return [list [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]]
 }
@@ -37,7 +26,7 @@ set p_top [expr {$p_bottom + 0.75}]
 set p_middle [expr {($p_bottom + $p_top) / 2.0}]
 ovphi::rect mvpdiff $diff_left $p_bottom $diff_right $p_top
 foreach x [list $left_x $right_x] {
-    contact_column mvpdc $x $p_middle 2
+    ovphi::contact_column mvpdc $x $p_middle 2
 }
 
 # NMOS
@@ -46,7 +35,7 @@ set n_top [expr {$n_bottom + 0.42}]
 set n_middle [expr {($n_bottom + $n_top) / 2.0}]
 ovphi::rect mvndiff $diff_left $n_bottom $diff_right $n_top
 foreach x [list $left_x $right_x] {
-    contact mvndc $x $n_middle
+    ovphi::contact mvndc $x $n_middle
 }
 
 # GATES
@@ -57,8 +46,8 @@ set n_poly_y [expr {max($hi_y, $n_top + 0.19 + 0.085)}]
 set p_poly_y [expr {min($lo_y, $p_bottom - 0.235 - 0.085)}]
 ovphi::rect poly $gate [expr {$n_bottom - $cap}] [expr {$gate + $length}] [expr {$n_poly_y + 0.165}]
 ovphi::rect poly $gate [expr {$p_poly_y - 0.165}] [expr {$gate + $length}] [expr {$p_top + $cap}]
-contact polycont $hi_x $n_poly_y
-contact polycont $lo_x $p_poly_y
+ovphi::contact polycont $hi_x $n_poly_y
+ovphi::contact polycont $lo_x $p_poly_y
 
 # HI
 # The pMOS drain is on the left, so that HI and LO never cross on li1.
