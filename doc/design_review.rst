@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case found against the plan, by the first review, by the second review of the plan and by our own runs. A row whose covering test does not exist yet names the row of ``signoff/pending`` that holds it.
+The table holds every case found against the plan by the first review, the second review and the review of the gate sizing after the first cells, and by our own runs. Spec rows such as ``swing_low`` are run from the decks in ``benches/`` by ``signoff run signoff/ovphi.toml``. A row whose covering test does not exist yet, or which the cells as drawn do not pass yet, names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The table holds every case found against the plan, by the first review, by the s
      - Two ADCL gates on one VPHI with the first gate's input moved every half period. The second gate's pMOS gate and source both ride VPHI less a diode drop, so it never conducts and its output peaks near 0.5 V.
      - high
      - Each node holds through the half after the one in which it settles. A value lasts three half periods and a dual-rail operation takes three VPHI periods.
-     - pending ``project:bench:cascade``, ``project:bench:dual_rail_cascade``, ``project:block:generator``
+     - spec rows ``cascade_low`` and ``cascade_high`` from ``benches/cascade.sp``, whose data holds three half periods; pending ``ovphi:spec:cascade_low``, ``ovphi:spec:cascade_high``, ``project:bench:dual_rail_cascade``, ``project:block:generator``
    * - 2
      - A held output under a switching fanout of four moves far past the swing row (0.70 V to 1.81 V low, 4.13 V to 3.28 V high) because the fanout's channels couple into it, and an nMOS C0 gives about half its capacitance near 0 V.
      - high
      - C0, the logic pMOS width and the Liberty fanout limit are set together from a fanout bench that measures the held low and the held high. The first cells carry an nMOS C0 of one gate W 0.95 L 3.4 (3.23 um2); it is not final.
-     - pending ``project:bench:swing``, ``project:c0:whole_swing``
+     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, the sizing study ``python/ovphi/sizing.py``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high`` and ``project:c0:whole_swing``
    * - 3
      - The energy row compared adcl_inv_1 with an inv_1 driven by a 1 ns edge, about 70% of whose energy was crowbar current. Against an inv_1 driven by an inv_1 the ratio was 0.9 to 1.0.
      - high
      - The binding row is the adiabatic gain of one extracted cell, triangular VPHI against 1 ns VPHI edges, at most 0.9. The static comparison is reported only.
-     - pending ``project:bench:energy``
+     - spec rows ``adiabatic_gain`` and ``against_static`` from ``benches/energy.sp``; the energy against a hand calculation in ``doc/results/adcl_sizing.md``
    * - 4
      - A static buf_2 on an ADCL rail conducts through both networks for most of the slow ramp (377 pJ against 180 fJ per cycle).
      - medium
@@ -75,13 +75,13 @@ The table holds every case found against the plan, by the first review, by the s
    * - 13
      - Swing, cascade and hold limits name no tau, while Liberty offers tau up to 4 us. Leakage that moves a held low by 4.5% in 2 us moves it by about 18% in 8 us.
      - medium
-     - The swing, cascade and C0 hold limits apply at every tau of the Liberty tables, and their benches run at 0.25 and 4 us at least.
-     - pending ``project:bench:swing_tau``
+     - The swing, cascade and C0 hold limits apply at every tau that Liberty offers. The library is offered for tau from 1 to 4 us only (row 25), and the swing and cascade rows run at 1, 2 and 4 us.
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high``, ``ovphi:spec:cascade_low`` and ``ovphi:spec:cascade_high``. The C0 leakage limit (5% over two half periods at ss) has no bench yet: pending ``project:bench:c0_leakage``.
    * - 14
      - A fanout of four xor2 loads couples eight gates to the node, since each input rail feeds both rail gates, so the held-low lift nearly doubles past 1.2 V.
      - medium
-     - The swing bench loads the node with four of the most heavily coupling input pins of the library, and each pin's Liberty fanout_load counts its coupled gates.
-     - pending ``project:bench:swing_fanout_pins``
+     - The swing bench loads each cell with four fanout units of the library's most heavily coupling ADCL input pin, and each pin's Liberty fanout_load counts its coupled gates. Today that pin is A of adcl_inv_1. Both inverters share their logic widths, so the input of either is one unit.
+     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, and pending ``ovphi:spec:swing_low`` and ``ovphi:spec:swing_high``. The dual-rail loads come with pending ``project:cell:adcl_xor2_1``, and fanout_load with pending ``ovphi:liberty``.
    * - 15
      - Taps centred on the rails crossed into the flipped row, whose implant bands and taps sit at any x: the abutment array showed psdm over an n-tap, tap-to-tap spacing and nsdm corner touches.
      - high
@@ -97,3 +97,43 @@ The table holds every case found against the plan, by the first review, by the s
      - high
      - The pMOS zone keeps an end cap plus half the poly spacing (0.235 um) from the top edge, and the n-well runs 0.33 um past the zone. The nMOS zone shrank to 0.99 um, so C0 became one gate of W 0.95 L 3.4.
      - ``signoff`` abutment and drc; ``tests/test_template.py::test_edges_follow_rules``
+   * - 18
+     - On the first extracted adcl_inv_1 (C0 one nMOS gate of W 0.95 L 3.4, logic 1.5 / 0.75) with four adcl_inv_1 loads switching at tt and tau 1 us, a held low climbs from 0.72 V to 1.80 V and a held high drops by 0.85 V. With the loads idle the node moves about 30 mV. The energy is 2.3 times Q (VD1 + VD2), and a quarter of it goes to recharging the sagged high.
+     - high
+     - The logic devices start at the minimum width, and C0 is split into an nMOS half and a pMOS half. The swing and cascade rows are locked at three values of tau.
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high``, ``ovphi:spec:cascade_low``, ``ovphi:spec:cascade_high`` and ``project:layout:adcl_inv_sizes``
+   * - 19
+     - C0 fixes the cell at 14 sites while 75 to 83% of the pMOS zone holds no diffusion, so the variant with minimum diodes is no smaller. D1 takes VPHI at the far end of the pMOS row through a met1 bar over 3.7 um that blocks two met1 tracks. A and Y have a single access point each, and with mirrored neighbours the router shorted and detoured.
+     - high
+     - The pMOS half of C0 fills the pMOS zone, and VPHI is placed beside its strap. Every signal pin covers two or more track crossings. tap_1 is CORE WELLTAP and the fillers are CORE SPACER.
+     - pending ``project:layout:adcl_inv_sizes``, ``project:layout:pin_access``, ``project:lef:classes``, ``project:study:diode_size`` and ``ovphi:routed``
+   * - 20
+     - In a schematic run at tt, a minimum cell with both C0 halves at W 0.95 L 3.4 under four minimum loads keeps its low at 1.04 V, but its high falls from 4.17 V to 3.77 V, 27 mV beyond the limit. VD1 uses 0.83 V of the 1.2 V allowance, and at a high the pMOS half sits near its threshold.
+     - high
+     - Each half is sized on the level it holds (the nMOS half on the held high, the pMOS half on the held low). The estimate of 10 sites is dropped and about 12 sites are expected, which row 25 shows to be too few. The template may give height to the nMOS zone.
+     - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high`` and ``project:layout:adcl_inv_sizes``
+   * - 21
+     - At the first logic widths (1.5 / 0.75) the input of the matched variant couples more than any other in the library. Used as the swing row's load it makes every cell fail, the matched one too (1.44 V low, 3.56 V high).
+     - high
+     - The two variants have the same logic widths and C0, and only the diode width differs. Each input pin's Liberty fanout_load is its coupling gate area counted in units of the input of adcl_inv_1, and every output has max_fanout 4. The swing bench loads each cell with four or more units of the heaviest pin.
+     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, the sizing study ``python/ovphi/sizing.py``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high``, ``project:layout:adcl_inv_sizes`` and ``ovphi:liberty``
+   * - 22
+     - In the falling half of the dual-rail all-1 spacer every fanout rail discharges with its nMOS conducting, and an xor2 input drives an nMOS in both rail gates (0.42 um2 at minimum). That input couples more than the one that already failed in row 21.
+     - high
+     - The rail C0 of each dual-rail cell is sized under four dual-rail loads before its layout is drawn.
+     - pending ``project:cell:adcl_and2_1`` and the other dual-rail cells
+   * - 23
+     - If the variants have different logic widths, the diode-size study cannot isolate the cost of the diodes. With each cell loaded by its own kind, the minimum cell comes out better on both levels.
+     - medium
+     - Only the diode width differs between the variants, and both are compared under the same loads.
+     - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, ``benches/swing.sp`` (both variants under the same loads), and pending ``project:study:diode_size``
+   * - 24
+     - The pMOS half of C0 moves about 33 fC per transition through VPWR, although the rails are meant to carry only well bias and the static cells.
+     - low
+     - This is a deliberate exception. Both rails are AC ground for C0 and carry no net charge over a cycle, and energy is integrated over whole cycles from every supply.
+     - spec rows ``adiabatic_gain`` and ``against_static`` from ``benches/energy.sp``, which integrates the cell's VPHI and VPWR energy over whole cycles, and pending ``project:layout:adcl_inv_sizes`` until a pMOS half is drawn
+   * - 25
+     - At tau 0.25 us VD1 reaches 0.98 V at tt, which leaves a held high only 0.22 V to sag. With minimum logic and diodes under four minimum loads the nMOS half of C0 needed L 10 um (27 sites), against L 4.5 um (16 sites) at 1 us and L 3.4 um (14 sites) at 4 us. At 12 sites the held high falls short by 50 to 150 mV at tt at every tau.
+     - high
+     - The library is offered for tau from 1 to 4 us, and the Liberty tables and the locked rows index tau at 1, 2 and 4 us. The area goal becomes whatever the swing rows allow, and the diode-size study reports that C0 sets the width rather than the diodes.
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high``, ``ovphi:spec:cascade_low``, ``ovphi:spec:cascade_high``, ``project:layout:adcl_inv_sizes``, ``project:study:diode_size`` and ``ovphi:liberty``
