@@ -9,7 +9,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ovphi_site.lef
 
-.PHONY: all tools schematics layouts lefs views readme results test unit signoff clean
+.PHONY: all tools schematics layouts lefs views readme results sizing test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -66,3 +66,6 @@ clean:
 
 results:
 	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells --command "make test"
+
+sizing: schematics
+	PYTHONPATH=python $(PYTHON) -m ovphi.sizing

@@ -1,0 +1,763 @@
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+from ovphi import template
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "ovphi.limits.toml"
+ENERGY_BENCH = ROOT / "benches" / "energy.sp"
+CASCADE_BENCH = ROOT / "benches" / "cascade.sp"
+SCHEMATIC = ROOT / "build" / "schematic"
+REPORT = ROOT / "doc" / "results" / "adcl_sizing.md"
+RUNS = ROOT / "build" / "sizing"
+
+SITE_WIDTH = 0.48
+NMOS_ZONE_MAX = 1.43        # widest device that the nMOS zone may hold
+LOGIC_LENGTH = 0.5
+MINIMUM_WIDTH = 0.42
+OXIDE_FF_PER_UM2 = 2.977    # 3.9 eps0 / toxe, toxe 11.6 nm in the g5v0d10v5 models
+
+# DRAWING ESTIMATE, after the strips of tech/adcl_inv.tcl
+END_REGION = 0.265          # diffusion end, contact and contact to gate
+BETWEEN_GATES = 0.28        # shared contact between two gates
+DIFF_SPACE = 0.30           # MV diffusion to MV diffusion
+EDGE = 0.15                 # half the diffusion spacing to the cell edge
+
+CELLS = ("ovphi__adcl_inv_1", "ovphi__adcl_inv_1_matched")
+VARIANTS = {"min": "ovphi__adcl_inv_1", "mat": "ovphi__adcl_inv_1_matched"}
+FIELDS = ("point", "tau", "min_low", "min_drop", "mat_low", "mat_drop",
+          "e_min", "e_mat", "e_min_sw", "e_mat_sw", "e_static")
+CASCADE_FIELDS = ("point", "tau", "min_low", "min_drop", "mat_low", "mat_drop")
+HAND_FIELDS = ("q_rise", "q_fall", "vd1", "vd2", "e_min", "hold1", "hold2", "hold4", "hold5",
+               "q_static", "e_static", "drop_rise", "drop_fall")
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    pullup: float
+    pulldown: float
+    c0n_width: float
+    c0n_length: float
+    c0p_width: float
+    c0p_length: float
+    zone: str = "drawn"
+
+    def label(self):
+        return (f"MP {self.pullup:g}, MN {self.pulldown:g}, C0 n {self.c0n_width:g}/{self.c0n_length:g}, "
+                f"C0 p {self.c0p_width:g}/{self.c0p_length:g}, {self.zone} zones")
+
+
+# SWEEP
+def points():
+    """C0 lengths first at minimum logic, with the pMOS half either short or as long as the nMOS half, which
+    costs no width; then wider logic at one C0 of each zone set."""
+    sweep = []
+    for length in (3.4, 4.0, 4.5, 5.0, 5.5):
+        for p_length in sorted({2.0, length}):
+            sweep.append(Point(0.42, 0.42, 0.95, length, 1.0, p_length, "drawn"))
+    for length in (2.5, 3.0, 3.4, 4.0):
+        for p_length in sorted({2.0, length}):
+            sweep.append(Point(0.42, 0.42, 1.4, length, 1.0, p_length, "rebalanced"))
+    for pullup, pulldown in ((0.75, 0.42), (1.5, 0.42), (0.42, 0.75), (0.75, 0.75), (1.5, 0.75)):
+        sweep.append(Point(pullup, pulldown, 0.95, 4.5, 1.0, 4.5, "drawn"))
+        sweep.append(Point(pullup, pulldown, 1.4, 3.4, 1.0, 3.4, "rebalanced"))
+    return sweep
+
+
+# LIMITS
+def limits(path=LIMITS):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SizingError(f"sizing: {path} is missing")
+    data = tomllib.loads(path.read_text())
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    wanted = ("swing_low", "swing_high", "cascade_low", "cascade_high", "adiabatic_gain")
+    missing = [name for name in wanted if name not in rows or "max" not in rows[name]]
+    if missing:
+        raise SizingError(f"sizing: {path} has no max for {', '.join(missing)}")
+    taus = rows["swing_low"].get("at", {}).get("tau")
+    if not taus:
+        raise SizingError(f"sizing: {path} gives swing_low no tau")
+    corners = {corner["name"]: corner for corner in data.get("corner", [])}
+    if not corners:
+        raise SizingError(f"sizing: {path} has no corner")
+    return {
+        "max": {name: float(rows[name]["max"]) for name in wanted},
+        "taus": [seconds(value) for value in taus],
+        "corners": corners,
+    }
+
+
+def seconds(text):
+    match = re.fullmatch(r"\s*([0-9.]+(?:e-?\d+)?)\s*([munp]?)s?\s*", str(text))
+    if not match:
+        raise SizingError(f"sizing: {text!r} is not a time")
+    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match[2]]
+    return float(match[1]) * scale
+
+
+# AREA
+def zones(edges=None):
+    if edges is None:
+        edges = template.load()["edge"]
+    nmos = round(edges["ndiff_top"] - edges["ndiff_bottom"], 3)
+    pmos = round(edges["pdiff_top"] - edges["pdiff_bottom"], 3)
+    return {
+        "drawn": (nmos, pmos),
+        "rebalanced": (NMOS_ZONE_MAX, round(pmos - (NMOS_ZONE_MAX - nmos), 3)),
+    }
+
+
+def row_length(c0_length):
+    logic = END_REGION + LOGIC_LENGTH + BETWEEN_GATES + LOGIC_LENGTH + END_REGION
+    return EDGE + logic + DIFF_SPACE + END_REGION + c0_length + END_REGION + EDGE
+
+
+def fits(point, zone_heights):
+    try:
+        for variant in VARIANTS:
+            sites(point, variant, zone_heights)
+    except SizingError:
+        return False
+    return True
+
+
+def sites(point, variant, zone_heights):
+    if point.zone not in zone_heights:
+        raise SizingError(f"sizing: no zone set {point.zone!r}")
+    nmos, pmos = zone_heights[point.zone]
+    pullup_diode = point.pullup if variant == "mat" else MINIMUM_WIDTH
+    pulldown_diode = point.pulldown if variant == "mat" else MINIMUM_WIDTH
+    if max(point.c0n_width, point.pulldown, pulldown_diode) > nmos + 1e-9:
+        raise SizingError(f"sizing: {point.label()} does not fit an nMOS zone of {nmos} um")
+    if max(point.c0p_width, point.pullup, pullup_diode) > pmos + 1e-9:
+        raise SizingError(f"sizing: {point.label()} does not fit a pMOS zone of {pmos} um")
+    length = max(row_length(point.c0n_length), row_length(point.c0p_length))
+    return math.ceil(length / SITE_WIDTH - 1e-9)
+
+
+# DECKS
+def netlist_lines(bench):
+    bench = pathlib.Path(bench)
+    if not bench.is_file():
+        raise SizingError(f"sizing: {bench} is missing")
+    lines = bench.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower().startswith(".control"):
+            break
+        if re.match(r"(?i)\s*\.param\s+tau\s*=", line) or re.match(r"(?i)\s*\.(tran|end)\b", line):
+            continue
+        body.append(line)
+    return body
+
+
+def swept_cells():
+    common = """XMP Y A pullup VPWR sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={logic_p}
+XMN Y A pulldown VGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={logic_n}
+XCN VGND Y VGND VGND sky130_fd_pr__nfet_g5v0d10v5 L={c0n_l} W={c0n_w}
+XCP VPWR Y VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 L={c0p_l} W={c0p_w}"""
+    cells = []
+    for cell, (up, down) in (("ovphi__adcl_inv_1", ("0.42", "0.42")),
+                             ("ovphi__adcl_inv_1_matched", ("{logic_p}", "{logic_n}"))):
+        cells.append(f""".subckt {cell} A VPHI Y VPWR VGND
+XD1 pullup pullup VPHI VPWR sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={up}
+{common}
+XD2 pulldown pulldown VPHI VGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={down}
+.ends""")
+    return "\n".join(cells)
+
+
+def schematic_cells(names, folder=SCHEMATIC):
+    text = []
+    for name in names:
+        path = pathlib.Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise SizingError(f"sizing: {path} is missing; run make first")
+        text.append(path.read_text())
+    return "\n".join(text)
+
+
+def header(corner):
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise SizingError(f"sizing: {library} is missing")
+    return [f".lib {library} {corner['process']}", f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}", ".option seed=1"]
+
+
+SWING_MEASURE = """let tau_s = tau_value[0]
+let vi = v(vpwr)[0]
+let half = floor(time / tau_s + 1e-6)
+let phase = half - 3 * floor(half / 3)
+let held = (phase gt 0.5) * (half ge 9.5)
+let low = held * ((floor(half / 3) - 2 * floor(half / 6)) gt 0.5)
+let high = held - low
+let min_low = vecmax(v(y_min) * low - 10 * (1 - low))
+let min_drop = vi - vecmin(v(y_min) * high + 10 * (1 - high))
+let mat_low = vecmax(v(y_mat) * low - 10 * (1 - low))
+let mat_drop = vi - vecmin(v(y_mat) * high + 10 * (1 - high))"""
+
+ENERGY_MEASURE = """let t12 = 12 * tau_s
+let t13 = 13 * tau_s
+let t14 = 14 * tau_s
+let t15 = 15 * tau_s
+let t16 = 16 * tau_s
+let t17 = 17 * tau_s
+let t18 = 18 * tau_s
+let p_min = -v(vphi_min) * i(VPHI_MIN) - v(vpwr_min) * i(VPWR_MIN)
+let p_mat = -v(vphi_mat) * i(VPHI_MAT) - v(vpwr_mat) * i(VPWR_MAT)
+let p_min_sw = -v(vphi_min_sw) * i(VPHI_MIN_SW) - v(vpwr_min_sw) * i(VPWR_MIN_SW)
+let p_mat_sw = -v(vphi_mat_sw) * i(VPHI_MAT_SW) - v(vpwr_mat_sw) * i(VPWR_MAT_SW)
+let p_st = -v(vpwr_st) * i(VPWR_ST)
+meas tran e_min integ p_min from=$&t12 to=$&t18
+meas tran e_mat integ p_mat from=$&t12 to=$&t18
+meas tran e_min_sw integ p_min_sw from=$&t12 to=$&t18
+meas tran e_mat_sw integ p_mat_sw from=$&t12 to=$&t18
+meas tran e_static integ p_st from=$&t12 to=$&t18"""
+
+HAND_MEASURE = """let i_min = -i(VPHI_MIN)
+let i_st = -i(VPWR_ST)
+meas tran q_rise integ i_min from=$&t12 to=$&t13
+meas tran q_fall integ i_min from=$&t15 to=$&t16
+meas tran q_static integ i_st from=$&t12 to=$&t18
+meas tran high_min find v(y_min) at=$&t13
+meas tran low_min find v(y_min) at=$&t16
+let vd1 = vi - high_min
+let vd2 = low_min
+meas tran hold1 integ p_min from=$&t13 to=$&t14
+meas tran hold2 integ p_min from=$&t14 to=$&t15
+meas tran hold4 integ p_min from=$&t16 to=$&t17
+meas tran hold5 integ p_min from=$&t17 to=$&t18
+let lost = (v(vphi_min) - v(y_min)) * i_min
+meas tran lost_rise integ lost from=$&t12 to=$&t13
+meas tran lost_fall integ lost from=$&t15 to=$&t16
+let drop_rise = lost_rise / q_rise
+let drop_fall = -lost_fall / q_fall"""
+
+CASCADE_MEASURE = """let tau_s = tau_value[0]
+let vi = v(vpwr)[0]
+let half = floor(time / tau_s + 1e-6)
+foreach chain min mat
+  let worst_low = -10
+  let worst_drop = -10
+  foreach level 0 1 2 3
+    let shifted = half - 2 - $level
+    let operation = floor(shifted / 3)
+    let held = ((shifted - 3 * operation) gt 0.5) * (operation ge 1)
+    let sense = operation + $level
+    let high = held * ((sense - 2 * floor(sense / 2)) lt 0.5)
+    let low = held - high
+    let level_low = vecmax(v($chain$level) * low - 10 * (1 - low))
+    let level_drop = vi - vecmin(v($chain$level) * high + 10 * (1 - high))
+    if level_low gt worst_low
+      let worst_low = level_low
+    end
+    if level_drop gt worst_drop
+      let worst_drop = level_drop
+    end
+  end
+  let low_$chain = worst_low
+  let drop_$chain = worst_drop
+end"""
+
+
+def parameters(point):
+    return {"logic_p": point.pullup, "logic_n": point.pulldown, "c0n_w": point.c0n_width,
+            "c0n_l": point.c0n_length, "c0p_w": point.c0p_width, "c0p_l": point.c0p_length}
+
+
+def step(tau, fine):
+    return tau / (2000 if fine else 400)
+
+
+def sweep_deck(corner, sweep, taus, energy_tau, bench=ENERGY_BENCH):
+    first = parameters(sweep[0])
+    lines = ["ovphi sizing sweep on the energy bench circuit, schematic cells"]
+    lines += header(corner)
+    lines += [f".param tau={taus[0]:g}"]
+    lines += [f".param {name}={value:g}" for name, value in first.items()]
+    lines += [swept_cells(), schematic_cells(["ovphi__inv_1"])]
+    lines += netlist_lines(bench)
+    lines += [".control", "set noaskquit"]
+    for index, point in enumerate(sweep):
+        for tau in taus:
+            for name, value in parameters(point).items():
+                lines.append(f"alterparam {name} = {value:g}")
+            lines += [f"alterparam tau = {tau:g}", "reset",
+                      f"tran {step(tau, tau == energy_tau):g} {21 * tau:g}",
+                      SWING_MEASURE, ENERGY_MEASURE,
+                      f"echo result {index} {tau:g} $&min_low $&min_drop $&mat_low $&mat_drop "
+                      "$&e_min $&e_mat $&e_min_sw $&e_mat_sw $&e_static",
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def idle_loads(body):
+    moved = [re.sub(r"^(xload_\w+\s+\S+\s+)vphi\b", r"\1vphi_idle", line) for line in body]
+    if moved == body:
+        raise SizingError("sizing: the bench has no xload_ instance on vphi")
+    return moved + ["VIDLE vphi_idle 0 0"]
+
+
+def reference_deck(corner, taus, energy_tau, bench=ENERGY_BENCH, idle=False):
+    """The drawn cells' schematics in the energy circuit. With idle, the loads sit on a VPHI held at 0 V,
+    so that they cannot switch."""
+    body = netlist_lines(bench)
+    if idle:
+        body = idle_loads(body)
+        taus = [energy_tau]
+    lines = ["ovphi sizing reference: the inverters as drawn today, schematic netlists"]
+    lines += header(corner)
+    lines += [f".param tau={taus[0]:g}"]
+    lines += [schematic_cells([*CELLS, "ovphi__inv_1"])]
+    lines += body
+    lines += [".control", "set noaskquit"]
+    for tau in taus:
+        lines += [f"alterparam tau = {tau:g}", "reset",
+                  f"tran {step(tau, tau == energy_tau):g} {21 * tau:g}",
+                  SWING_MEASURE, ENERGY_MEASURE,
+                  f"echo result -1 {tau:g} $&min_low $&min_drop $&mat_low $&mat_drop "
+                  "$&e_min $&e_mat $&e_min_sw $&e_mat_sw $&e_static"]
+        if tau == energy_tau:
+            lines += [HAND_MEASURE,
+                      "echo hand $&q_rise $&q_fall $&vd1 $&vd2 $&e_min $&hold1 $&hold2 $&hold4 $&hold5 "
+                      "$&q_static $&e_static $&drop_rise $&drop_fall"]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cascade_deck(corner, picks, taus, bench=CASCADE_BENCH):
+    first = parameters(picks[0][1])
+    lines = ["ovphi sizing check of the chosen sizes on the cascade bench circuit, schematic cells"]
+    lines += header(corner)
+    lines += [f".param tau={taus[0]:g}"]
+    lines += [f".param {name}={value:g}" for name, value in first.items()]
+    lines += [swept_cells()]
+    lines += netlist_lines(bench)
+    lines += [".control", "set noaskquit"]
+    for index, point in picks:
+        for tau in taus:
+            for name, value in parameters(point).items():
+                lines.append(f"alterparam {name} = {value:g}")
+            lines += [f"alterparam tau = {tau:g}", "reset", f"tran {step(tau, False):g} {24 * tau:g}",
+                      CASCADE_MEASURE,
+                      f"echo result {index} {tau:g} $&low_min $&drop_min $&low_mat $&drop_mat",
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# OUTPUT
+def number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizingError(f"sizing: {text!r} is not a number in: {line}") from None
+    if not math.isfinite(value):
+        raise SizingError(f"sizing: {text} in: {line}")
+    return value
+
+
+def parse(text, fields=FIELDS, expected=None, tag="result"):
+    results = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != len(fields) + 1:
+            raise SizingError(f"sizing: {len(words) - 1} fields, not {len(fields)}, in: {line}")
+        values = dict(zip(fields, (number(word, line) for word in words[1:])))
+        for name, value in values.items():
+            # -10 and V_I - 10 stand for a window with no sample, zero for a failed integral
+            if (name.endswith(("_low", "_drop")) and value < -2) or (name.startswith("e_") and value == 0):
+                raise SizingError(f"sizing: {name} = {value:g} is no measurement in: {line}")
+        key = (int(values["point"]), values["tau"]) if "point" in fields else tag
+        if key in results:
+            raise SizingError(f"sizing: {key} printed twice")
+        results[key] = values
+    if expected is not None:
+        missing = [key for key in expected if key not in results]
+        if missing:
+            raise SizingError(f"sizing: no result for point and tau {missing[0]} (and {len(missing) - 1} more)")
+    if not results:
+        raise SizingError(f"sizing: the output has no {tag} line")
+    return results
+
+
+def run(deck, folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "study.sp").write_text(deck)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "study.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SizingError(f"sizing: ngspice failed in {folder}; see study.log")
+    check(done.stdout + done.stderr, folder)
+    return done.stdout
+
+
+def check(text, folder):
+    errors = [line for line in text.splitlines() if re.search(r"(?i)\berror\b|aborted|timestep too small", line)]
+    if errors:
+        raise SizingError(f"sizing: ngspice printed {errors[0].strip()!r} in {folder}")
+
+
+# JUDGING
+def figures(results, index, taus, energy_tau):
+    rows = {}
+    for variant in VARIANTS:
+        per_tau = [results[(index, tau)] for tau in taus]
+        energy = results[(index, energy_tau)]
+        rows[variant] = {
+            "low_v": max(entry[f"{variant}_low"] for entry in per_tau),
+            "high_drop_v": max(entry[f"{variant}_drop"] for entry in per_tau),
+            "energy_fj": energy[f"e_{variant}"] * 1e15,
+            "gain": energy[f"e_{variant}"] / energy[f"e_{variant}_sw"],
+            "static_ratio": energy[f"e_{variant}"] / energy["e_static"],
+        }
+    return rows
+
+
+def misses(row, bounds):
+    found = []
+    for name, key in (("swing_low", "low_v"), ("swing_high", "high_drop_v"), ("adiabatic_gain", "gain")):
+        excess = row[key] - bounds[name]
+        if excess > 0:
+            found.append((name, excess))
+    return found
+
+
+def worst(rows):
+    """The worst of one point and variant over corners, for each figure."""
+    if not rows:
+        raise SizingError("sizing: no corner to take the worst of")
+    return {key: max(row[key] for row in rows) for key in rows[0]}
+
+
+def pick(candidates, bounds):
+    """Least sites among points that pass at every corner; ties go to the lower energy."""
+    passing = [entry for entry in candidates if not misses(entry["worst"], bounds)]
+    if not passing:
+        return None
+    return min(passing, key=lambda entry: (entry["sites"], entry["worst"]["energy_fj"]))
+
+
+def closest(candidates, bounds):
+    """The point that misses the rows by the least, for the report when nothing passes."""
+    if not candidates:
+        raise SizingError("sizing: no candidate points")
+    return min(candidates, key=lambda entry: (sum(excess for _, excess in misses(entry["worst"], bounds)),
+                                              entry["sites"]))
+
+
+def hand_estimate(hand):
+    """Energy per output cycle of the ADCL gate from its charge and diode drops, and the static inverter's
+    from its load capacitance."""
+    top_ups = hand["hold1"] + hand["hold2"] + hand["hold4"] + hand["hold5"]
+    diodes = hand["q_rise"] * (hand["vd1"] + hand["vd2"])
+    ramp = hand["q_rise"] * (hand["drop_rise"] + hand["drop_fall"])
+    return {"diodes": diodes, "top_ups": top_ups, "adcl": diodes + top_ups,
+            "adcl_ratio": hand["e_min"] / (diodes + top_ups),
+            "ramp": ramp + top_ups, "ramp_ratio": hand["e_min"] / (ramp + top_ups)}
+
+
+def static_estimate(load_gate_um2, vdd, e_static):
+    capacitance = load_gate_um2 * OXIDE_FF_PER_UM2 * 1e-15
+    energy = capacitance * vdd ** 2
+    return {"capacitance_ff": capacitance * 1e15, "energy": energy, "ratio": e_static / energy}
+
+
+# REPORT
+def volts(value):
+    return f"{value:.3f}"
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SizingError("sizing: git cannot name the commit")
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def sizes(point, variant):
+    up = point.pullup if variant == "mat" else MINIMUM_WIDTH
+    down = point.pulldown if variant == "mat" else MINIMUM_WIDTH
+    return f"{point.pullup:g} / {point.pulldown:g}", f"{up:g} / {down:g}"
+
+
+def render(study, command, revision):
+    bounds = study["limits"]["max"]
+    corners = list(study["corners"])
+    lines = ["<!-- Generated by python -m ovphi.sizing; do not edit. -->", "# ADCL inverter sizing", ""]
+    lines += [
+        "We sized the ADCL inverter on schematic netlists in the circuit of benches/energy.sp, which holds each "
+        "variant where benches/swing.sp holds it: driven by adcl_inv_1 and loaded by four adcl_inv_1 inputs on "
+        "one VPHI, with the data held three half periods. Every cell of the circuit, the drivers and the loads "
+        "included, takes the point's logic widths and C0, and the loads keep minimum diodes, so both variants "
+        "are measured under the same loads. The low and the high drop are taken over the settling half and the "
+        "two halves that hold it, at every tau of the swing rows, and the worst over tau and corners is given. "
+        "Energy is the cell's own VPHI plus VPWR energy per output cycle at tau 1 us.",
+        "",
+        f"Run: `{command}` at {revision}, one ngspice session per corner and circuit. "
+        "Widths in sites are estimated from the strips of tech/adcl_inv.tcl (contacts, gates, diffusion "
+        "spacing, edge margins) with C0 as one gate in each zone; the drawn cell decides.",
+        "",
+    ]
+
+    picks = study["picks"]
+    lines += ["## Chosen sizes", ""]
+    lines += ["| variant | MP / MN (um) | D1 / D2 (um) | C0 nMOS half W / L | C0 pMOS half W / L | zones | sites "
+              "| corner | low (V) | high drop (V) | energy (fJ) | adiabatic gain | cascade low / drop (V) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for variant, entry in picks.items():
+        if entry is None:
+            continue
+        point = entry["point"]
+        logic, diodes = sizes(point, variant)
+        for corner in corners:
+            row = entry["corners"][corner]
+            cascade = study["cascade"].get((entry["index"], corner))
+            cascade_text = "not run" if cascade is None else f"{volts(cascade[variant][0])} / {volts(cascade[variant][1])}"
+            lines.append(f"| {VARIANTS[variant]} | {logic} | {diodes} | {point.c0n_width:g} / {point.c0n_length:g} "
+                         f"| {point.c0p_width:g} / {point.c0p_length:g} | {point.zone} | {entry['sites']} | {corner} "
+                         f"| {volts(row['low_v'])} | {volts(row['high_drop_v'])} | {row['energy_fj']:.1f} "
+                         f"| {row['gain']:.3f} | {cascade_text} |")
+    lines.append("")
+    lines += summary(study, bounds)
+
+    lines += ["## Every point", "",
+              "Each figure is the worst over tau 1, 2 and 4 us at that corner; energy and gain are at tau 1 us. "
+              f"Limits: low and high drop at most {bounds['swing_low']:g} V and {bounds['swing_high']:g} V, "
+              f"adiabatic gain at most {bounds['adiabatic_gain']:g}.", ""]
+    for corner in corners:
+        lines += [f"### {corner}", "",
+                  "| # | MP / MN | C0 nMOS half | C0 pMOS half | zones | sites | variant | low (V) | high drop (V) "
+                  "| energy (fJ) | gain | static ratio | misses |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for entry in study["candidates"]:
+            point = entry["point"]
+            row = entry["corners"][corner]
+            missed = ", ".join(f"{name} by {excess:.3f}" for name, excess in misses(row, bounds)) or "none"
+            lines.append(f"| {entry['index']} | {point.pullup:g} / {point.pulldown:g} "
+                         f"| {point.c0n_width:g} / {point.c0n_length:g} | {point.c0p_width:g} / {point.c0p_length:g} "
+                         f"| {point.zone} | {entry['sites']} | {entry['variant']} | {volts(row['low_v'])} "
+                         f"| {volts(row['high_drop_v'])} | {row['energy_fj']:.1f} | {row['gain']:.3f} "
+                         f"| {row['static_ratio']:.3f} | {missed} |")
+        lines.append("")
+
+    lines += reference_section(study, corners)
+    return "\n".join(lines) + "\n"
+
+
+def summary(study, bounds):
+    lines = []
+    picks = study["picks"]
+    for variant in VARIANTS:
+        if picks[variant] is None:
+            near = closest([entry for entry in study["candidates"] if entry["variant"] == variant], bounds)
+            missed = ", ".join(f"{name} by {excess * 1000:.0f} mV" if name != "adiabatic_gain" else
+                               f"{name} by {excess:.3f}" for name, excess in misses(near["worst"], bounds))
+            lines.append(f"No point passes every row for {VARIANTS[variant]}. The closest is point {near['index']} "
+                         f"({near['point'].label()}), which misses {missed}.")
+    found = [entry for entry in picks.values() if entry is not None]
+    if len(found) == 2:
+        minimum, matched = picks["min"], picks["mat"]
+        if minimum["sites"] < matched["sites"]:
+            lines.append(f"The minimum variant is {matched['sites'] - minimum['sites']} sites narrower than the "
+                         "matched one.")
+        else:
+            lines.append("The minimum variant is no narrower than the matched one: C0 sets the width of both, and "
+                         "the diodes stand across the zones without adding length.")
+        if minimum["index"] == matched["index"]:
+            point = minimum["point"]
+            if point.pullup == MINIMUM_WIDTH and point.pulldown == MINIMUM_WIDTH:
+                lines.append("At this point both logic devices are at minimum width, so the two variants coincide.")
+                wider = [entry for entry in study["candidates"] if entry["variant"] == "mat"
+                         and not misses(entry["worst"], bounds)
+                         and (entry["point"].pullup, entry["point"].pulldown) != (MINIMUM_WIDTH, MINIMUM_WIDTH)]
+                if wider:
+                    best = min(wider, key=lambda entry: (entry["point"].pullup + entry["point"].pulldown,
+                                                         entry["sites"]))
+                    lines.append(f"The narrowest logic widths at which the pair differs and passes are MP "
+                                 f"{best['point'].pullup:g} and MN {best['point'].pulldown:g} um (point "
+                                 f"{best['index']}, {best['sites']} sites).")
+                else:
+                    lines.append("No point with wider logic passes, so the pair cannot differ and pass here.")
+    lines.append("")
+    return lines
+
+
+def reference_section(study, corners):
+    lines = ["## The inverters as drawn today", "",
+             "The schematic netlists of the drawn cells (MP 1.5, MN 0.75, C0 one nMOS gate of W 0.95 L 3.4, no "
+             "pMOS half) were run in the same circuit, so that the schematic study can be set beside the "
+             "extracted benches that `signoff run` measures.", "",
+             "| corner | variant | low (V) | high drop (V) | energy (fJ) | gain |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for variant, row in study["reference"][corner].items():
+            lines.append(f"| {corner} | {VARIANTS[variant]} | {volts(row['low_v'])} | {volts(row['high_drop_v'])} "
+                         f"| {row['energy_fj']:.1f} | {row['gain']:.3f} |")
+    lines.append("")
+    lines += ["## Energy against a hand calculation", ""]
+    for corner in corners:
+        hand = study["hand"][corner]
+        estimate = hand_estimate(hand)
+        vdd = study["corners"][corner]["vdd"]
+        static = static_estimate(4 * study["load_gate_um2"], vdd, hand["e_static"])
+        lines += [f"At {corner}, on the drawn adcl_inv_1 (schematic): the rise drew Q = {hand['q_rise'] * 1e15:.1f} fC "
+                  f"and the fall returned {-hand['q_fall'] * 1e15:.1f} fC, with VD1 = {volts(hand['vd1'])} V and "
+                  f"VD2 = {volts(hand['vd2'])} V. Q (VD1 + VD2) = {estimate['diodes'] * 1e15:.1f} fJ, and the four "
+                  f"hold halves add {estimate['top_ups'] * 1e15:.1f} fJ, so the estimate is "
+                  f"{estimate['adcl'] * 1e15:.1f} fJ against {hand['e_min'] * 1e15:.1f} fJ simulated (ratio "
+                  f"{estimate['adcl_ratio']:.2f}). The static inv_1 drives four loads of "
+                  f"{study['load_gate_um2']:.3f} um2 of gate each, {static['capacitance_ff']:.1f} fF at "
+                  f"{OXIDE_FF_PER_UM2} fF/um2, so C V_I^2 = {static['energy'] * 1e15:.1f} fJ against "
+                  f"{hand['e_static'] * 1e15:.1f} fJ simulated (ratio {static['ratio']:.2f}).", ""]
+        quiet = study["idle"][corner]
+        quiet_estimate = hand_estimate(quiet)
+        quiet_static = static_estimate(4 * study["load_gate_um2"], vdd, quiet["e_static"])
+        lines += [f"The drop from VPHI to Y while the charge flows is larger than the drop left at the extreme: "
+                  f"weighted by the current it is {volts(hand['drop_rise'])} V in the rise and "
+                  f"{volts(hand['drop_fall'])} V in the fall. With these in place of VD1 and VD2 the estimate is "
+                  f"{estimate['ramp'] * 1e15:.1f} fJ (ratio {estimate['ramp_ratio']:.2f}). The remaining "
+                  f"{(hand['e_min'] - estimate['ramp']) * 1e15:.1f} fJ is charge that the cell's own supply moved "
+                  "at one output voltage and took back at another, through the cell's inner nodes and through "
+                  "coupling from its input and its loads; this study does not split it further.", ""]
+        lines += [f"With the loads' VPHI held at 0 V, so that the fanout cannot switch, the same circuit at {corner} "
+                  f"gives {quiet['e_min'] * 1e15:.1f} fJ for the ADCL gate against an estimate of "
+                  f"{quiet_estimate['adcl'] * 1e15:.1f} fJ (ratio {quiet_estimate['adcl_ratio']:.2f}), and "
+                  f"{quiet['e_static'] * 1e15:.1f} fJ for the static inverter (ratio {quiet_static['ratio']:.2f}).", ""]
+    return lines
+
+
+# COMMAND
+def collect(sweep, outputs, taus, energy_tau, zone_heights, corners):
+    candidates = []
+    for index, point in enumerate(sweep):
+        for variant in VARIANTS:
+            per_corner = {corner: figures(outputs[corner], index, taus, energy_tau)[variant] for corner in corners}
+            candidates.append({"index": index, "point": point, "variant": variant,
+                               "sites": sites(point, variant, zone_heights), "corners": per_corner,
+                               "worst": worst(list(per_corner.values()))})
+    return candidates
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ovphi.sizing")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--report", default=str(REPORT))
+    arguments = parser.parse_args(argv)
+    command = "python -m ovphi.sizing" + (f" --jobs {arguments.jobs}" if arguments.jobs != 4 else "")
+
+    try:
+        revision = commit()
+        limit = limits()
+        corners = limit["corners"]
+        taus = limit["taus"]
+        energy_tau = bench_tau(ENERGY_BENCH)
+        if energy_tau not in taus:
+            raise SizingError(f"sizing: the energy bench's tau {energy_tau:g} is not one of the swing row's")
+        zone_heights = zones()
+        sweep = [point for point in points() if fits(point, zone_heights)]
+
+        jobs = {}
+        with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+            for name, corner in corners.items():
+                jobs[(name, "sweep")] = pool.submit(run, sweep_deck(corner, sweep, taus, energy_tau), RUNS / name / "sweep")
+                jobs[(name, "reference")] = pool.submit(run, reference_deck(corner, taus, energy_tau),
+                                                        RUNS / name / "reference")
+                jobs[(name, "idle")] = pool.submit(run, reference_deck(corner, taus, energy_tau, idle=True),
+                                                   RUNS / name / "idle")
+            done = {key: job.result() for key, job in jobs.items()}
+
+        expected = [(index, tau) for index in range(len(sweep)) for tau in taus]
+        outputs = {name: parse(done[(name, "sweep")], expected=expected) for name in corners}
+        reference = {}
+        hand = {}
+        idle = {}
+        for name in corners:
+            text = done[(name, "reference")]
+            results = parse(text, expected=[(-1, tau) for tau in taus])
+            reference[name] = figures(results, -1, taus, energy_tau)
+            hand[name] = parse(text, fields=HAND_FIELDS, tag="hand")["hand"]
+            idle[name] = parse(done[(name, "idle")], fields=HAND_FIELDS, tag="hand")["hand"]
+
+        candidates = collect(sweep, outputs, taus, energy_tau, zone_heights, corners)
+        bounds = limit["max"]
+        picks = {}
+        for variant in VARIANTS:
+            entry = pick([entry for entry in candidates if entry["variant"] == variant], bounds)
+            picks[variant] = entry
+
+        chosen = sorted({(entry["index"], entry["point"]) for entry in picks.values() if entry is not None})
+        cascade = {}
+        if chosen:
+            with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+                checks = {name: pool.submit(run, cascade_deck(corner, chosen, taus), RUNS / name / "cascade")
+                          for name, corner in corners.items()}
+                for name, job in checks.items():
+                    results = parse(job.result(), fields=CASCADE_FIELDS,
+                                    expected=[(index, tau) for index, _ in chosen for tau in taus])
+                    for index, _ in chosen:
+                        per_tau = [results[(index, tau)] for tau in taus]
+                        cascade[(index, name)] = {
+                            variant: (max(entry[f"{variant}_low"] for entry in per_tau),
+                                      max(entry[f"{variant}_drop"] for entry in per_tau)) for variant in VARIANTS}
+
+        study = {"limits": limit, "corners": corners, "candidates": candidates, "picks": picks,
+                 "cascade": cascade, "reference": reference, "hand": hand, "idle": idle,
+                 "load_gate_um2": load_gate_area(SCHEMATIC / "ovphi__adcl_inv_1.spice")}
+        pathlib.Path(arguments.report).write_text(render(study, command, revision))
+    except SizingError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"sizing: wrote {arguments.report}")
+    return 0
+
+
+def bench_tau(bench):
+    found = re.findall(r"(?im)^\s*\.param\s+tau\s*=\s*(\S+)", pathlib.Path(bench).read_text())
+    if len(found) != 1:
+        raise SizingError(f"sizing: {bench} sets tau {len(found)} times, not once")
+    return seconds(found[0])
+
+
+def load_gate_area(netlist):
+    """Gate area on input A of a schematic netlist, in um2."""
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise SizingError(f"sizing: {path} is missing")
+    area = 0.0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[2] == "A":
+            size = dict(re.findall(r"(?i)\b([WL])=([0-9.]+)", line))
+            size = {key.upper(): float(value) for key, value in size.items()}
+            if "W" not in size or "L" not in size:
+                raise SizingError(f"sizing: no W or L in: {line}")
+            area += size["W"] * size["L"]
+    if area == 0:
+        raise SizingError(f"sizing: {path} has no device on A")
+    return area
+
+
+if __name__ == "__main__":
+    sys.exit(main())

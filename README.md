@@ -13,7 +13,17 @@ Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3
 
 `signoff run signoff/ovphi.toml` judges the built views. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure, cell, bench and fault not met or not built yet.
 
-`make views` copies the rebuilt LEF files into lef/, `make readme` renews the template table below from tech/template.tcl, and `make results` writes doc/results/first_cells.md from the last signoff run.
+`make views` copies the rebuilt LEF files into lef/, `make readme` renews the template table below from tech/template.tcl, `make results` writes doc/results/first_cells.md from the last signoff run, and `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (about half an hour on four cores).
+
+## Benches
+
+The specification's ADCL rows are ngspice decks in benches/, which `signoff run` simulates on the extracted cells at both corners and at every tau that a row's `at` names. VPHI is a triangle from 0 V to V_I with ramp time tau, and the data toggles every three half periods.
+
+| bench | circuit | prints | rows |
+|---|---|---|---|
+| benches/swing.sp | each ADCL cell driven by adcl_inv_1, loaded by four fanout units of the most heavily coupling ADCL input (today four adcl_inv_1 inputs) | `low_v` and `high_drop_v` of each cell, from the VPHI extreme that ends its settling half through the two halves that hold it, from the second operation on | swing_low, swing_high at tau 1, 2 and 4 us |
+| benches/cascade.sp | four adcl_inv_1 in a chain for each variant, fanout of four at every node | `low_v` and `high_drop_v` of every node over the whole run after the first operation | cascade_low, cascade_high at tau 1, 2 and 4 us |
+| benches/energy.sp | the swing circuit with the cell on its own VPHI and VPWR sources; the same with VPHI switched by 1 ns edges at the triangle's 50% points; inv_1 driven by inv_1 with the same load | `adiabatic_gain` for each variant, `static_ratio`, energy of each half period, charge and diode drops | adiabatic_gain, against_static (stretch) at tau 1 us |
 
 ## Cells
 
@@ -60,8 +70,9 @@ The implant bands and the thick-oxide marker are drawn as Magic mask hints over 
 |---|---|
 | `cells/CELL/` | xschem schematic and symbol, Magic Tcl layout script |
 | `tech/` | template, site LEF writer, netlist and layout build scripts |
-| `python/ovphi/` | template reader and report writers |
+| `python/ovphi/` | template reader, sizing study and report writers |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits, pending list |
+| `benches/` | ngspice decks of the specification's rows |
 | `tests/` | pytest tests; `tests/cases/` holds inputs that we wrote |
 | `doc/` | design review and results |
