@@ -4,6 +4,7 @@ import dataclasses
 import math
 import os
 import pathlib
+import pickle
 import re
 import subprocess
 import sys
@@ -637,10 +638,9 @@ def reference_section(study, corners):
         lines += [f"The drop from VPHI to Y while the charge flows is larger than the drop left at the extreme: "
                   f"weighted by the current it is {volts(hand['drop_rise'])} V in the rise and "
                   f"{volts(hand['drop_fall'])} V in the fall. With these in place of VD1 and VD2 the estimate is "
-                  f"{estimate['ramp'] * 1e15:.1f} fJ (ratio {estimate['ramp_ratio']:.2f}). The remaining "
-                  f"{(hand['e_min'] - estimate['ramp']) * 1e15:.1f} fJ is charge that the cell's own supply moved "
-                  "at one output voltage and took back at another, through the cell's inner nodes and through "
-                  "coupling from its input and its loads; this study does not split it further.", ""]
+                  f"{estimate['ramp'] * 1e15:.1f} fJ (ratio {estimate['ramp_ratio']:.2f}). These drops do not explain "
+                  f"the remaining {(hand['e_min'] - estimate['ramp']) * 1e15:.1f} fJ, and this study does not "
+                  "split it further.", ""]
         lines += [f"With the loads' VPHI held at 0 V, so that the fanout cannot switch, the same circuit at {corner} "
                   f"gives {quiet['e_min'] * 1e15:.1f} fJ for the ADCL gate against an estimate of "
                   f"{quiet_estimate['adcl'] * 1e15:.1f} fJ (ratio {quiet_estimate['adcl_ratio']:.2f}), and "
@@ -664,10 +664,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ovphi.sizing")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--render", action="store_true", help="write the report again from the last run's results")
     arguments = parser.parse_args(argv)
     command = "python -m ovphi.sizing" + (f" --jobs {arguments.jobs}" if arguments.jobs != 4 else "")
+    saved = RUNS / "study.pickle"
 
     try:
+        if arguments.render:
+            if not saved.is_file():
+                raise SizingError(f"sizing: {saved} is missing; run the study first")
+            last = pickle.loads(saved.read_bytes())
+            pathlib.Path(arguments.report).write_text(render(last["study"], last["command"], last["revision"]))
+            print(f"sizing: wrote {arguments.report} from {saved}")
+            return 0
         revision = commit()
         limit = limits()
         corners = limit["corners"]
@@ -725,6 +734,7 @@ def main(argv=None):
         study = {"limits": limit, "corners": corners, "candidates": candidates, "picks": picks,
                  "cascade": cascade, "reference": reference, "hand": hand, "idle": idle,
                  "load_gate_um2": load_gate_area(SCHEMATIC / "ovphi__adcl_inv_1.spice")}
+        saved.write_bytes(pickle.dumps({"study": study, "command": command, "revision": revision}))
         pathlib.Path(arguments.report).write_text(render(study, command, revision))
     except SizingError as error:
         print(error, file=sys.stderr)
