@@ -287,3 +287,9 @@ def test_idle_loads_move_off_vphi():
 def test_idle_loads_need_loads():
     with pytest.raises(sizing.SizingError):
         sizing.idle_loads(["xdut a vphi y vpwr 0 ovphi__adcl_inv_1"])
+
+
+def test_render_without_a_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "RUNS", tmp_path)
+    assert sizing.main(["--render", "--report", str(tmp_path / "report.md")]) == 1
+    assert not (tmp_path / "report.md").exists()

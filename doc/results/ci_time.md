@@ -8,5 +8,8 @@ Each step was timed once on a fresh clone of commit 35e0eb5 with an empty HOME, 
 | netlists, layouts, LEF | `make all` | 7.8 | |
 | unit tests | `make unit` | 3.4 | 2 |
 | sign-off | `signoff run signoff/ovphi.toml` | 26.4 | 25 |
+| spec benches (swing, cascade, energy at both corners) | `taskset -c 0,1 signoff run signoff/ovphi.toml --only spec` at 90126ae | 141 | within sign-off's 25 |
 
-Extraction with characterisation, place and route, and the studies are not built yet, so they have no time here.
+The spec benches were timed once at 90126ae, pinned to two cores while the sizing study ran on six others. The sizing study (`make sizing`) is a design run that CI does not take.
+
+Extraction with characterisation, place and route, and the release studies are not built yet, so they have no time here.
