@@ -293,3 +293,41 @@ def test_render_without_a_run(tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "RUNS", tmp_path)
     assert sizing.main(["--render", "--report", str(tmp_path / "report.md")]) == 1
     assert not (tmp_path / "report.md").exists()
+
+
+def study_of(entries, picks):
+    hand = {"q_rise": 50e-15, "q_fall": -50e-15, "vd1": 0.87, "vd2": 0.7, "e_min": 145e-15, "hold1": 5e-15,
+            "hold2": -5e-15, "hold4": -3e-15, "hold5": 9e-15, "q_static": 110e-15, "e_static": 550e-15,
+            "drop_rise": 1.17, "drop_fall": 1.01}
+    corners = {"tt_025C_5v00": {"vdd": 5.0}}
+    reference = {"tt_025C_5v00": {"min": row(1.9, 1.8), "mat": row(1.9, 1.8)}}
+    return {"limits": {"max": BOUNDS}, "corners": corners, "candidates": entries, "picks": picks, "cascade": {},
+            "reference": reference, "hand": {"tt_025C_5v00": hand}, "idle": {"tt_025C_5v00": hand},
+            "load_gate_um2": 1.125, "zones": ZONES}
+
+
+def entry(index, point, variant, sites, **figures):
+    return {"index": index, "point": point, "variant": variant, "sites": sites,
+            "corners": {"tt_025C_5v00": row(**figures)}, "worst": row(**figures)}
+
+
+def test_report_says_by_how_much_nothing_passes():
+    point = sizing.Point(0.42, 0.42, 0.95, 3.4, 1.0, 2.0)
+    entries = [entry(0, point, "min", 14, drop=1.334), entry(0, point, "mat", 14, drop=1.25)]
+    text = sizing.render(study_of(entries, {"min": None, "mat": None}), "python -m ovphi.sizing", "abc1234")
+    assert "No point passes every row for ovphi__adcl_inv_1. The closest is point 0" in text
+    assert "swing_high by 134 mV" in text
+    assert "swing_high by 50 mV" in text
+    assert "at abc1234" in text
+
+
+def test_report_says_when_variants_coincide():
+    small = sizing.Point(0.42, 0.42, 1.4, 3.0, 1.0, 3.0, "rebalanced")
+    wide = sizing.Point(0.75, 0.42, 1.4, 3.4, 1.0, 3.4, "rebalanced")
+    entries = [entry(0, small, "min", 13), entry(0, small, "mat", 13),
+               entry(1, wide, "min", 14), entry(1, wide, "mat", 14)]
+    picks = {"min": entries[0], "mat": entries[1]}
+    text = sizing.render(study_of(entries, picks), "python -m ovphi.sizing", "abc1234")
+    assert "the two variants coincide" in text
+    assert "MP 0.75 and MN 0.42 um (point 1, 14 sites)" in text
+    assert "no narrower than the matched one" in text

@@ -521,6 +521,8 @@ def render(study, command, revision):
         "Widths in sites are estimated from the strips of tech/adcl_inv.tcl (contacts, gates, diffusion "
         "spacing, edge margins) with C0 as one gate in each zone; the drawn cell decides.",
         "",
+        zone_note(study.get("zones") or zones()),
+        "",
     ]
 
     picks = study["picks"]
@@ -566,6 +568,15 @@ def render(study, command, revision):
 
     lines += reference_section(study, corners)
     return "\n".join(lines) + "\n"
+
+
+def zone_note(zone_heights):
+    nmos, pmos = zone_heights["drawn"]
+    wide_nmos, narrow_pmos = zone_heights["rebalanced"]
+    return (f"Drawn zones are the template's today: an nMOS zone of {nmos:g} um and a pMOS zone of {pmos:g} um. "
+            f"Rebalanced zones move height from the pMOS zone to the nMOS zone up to its {wide_nmos:g} um limit, "
+            f"leaving {narrow_pmos:g} um for pMOS devices. That would move every cell of the library, and the "
+            f"1.5 um pMOS of inv_1 and buf_2 would then be drawn in two fingers.")
 
 
 def summary(study, bounds):
