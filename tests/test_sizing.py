@@ -223,7 +223,7 @@ def test_rebalanced_zone_keeps_row_height():
 
 def test_sweep_size():
     fitting = [point for point in sizing.points() if sizing.fits(point, ZONES)]
-    assert len(fitting) >= 20
+    assert len(fitting) >= 30
 
 
 # DECKS

@@ -63,7 +63,7 @@ class Point:
 # SWEEP
 def points():
     """C0 lengths first at minimum logic, with the pMOS half either short or as long as the nMOS half, which
-    costs no width; then wider logic at one C0 of each zone set."""
+    costs no width; then wider logic at C0 sizes on both sides of the smallest that passes."""
     sweep = []
     for length in (3.4, 4.0, 4.5, 5.0, 5.5):
         for p_length in sorted({2.0, length}):
@@ -74,6 +74,11 @@ def points():
     for pullup, pulldown in ((0.75, 0.42), (1.5, 0.42), (0.42, 0.75), (0.75, 0.75), (1.5, 0.75)):
         sweep.append(Point(pullup, pulldown, 0.95, 4.5, 1.0, 4.5, "drawn"))
         sweep.append(Point(pullup, pulldown, 1.4, 3.4, 1.0, 3.4, "rebalanced"))
+    for pullup, pulldown in ((0.55, 0.42), (0.75, 0.42), (1.0, 0.42), (0.42, 0.55)):
+        sweep.append(Point(pullup, pulldown, 0.95, 5.0, 1.0, 5.0, "drawn"))
+        sweep.append(Point(pullup, pulldown, 1.4, 4.0, 1.0, 4.0, "rebalanced"))
+    for pullup in (0.42, 0.75):
+        sweep.append(Point(pullup, 0.42, 1.4, 4.5, 1.0, 4.5, "rebalanced"))
     return sweep
 
 
@@ -612,7 +617,7 @@ def summary(study, bounds):
                                  f"{best['point'].pullup:g} and MN {best['point'].pulldown:g} um (point "
                                  f"{best['index']}, {best['sites']} sites).")
                 else:
-                    lines.append("No point with wider logic passes, so the pair cannot differ and pass here.")
+                    lines.append("No point of this sweep with wider logic passes.")
     lines.append("")
     return lines
 
