@@ -41,6 +41,6 @@ The rise charges the output through D1 and the fall returns part of the energy t
 
 `signoff sim signoff/ovphi.toml swing --schematic` at ecd5b4c gave a worst low of 1.910 V and a worst high drop of 1.804 V at tt. The sizing study's run of the same schematics in the energy bench's circuit (doc/results/adcl_sizing.md, section on the inverters as drawn) gave 1.910 V and 1.804 V for the matched variant, so the study measures what the bench measures. The extracted cells, whose netlists add wiring capacitance on Y, hold the low 50 to 60 mV lower than the schematics.
 
-At tt the rise drew Q = 69.6 fC and the fall returned 69.9 fC, with VD1 = 0.884 V and VD2 = 0.722 V. Q (VD1 + VD2) = 111.8 fJ, and the four hold halves add 12.3 fJ, which gives 124.1 fJ against 186.8 fJ simulated (ratio 1.51). The sizing study finds the same ratio on the schematic, and about half of the excess there follows from the drop from VPHI to Y while the charge flows, which is larger than the drop left at the extreme (1.17 V against 0.87 V in the rise at tt).
+At tt the rise drew Q = 69.6 fC and the fall returned 69.9 fC, with VD1 = 0.884 V and VD2 = 0.722 V. Q (VD1 + VD2) = 111.8 fJ, and the four hold halves add 12.3 fJ, which gives 124.1 fJ against 186.8 fJ simulated (ratio 1.51). The sizing study finds a ratio of 1.67 on the schematic, and about half of the excess there follows from the drop from VPHI to Y while the charge flows, which is larger than the drop left at the extreme (1.17 V against 0.87 V in the rise at tt).
 
 For inv_1, four loads of 1.125 um2 of gate at 2.977 fF/um2 give 13.4 fF and C V_I^2 = 335 fJ, against 657.9 fJ simulated on the extracted cell (ratio 1.96). On the schematic the ratio is 1.64 with the fanout switching and 1.09 with the fanout's VPHI held at 0 V, so most of the excess is charge that the switching fanout moves through the held static output.
