@@ -317,6 +317,7 @@ def test_report_says_by_how_much_nothing_passes():
     text = sizing.render(study_of(entries, {"min": None, "mat": None}), "python -m ovphi.sizing", "abc1234")
     assert "No point passes every row for ovphi__adcl_inv_1. The closest is point 0" in text
     assert "swing_high by 134 mV" in text
+    assert "swing_high by 134.0 mV" in text
     assert "swing_high by 50 mV" in text
     assert "at abc1234" in text
 
@@ -331,3 +332,14 @@ def test_report_says_when_variants_coincide():
     assert "the two variants coincide" in text
     assert "MP 0.75 and MN 0.42 um (point 1, 14 sites)" in text
     assert "no narrower than the matched one" in text
+    assert "keeps 200 mV on swing_low at tt_025C_5v00" in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_margin_takes_tightest(order):
+    corners = {"tt_025C_5v00": row(low=1.0, drop=1.17), "ss_125C_4v50": row(low=1.19, drop=1.0)}
+    if order:
+        corners = dict(reversed(list(corners.items())))
+    name, corner, value = sizing.tightest({"corners": corners}, BOUNDS)
+    assert (name, corner) == ("swing_low", "ss_125C_4v50")
+    assert value == pytest.approx(0.01)

@@ -563,7 +563,8 @@ def render(study, command, revision):
         for entry in study["candidates"]:
             point = entry["point"]
             row = entry["corners"][corner]
-            missed = ", ".join(f"{name} by {excess:.3f}" for name, excess in misses(row, bounds)) or "none"
+            missed = ", ".join(f"{name} by {excess * 1000:.1f} mV" if name != "adiabatic_gain" else
+                               f"{name} by {excess:.3f}" for name, excess in misses(row, bounds)) or "none"
             lines.append(f"| {entry['index']} | {point.pullup:g} / {point.pulldown:g} "
                          f"| {point.c0n_width:g} / {point.c0n_length:g} | {point.c0p_width:g} / {point.c0p_length:g} "
                          f"| {point.zone} | {entry['sites']} | {entry['variant']} | {volts(row['low_v'])} "
@@ -584,6 +585,13 @@ def zone_note(zone_heights):
             f"1.5 um pMOS of inv_1 and buf_2 would then be drawn in two fingers.")
 
 
+def tightest(entry, bounds):
+    """The swing row and corner with the least room left, and that room in volts."""
+    room = [(name, corner, bounds[name] - entry["corners"][corner][key])
+            for corner in entry["corners"] for name, key in (("swing_low", "low_v"), ("swing_high", "high_drop_v"))]
+    return min(room, key=lambda item: item[2])
+
+
 def summary(study, bounds):
     lines = []
     picks = study["picks"]
@@ -594,6 +602,12 @@ def summary(study, bounds):
                                f"{name} by {excess:.3f}" for name, excess in misses(near["worst"], bounds))
             lines.append(f"No point passes every row for {VARIANTS[variant]}. The closest is point {near['index']} "
                          f"({near['point'].label()}), which misses {missed}.")
+    for variant, entry in picks.items():
+        if entry is None:
+            continue
+        name, corner, value = tightest(entry, bounds)
+        lines.append(f"{VARIANTS[variant]} keeps {value * 1000:.0f} mV on {name} at {corner}, its tightest row "
+                     "on the schematic; the extracted cell adds wiring capacitance to Y.")
     found = [entry for entry in picks.values() if entry is not None]
     if len(found) == 2:
         minimum, matched = picks["min"], picks["mat"]
