@@ -13,7 +13,7 @@ Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3
 
 `signoff run signoff/ovphi.toml` judges the built views. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure, cell, bench and fault not met or not built yet.
 
-`make views` copies the rebuilt LEF files into lef/, `make readme` renews the template table below from tech/template.tcl, `make results` writes doc/results/first_cells.md from the last signoff run, and `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (about half an hour on four cores).
+`make views` copies the rebuilt LEF files into lef/, `make readme` renews the template table below from tech/template.tcl, `make results` writes doc/results/first_cells.md from the last signoff run, and `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel).
 
 ## Benches
 
