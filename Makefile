@@ -1,7 +1,12 @@
-CELLS := ovphi__adcl_inv_1 ovphi__adcl_inv_1_matched ovphi__inv_1 ovphi__tap_1 ovphi__fill_1 ovphi__fill_2 ovphi__fill_4 ovphi__buf_2 ovphi__tie_1
+PYTHON ?= python3
 TOOLS := magic netgen xschem ngspice klayout openroad tclsh signoff
 
-PYTHON ?= python3
+# The cell list is signoff/ovphi.toml's [library] cells.
+CELLS := $(shell PYTHONPATH=python $(PYTHON) -m ovphi.cells)
+ifeq ($(strip $(CELLS)),)
+$(error make: no cell list read from signoff/ovphi.toml)
+endif
+
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
@@ -30,7 +35,7 @@ build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym tech/netlist.sh
 	bash tech/netlist.sh $* $(@D)
 
 # Magic writes the GDS and its own LEF together into build/layout
-build/layout/%.gds build/layout/%.lef: cells/$$*/$$*.tcl $(wildcard tech/*.tcl)
+build/layout/%.gds build/layout/%.lef: cells/$$*/$$*.tcl $(wildcard tech/*.tcl) $(wildcard cells/*.tcl)
 	@mkdir -p build/layout
 	@rm -f build/layout/$*.gds build/layout/$*.lef
 	OVPHI_CELL=$* $(MAGIC) tech/build_cell.tcl </dev/null >build/layout/$*.out 2>&1 || { tail -5 build/layout/$*.out >&2; echo "make: layout of $* failed" >&2; exit 1; }
@@ -52,6 +57,7 @@ views: lefs
 
 readme:
 	PYTHONPATH=python $(PYTHON) -m ovphi.template --readme README.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.cells --readme README.md
 
 unit:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests

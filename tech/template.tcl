@@ -18,12 +18,34 @@ set ovphi::rule(poly_space)        0.21
 set ovphi::rule(nmos_zone_max)     1.43   ;# widest device that the nMOS zone may hold
 set ovphi::rule(grid)              0.005
 
+# DEVICES AND CONTACTS
+set ovphi::rule(gate_length)       0.50   ;# MV gate
+set ovphi::rule(device_width)      0.42   ;# narrowest MV device
+set ovphi::rule(licon)             0.17   ;# licon and mcon
+set ovphi::rule(licon_gate)        0.055  ;# diffusion licon to gate
+set ovphi::rule(diff_licon_end)    0.04   ;# diffusion past a licon along the strip
+set ovphi::rule(diff_licon_side)   0.06   ;# diffusion past a licon across the strip
+set ovphi::rule(li_licon)          0.08   ;# li1 past a licon on two opposite sides
+set ovphi::rule(diff_step)         0.25   ;# diffusion past the wider gate where a strip narrows
+set ovphi::rule(poly_diff)         0.075  ;# poly to diffusion that it does not cross
+set ovphi::rule(poly_licon_x)      0.05   ;# poly past a poly licon along x
+set ovphi::rule(poly_licon_y)      0.08   ;# poly past a poly licon along y
+set ovphi::rule(polycont_pdiff)    0.235  ;# poly licon to MV p-diffusion
+set ovphi::rule(polycont_ndiff)    0.19   ;# poly licon to MV n-diffusion
+set ovphi::rule(li_width)          0.17
+set ovphi::rule(li_space)          0.17
+set ovphi::rule(met1_mcon)         0.06   ;# met1 past an mcon on two opposite sides
+set ovphi::rule(via1)              0.26   ;# via1 with its met1 and met2 enclosure, as Magic paints it
+set ovphi::rule(met1_via1)         0.03   ;# met1 past Magic's via1 on two opposite sides
+
 # ROW
 set ovphi::site_name   ovphi_site
 set ovphi::site_width  0.48
 set ovphi::site_height 4.07
 set ovphi::rail_width  0.48
-set ovphi::pmos_width  1.50   ;# widest pMOS of the library
+# The pMOS zone gives height to the nMOS zone up to its 1.43 um limit, because
+# C0's nMOS half, which holds a high, is what sets the width of an ADCL cell.
+set ovphi::pmos_width  1.06   ;# widest pMOS of the library
 
 # TRACKS: pitch and offset per layer
 set ovphi::tracks {
@@ -189,7 +211,7 @@ proc ovphi::write_hints {} {
     }
 }
 
-proc ovphi::begin {cell sites} {
+proc ovphi::begin {cell sites {class CORE}} {
     variable width
     variable hints
     array unset hints
@@ -201,7 +223,7 @@ proc ovphi::begin {cell sites} {
     erase *
     set bbox [list 0 0 [ovphi::internal $width] [ovphi::internal $ovphi::site_height]]
     property FIXED_BBOX [join $bbox " "]
-    property LEFclass "CORE"
+    property LEFclass $class
     property LEFsite $ovphi::site_name
     property LEFsymmetry "X Y"
     return $width
@@ -235,18 +257,6 @@ proc ovphi::frame {{tap 0}} {
         ovphi::hint PSDM 0 $edge(ntap_nsdm_top) $width $edge(psdm_top)
     } else {
         ovphi::hint PSDM 0 $edge(psdm_bottom) $width $edge(psdm_top)
-    }
-}
-
-# A 0.17 um contact or via centred on x, y, and a column of them on a 0.34 um pitch
-proc ovphi::contact {layer x y} {
-    ovphi::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc ovphi::contact_column {layer x middle count} {
-    set first [expr {$middle - ($count - 1) * 0.17}]
-    for {set index 0} {$index < $count} {incr index} {
-        ovphi::contact $layer $x [expr {$first + $index * 0.34}]
     }
 }
 

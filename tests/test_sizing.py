@@ -194,14 +194,15 @@ def test_ngspice_error_fails(tmp_path):
 def test_drawn_inverter_width_against_lef():
     text = (ROOT / "lef" / "ovphi__adcl_inv_1.lef").read_text()
     width = float(re.search(r"SIZE\s+([0-9.]+)\s+BY", text)[1])
-    drawn = sizing.Point(1.5, 0.75, 0.95, 3.4, 0.42, 0.5, "drawn")
+    drawn = sizing.Point(0.55, 0.42, 1.43, 4.85, 1.06, 4.85, "rebalanced")
     assert sizing.sites(drawn, "min", ZONES) == round(width / sizing.SITE_WIDTH)
 
 
 def test_row_length_by_hand():
-    # 0.15 + 0.265 + 0.5 + 0.28 + 0.5 + 0.265 + 0.30 + 0.265 + 4.5 + 0.265 + 0.15
-    assert sizing.row_length(4.5) == pytest.approx(7.44)
-    assert sizing.sites(sizing.Point(0.42, 0.42, 0.95, 4.5, 1.0, 3.4), "min", ZONES) == 16
+    # 2.285 + 0.30 + 0.265 + 4.4 + 0.265 + 0.15
+    assert sizing.row_length(4.4) == pytest.approx(7.665)
+    assert sizing.sites(sizing.Point(0.42, 0.42, 0.95, 4.4, 1.0, 3.4), "min", ZONES) == 16
+    assert sizing.sites(sizing.Point(0.42, 0.42, 0.95, 4.45, 1.0, 3.4), "min", ZONES) == 17
 
 
 @pytest.mark.parametrize("point", [

@@ -28,7 +28,7 @@ def derive_with(**settings):
 def test_edges_follow_rules():
     edge = template.load()["edge"]
     assert edge["pdiff_top"] == pytest.approx(4.07 - 0.13 - 0.21 / 2)
-    assert edge["pdiff_bottom"] == pytest.approx(edge["pdiff_top"] - 1.5)
+    assert edge["pdiff_bottom"] == pytest.approx(edge["pdiff_top"] - 1.06)
     assert edge["nwell_bottom"] == pytest.approx(edge["pdiff_bottom"] - 0.33)
     assert edge["ndiff_top"] == pytest.approx(edge["nwell_bottom"] - 0.34)
     assert edge["hvntm_bottom"] == pytest.approx(edge["ptap_top"] + 0.185)
@@ -108,7 +108,7 @@ def test_missing_template(tmp_path):
 
 def test_broken_template(tmp_path):
     broken = tmp_path / "template.tcl"
-    broken.write_text(TEMPLATE.read_text().replace("set ovphi::pmos_width  1.50", "set ovphi::pmos_width  1.00"))
+    broken.write_text(TEMPLATE.read_text().replace("set ovphi::pmos_width  1.06", "set ovphi::pmos_width  1.00"))
     with pytest.raises(template.TemplateError, match="wider than"):
         template.load(broken)
 

@@ -1,4 +1,4 @@
-// ADCL inverter with matched diodes: set while VPHI is high and the pull-up conducts, reset while VPHI is low and the pull-down conducts.
+// ADCL inverter, Y = !A, with diodes as wide as the logic device on their side.
 module ovphi__adcl_inv_1_matched (A, VPHI, Y, VPWR, VGND);
   input A;
   input VPHI;
@@ -6,6 +6,8 @@ module ovphi__adcl_inv_1_matched (A, VPHI, Y, VPWR, VGND);
   inout VPWR;
   inout VGND;
 
+  // set while VPHI is high and the pull-up conducts, reset while VPHI is low
+  // and the pull-down conducts, held otherwise
   always @* begin
     if (VPHI && !A)
       Y = 1'b1;

@@ -1,4 +1,4 @@
-// Filler, 2 sites.
+// Filler, two sites.
 module ovphi__fill_2 (VPWR, VGND);
   inout VPWR;
   inout VGND;

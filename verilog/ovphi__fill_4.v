@@ -1,4 +1,4 @@
-// Filler, 4 sites.
+// Filler, four sites.
 module ovphi__fill_4 (VPWR, VGND);
   inout VPWR;
   inout VGND;

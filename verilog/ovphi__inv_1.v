@@ -1,4 +1,4 @@
-// Static inverter from VPWR.
+// Static inverter from VPWR, Y = !A.
 module ovphi__inv_1 (A, Y, VPWR, VGND);
   input A;
   output Y;

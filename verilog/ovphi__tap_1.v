@@ -1,4 +1,4 @@
-// Well tap: n-well to VPWR, substrate to VGND.
+// Well tap, n-well to VPWR and substrate to VGND.
 module ovphi__tap_1 (VPWR, VGND);
   inout VPWR;
   inout VGND;

@@ -1,4 +1,4 @@
-// Tie cell: HI held at VPWR, LO held at VGND.
+// Tie cell, HI held at VPWR and LO at VGND.
 module ovphi__tie_1 (HI, LO, VPWR, VGND);
   output HI;
   output LO;

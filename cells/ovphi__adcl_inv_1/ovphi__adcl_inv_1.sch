@@ -45,6 +45,12 @@ N 480 140 620 140 {lab=VGND}
 N 620 -50 620 -20 {lab=VGND}
 N 620 -20 620 10 {lab=VGND}
 N 620 10 620 140 {lab=VGND}
+N 480 -460 620 -460 {lab=VPWR}
+N 620 -460 620 -280 {lab=VPWR}
+N 620 -280 620 -250 {lab=VPWR}
+N 620 -250 620 -220 {lab=VPWR}
+N 560 -250 580 -250 {lab=Y}
+N 560 -250 560 -160 {lab=Y}
 C {devices/ipin.sym} 300 -160 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} 300 -400 0 0 {name=p2 lab=VPHI}
 C {devices/opin.sym} 700 -160 0 0 {name=p3 lab=Y}
@@ -68,7 +74,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -220 0 0 {name=MP
-W=1.5
+W=0.55
 L=0.5
 nf=1
 mult=1
@@ -82,7 +88,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -100 0 0 {name=MN
-W=0.75
+W=0.42
 L=0.5
 nf=1
 mult=1
@@ -109,9 +115,9 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -20 0 0 {name=C0
-W=0.95
-L=3.4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -20 0 0 {name=C0N
+W=1.43
+L=4.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,5 +127,19 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -250 0 0 {name=C0P
+W=1.06
+L=4.85
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
 spiceprefix=X
 }

@@ -1,4 +1,12 @@
 source tech/template.tcl
-source tech/adcl_inv.tcl
+source tech/draw.tcl
+source cells/adcl_gate.tcl
 
-ovphi::adcl_inv ovphi__adcl_inv_1 0.42 0.42
+ovphi::adcl::inverter ovphi__adcl_inv_1 {
+    sites 17
+    pullup 0.55
+    pulldown 0.42
+    d1 0.42
+    d2 0.42
+    c0_length 4.85
+}

@@ -46,7 +46,7 @@ C {devices/iopin.sym} 300 -280 0 1 {name=p3 lab=VPWR}
 C {devices/iopin.sym} 300 -40 0 1 {name=p4 lab=VGND}
 C {devices/lab_wire.sym} 560 -160 0 0 {name=l1 sig_type=std_logic lab=middle}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -220 0 0 {name=MP1
-W=1.5
+W=1.06
 L=0.5
 nf=1
 mult=1
@@ -74,7 +74,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -220 0 0 {name=MP2
-W=1.5
+W=1.06
 L=0.5
 nf=1
 mult=2

@@ -1,81 +1,70 @@
 source tech/template.tcl
+source tech/draw.tcl
 
 set sites 7
-set width [ovphi::begin ovphi__buf_2 $sites]
+ovphi::begin ovphi__buf_2 $sites
 ovphi::frame
 
-# COLUMNS
-# Each zone holds one diffusion strip, ordered middle, A gate, supply, output
-# finger, X drain, output finger and supply.
+# DEVICES
+# Each zone holds one strip: middle, A gate, supply, output finger, X drain,
+# output finger, supply.
 set a_x [ovphi::track li1 1]
-lassign [ovphi::pin_point 4 5 $sites] x_x x_y
-set length 0.5
-set reach [expr {0.085 + 0.055}]
-set input_gate [expr {$a_x - $length / 2.0}]
-set middle_x [expr {$input_gate - $reach}]
-set supply_x [expr {$input_gate + $length + $reach}]
-set left_gate [expr {$supply_x + $reach}]
-set output_x [expr {$left_gate + $length + $reach}]
-set right_gate [expr {$output_x + $reach}]
-set far_supply_x [expr {$right_gate + $length + $reach}]
-set diff_left [expr {$middle_x - 0.085 - 0.06}]
-set diff_right [expr {$far_supply_x + 0.085 + 0.06}]
-set columns [list $middle_x $supply_x $output_x $far_supply_x]
-
-# PMOS
-set p_bottom $ovphi::edge(pdiff_bottom)
-set p_top [expr {$p_bottom + 1.5}]
-set p_middle [expr {($p_bottom + $p_top) / 2.0}]
-ovphi::rect mvpdiff $diff_left $p_bottom $diff_right $p_top
-foreach x $columns {
-    ovphi::contact_column mvpdc $x $p_middle 3
-}
-
-# NMOS
+set left [ovphi::draw::strip_left $a_x]
 set n_bottom $ovphi::edge(ndiff_bottom)
-set n_top [expr {$n_bottom + 0.75}]
-set n_middle [expr {($n_bottom + $n_top) / 2.0}]
-ovphi::rect mvndiff $diff_left $n_bottom $diff_right $n_top
-foreach x $columns {
-    ovphi::contact_column mvndc $x $n_middle 2
-}
+set p_bottom $ovphi::edge(pdiff_bottom)
+set n_width 0.75
+set p_width $ovphi::pmos_width
+set length $ovphi::rule(gate_length)
+set clip [ovphi::draw::rail_clip]
+set n [ovphi::draw::strip nmos $left $n_bottom 1 [lrepeat 3 [list $n_width $length]] $clip]
+set p [ovphi::draw::strip pmos $left $p_bottom 1 [lrepeat 3 [list $p_width $length]] $clip]
+lassign [dict get $n contacts] n_middle n_supply n_output n_far
+lassign [dict get $p contacts] p_middle p_supply p_output p_far
+lassign [dict get $n gates] input_gate left_gate right_gate
 
 # GATES
-set cap $ovphi::rule(poly_endcap)
+set bottom [ovphi::draw::cap $n_bottom 1]
+set top [ovphi::draw::cap [expr {$p_bottom + $p_width}] -1]
 foreach gate [list $input_gate $left_gate $right_gate] {
-    ovphi::rect poly $gate [expr {$n_bottom - $cap}] [expr {$gate + $length}] [expr {$p_top + $cap}]
+    ovphi::draw::gate [lindex $gate 0] [lindex $gate 1] $bottom $top
 }
 
 # INPUT
-# The A contact sits low in the gap, 0.19 um above the n-diffusion, leaving
-# room above it for the middle strip.
-lassign [ovphi::pin_point 1 4 $sites] a_x a_y
-set a_poly_y [expr {$n_top + 0.19 + 0.085}]
-ovphi::contact polycont $a_x $a_poly_y
-set a_pad [list [expr {$a_x - 0.085}] [expr {$a_poly_y - 0.165}] [expr {$a_x + 0.085}] [expr {$a_poly_y + 0.165}]]
-ovphi::rect li1 {*}$a_pad
+# The A contact sits low in the gap, leaving room above it for the middle
+# strip, and its pad runs down over the input gate to the next met1 track.
+set a_poly [ovphi::draw::poly_contact $a_x [ovphi::draw::above_ndiff [expr {$n_bottom + $n_width}]]]
+set a_pad [ovphi::draw::bounds $a_poly [ovphi::draw::pin_pad 1 3 $sites]]
+ovphi::draw::paint li1 {*}$a_pad
 
 # MIDDLE
-set strip_bottom [expr {[lindex $a_pad 3] + 0.17}]
-set strip_top [expr {$strip_bottom + 0.17}]
-set middle_gate_x [expr {$left_gate + $length / 2.0}]
-set middle_poly_y [expr {$p_bottom - 0.235 - 0.085}]
-ovphi::rect poly $left_gate [expr {$middle_poly_y - 0.165}] [expr {$right_gate + $length}] [expr {$middle_poly_y + 0.165}]
-ovphi::contact polycont $middle_gate_x $middle_poly_y
-ovphi::rect li1 [expr {$middle_gate_x - 0.085}] [expr {$middle_poly_y - 0.165}] [expr {$middle_gate_x + 0.085}] $strip_top
-ovphi::rect li1 [expr {$middle_x - 0.085}] $strip_bottom [expr {$middle_gate_x + 0.085}] $strip_top
-set column_bottom [expr {$n_middle - 0.17 - 0.085 - 0.08}]
-set column_top [expr {$p_middle + 0.34 + 0.085 + 0.08}]
-ovphi::rect li1 [expr {$middle_x - 0.085}] $column_bottom [expr {$middle_x + 0.085}] $column_top
+set space $ovphi::rule(li_space)
+set strip_bottom [expr {[lindex $a_pad 3] + $space}]
+set strip_top [expr {$strip_bottom + $ovphi::rule(li_width)}]
+set middle_gate_x [ovphi::draw::middle $left_gate]
+set middle_poly_y [ovphi::draw::below_pdiff $p_bottom]
+set pad_y [expr {$ovphi::rule(licon) / 2.0 + $ovphi::rule(poly_licon_y)}]
+ovphi::draw::paint poly [lindex $left_gate 0] [expr {$middle_poly_y - $pad_y}] [lindex $right_gate 1] [expr {$middle_poly_y + $pad_y}]
+set middle_pad [ovphi::draw::poly_contact $middle_gate_x $middle_poly_y]
+set half [expr {$ovphi::rule(li_width) / 2.0}]
+ovphi::draw::paint li1 [lindex $middle_pad 0] $strip_bottom [lindex $middle_pad 2] [lindex $middle_pad 3]
+ovphi::draw::paint li1 [expr {[lindex $n_middle 0] - $half}] $strip_bottom [lindex $middle_pad 2] $strip_top
+set low [lindex [ovphi::draw::contact_li $n_middle] 1]
+set high [lindex [ovphi::draw::contact_li $p_middle] 3]
+ovphi::draw::paint li1 [expr {[lindex $n_middle 0] - $half}] $low [expr {[lindex $n_middle 0] + $half}] $high
 
 # OUTPUT
-set x_strip [list [expr {$output_x - 0.085}] $column_bottom [expr {$x_x + 0.085}] $column_top]
-ovphi::rect li1 {*}$x_strip
+set x_x [ovphi::track li1 4]
+set low [lindex [ovphi::draw::contact_li $n_output] 1]
+set high [lindex [ovphi::draw::contact_li $p_output] 3]
+set x_strip [list [expr {[lindex $n_output 0] - $half}] $low [expr {$x_x + $half}] $high]
+ovphi::draw::paint li1 {*}$x_strip
 
 # SUPPLIES
-foreach x [list $supply_x $far_supply_x] {
-    ovphi::rect li1 [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$n_top - 0.04}]
-    ovphi::rect li1 [expr {$x - 0.085}] [expr {$p_bottom + 0.04}] [expr {$x + 0.085}] $ovphi::site_height
+foreach contact [list $n_supply $n_far] {
+    ovphi::draw::to_rail $contact VGND
+}
+foreach contact [list $p_supply $p_far] {
+    ovphi::draw::to_rail $contact VPWR
 }
 
 # PINS

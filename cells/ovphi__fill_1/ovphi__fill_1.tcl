@@ -1,6 +1,6 @@
 source tech/template.tcl
 
-ovphi::begin ovphi__fill_1 1
+ovphi::begin ovphi__fill_1 1 "CORE SPACER"
 ovphi::frame
 ovphi::rails_pins
 ovphi::finish ovphi__fill_1

@@ -28,7 +28,7 @@ C {devices/opin.sym} 560 -160 0 0 {name=p2 lab=Y}
 C {devices/iopin.sym} 300 -280 0 1 {name=p3 lab=VPWR}
 C {devices/iopin.sym} 300 -40 0 1 {name=p4 lab=VGND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -220 0 0 {name=MP
-W=1.5
+W=1.06
 L=0.5
 nf=1
 mult=1

@@ -1,60 +1,43 @@
 source tech/template.tcl
+source tech/draw.tcl
 
 set sites 3
-set width [ovphi::begin ovphi__inv_1 $sites]
+ovphi::begin ovphi__inv_1 $sites
 ovphi::frame
 
-# COLUMNS
+# DEVICES
 # The drain sits left of the Y track, because a contact on the track would
 # bring the diffusion within 0.1 um of the right edge.
-lassign [ovphi::pin_point 1 5 $sites] a_x a_y
-lassign [ovphi::pin_point 2 5 $sites] y_x y_y
-set length 0.5
-set reach [expr {0.085 + 0.055}]
-set gate [expr {$a_x - $length / 2.0}]
-set source_x [expr {$gate - $reach}]
-set drain_x [expr {$gate + $length + $reach}]
-set diff_left [expr {$source_x - 0.085 - 0.06}]
-set diff_right [expr {$drain_x + 0.085 + 0.06}]
-
-# PMOS
-set p_bottom $ovphi::edge(pdiff_bottom)
-set p_top [expr {$p_bottom + 1.5}]
-set p_middle [expr {($p_bottom + $p_top) / 2.0}]
-ovphi::rect mvpdiff $diff_left $p_bottom $diff_right $p_top
-foreach x [list $source_x $drain_x] {
-    ovphi::contact_column mvpdc $x $p_middle 3
-}
-
-# NMOS
+set a_x [ovphi::track li1 1]
+set left [ovphi::draw::strip_left $a_x]
 set n_bottom $ovphi::edge(ndiff_bottom)
-set n_top [expr {$n_bottom + 0.75}]
-set n_middle [expr {($n_bottom + $n_top) / 2.0}]
-ovphi::rect mvndiff $diff_left $n_bottom $diff_right $n_top
-foreach x [list $source_x $drain_x] {
-    ovphi::contact_column mvndc $x $n_middle 2
-}
+set p_bottom $ovphi::edge(pdiff_bottom)
+set n_width 0.75
+set p_width $ovphi::pmos_width
+set clip [ovphi::draw::rail_clip]
+set n [ovphi::draw::strip nmos $left $n_bottom 1 [list [list $n_width $ovphi::rule(gate_length)]] $clip]
+set p [ovphi::draw::strip pmos $left $p_bottom 1 [list [list $p_width $ovphi::rule(gate_length)]] $clip]
+lassign [dict get $n contacts] n_source n_drain
+lassign [dict get $p contacts] p_source p_drain
 
 # GATE
-set cap $ovphi::rule(poly_endcap)
-ovphi::rect poly $gate [expr {$n_bottom - $cap}] [expr {$gate + $length}] [expr {$p_top + $cap}]
-# The poly contact drops below the pin row where it would come within 0.235 um
-# of the p-diffusion.
-set poly_y [expr {min($a_y, $p_bottom - 0.235 - 0.085)}]
-ovphi::contact polycont $a_x $poly_y
-set a_pad [list [expr {$a_x - 0.085}] [expr {$poly_y - 0.165}] [expr {$a_x + 0.085}] [expr {$poly_y + 0.165}]]
-ovphi::rect li1 {*}$a_pad
+lassign [lindex [dict get $n gates] 0] gate_left gate_right
+ovphi::draw::gate $gate_left $gate_right [ovphi::draw::cap $n_bottom 1] [ovphi::draw::cap [expr {$p_bottom + $p_width}] -1]
+set poly_pad [ovphi::draw::poly_contact $a_x [ovphi::draw::below_pdiff $p_bottom]]
+set a_pad [ovphi::draw::bounds $poly_pad [ovphi::draw::pin_pad 1 5 $sites]]
+ovphi::draw::paint li1 {*}$a_pad
 
 # OUTPUT
-# The strip stops at the top contact, 0.17 um short of the VPWR rail.
-set y_bottom [expr {$n_middle - 0.17 - 0.085 - 0.08}]
-set y_top [expr {$p_middle + 0.34 + 0.085 + 0.08}]
-set y_strip [list [expr {$drain_x - 0.085}] $y_bottom [expr {$y_x + 0.085}] $y_top]
-ovphi::rect li1 {*}$y_strip
+set y_x [ovphi::track li1 2]
+set low [lindex [ovphi::draw::contact_li $n_drain] 1]
+set high [lindex [ovphi::draw::contact_li $p_drain] 3]
+set half [expr {$ovphi::rule(li_width) / 2.0}]
+set y_strip [list [expr {[lindex $n_drain 0] - $half}] $low [expr {$y_x + $half}] $high]
+ovphi::draw::paint li1 {*}$y_strip
 
 # SUPPLIES
-ovphi::rect li1 [expr {$source_x - 0.085}] 0 [expr {$source_x + 0.085}] [expr {$n_top - 0.04}]
-ovphi::rect li1 [expr {$source_x - 0.085}] [expr {$p_bottom + 0.04}] [expr {$source_x + 0.085}] $ovphi::site_height
+ovphi::draw::to_rail $n_source VGND
+ovphi::draw::to_rail $p_source VPWR
 
 # PINS
 ovphi::pin A li1 {*}$a_pad input signal

@@ -1,75 +1,67 @@
 source tech/template.tcl
+source tech/draw.tcl
 
 set sites 3
-set width [ovphi::begin ovphi__tie_1 $sites]
+ovphi::begin ovphi__tie_1 $sites
 ovphi::frame
 
-proc pad {x y} {
-    return [list [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]]
-}
-
-# COLUMNS
-lassign [ovphi::pin_point 1 3 $sites] hi_x hi_y
-lassign [ovphi::pin_point 1 5 $sites] lo_x lo_y
-set length 0.5
-set reach [expr {0.085 + 0.055}]
-set gate [expr {$hi_x - $length / 2.0}]
-set left_x [expr {$gate - $reach}]
-set right_x [expr {$gate + $length + $reach}]
-set diff_left [expr {$left_x - 0.085 - 0.06}]
-set diff_right [expr {$right_x + 0.085 + 0.06}]
-set cap $ovphi::rule(poly_endcap)
-
-# PMOS
-set p_bottom $ovphi::edge(pdiff_bottom)
-set p_top [expr {$p_bottom + 0.75}]
-set p_middle [expr {($p_bottom + $p_top) / 2.0}]
-ovphi::rect mvpdiff $diff_left $p_bottom $diff_right $p_top
-foreach x [list $left_x $right_x] {
-    ovphi::contact_column mvpdc $x $p_middle 2
-}
-
-# NMOS
+# DEVICES
+# The pMOS drain is on the left and the nMOS drain on the right, so that HI
+# and LO never cross on li1.  The nMOS sits at the bottom of its zone to make
+# room for the two gate contacts.
+set gate_x [ovphi::track li1 1]
+set left [ovphi::draw::strip_left $gate_x]
 set n_bottom $ovphi::edge(ndiff_bottom)
-set n_top [expr {$n_bottom + 0.42}]
-set n_middle [expr {($n_bottom + $n_top) / 2.0}]
-ovphi::rect mvndiff $diff_left $n_bottom $diff_right $n_top
-foreach x [list $left_x $right_x] {
-    ovphi::contact mvndc $x $n_middle
-}
+set p_bottom $ovphi::edge(pdiff_bottom)
+set n_width $ovphi::rule(device_width)
+set p_width 0.75
+set length $ovphi::rule(gate_length)
+set clip [ovphi::draw::rail_clip]
+set n [ovphi::draw::strip nmos $left $n_bottom 1 [list [list $n_width $length]] $clip]
+set p [ovphi::draw::strip pmos $left $p_bottom 1 [list [list $p_width $length]] $clip]
+lassign [dict get $n contacts] n_source n_drain
+lassign [dict get $p contacts] p_drain p_source
+lassign [lindex [dict get $n gates] 0] gate_left gate_right
 
 # GATES
-# Both gate contacts sit between the zones, the pMOS one 0.235 um below the
-# pMOS zone and the nMOS one 0.19 um above its diffusion.  The nMOS is placed
-# at the bottom of its zone to make room for the pair.
-set n_poly_y [expr {max($hi_y, $n_top + 0.19 + 0.085)}]
-set p_poly_y [expr {min($lo_y, $p_bottom - 0.235 - 0.085)}]
-ovphi::rect poly $gate [expr {$n_bottom - $cap}] [expr {$gate + $length}] [expr {$n_poly_y + 0.165}]
-ovphi::rect poly $gate [expr {$p_poly_y - 0.165}] [expr {$gate + $length}] [expr {$p_top + $cap}]
-ovphi::contact polycont $hi_x $n_poly_y
-ovphi::contact polycont $lo_x $p_poly_y
+set half [expr {$ovphi::rule(li_width) / 2.0}]
+set space $ovphi::rule(li_space)
+set hi_pad [ovphi::draw::pin_pad 1 3 $sites]
+set n_poly_y [expr {[lindex $hi_pad 1] + $ovphi::rule(licon) / 2.0 + $ovphi::rule(li_licon)}]
+set n_poly_y [expr {max($n_poly_y, [ovphi::draw::above_ndiff [expr {$n_bottom + $n_width}]])}]
+set power_bottom [lindex [ovphi::draw::to_rail $p_source VPWR] 1]
+set li_pad [expr {$ovphi::rule(licon) / 2.0 + $ovphi::rule(li_licon)}]
+set p_poly_y [expr {min([ovphi::draw::below_pdiff $p_bottom], $power_bottom - $space - $li_pad)}]
+ovphi::draw::gate $gate_left $gate_right [ovphi::draw::cap $n_bottom 1] $n_poly_y
+ovphi::draw::gate $gate_left $gate_right $p_poly_y [ovphi::draw::cap [expr {$p_bottom + $p_width}] -1]
+set hi_poly [ovphi::draw::poly_contact $gate_x $n_poly_y]
+set lo_poly [ovphi::draw::poly_contact $gate_x $p_poly_y]
 
 # HI
-# The pMOS drain is on the left, so that HI and LO never cross on li1.
-set hi_pad [pad $hi_x $n_poly_y]
-ovphi::rect li1 {*}$hi_pad
-set hi_link_bottom [expr {[lindex $hi_pad 3] - 0.17}]
-ovphi::rect li1 [expr {$left_x - 0.085}] $hi_link_bottom [lindex $hi_pad 2] [lindex $hi_pad 3]
-ovphi::rect li1 [expr {$left_x - 0.085}] $hi_link_bottom [expr {$left_x + 0.085}] [expr {$p_middle + 0.17 + 0.085 + 0.08}]
+# A bar left of the pad, clear of the VGND column below it, runs up to the
+# pMOS drain.
+set hi_pad [ovphi::draw::bounds $hi_pad $hi_poly]
+ovphi::draw::paint li1 {*}$hi_pad
+set ground_top [lindex [ovphi::draw::to_rail $n_source VGND] 3]
+set bar_bottom [expr {max([lindex $hi_pad 1], $ground_top + $space)}]
+set drain_x [lindex $p_drain 0]
+ovphi::draw::paint li1 [expr {$drain_x - $half}] $bar_bottom [lindex $hi_pad 2] [expr {$bar_bottom + $ovphi::rule(li_width)}]
+set drain_top [lindex [ovphi::draw::contact_li $p_drain] 3]
+ovphi::draw::paint li1 [expr {$drain_x - $half}] $bar_bottom [expr {$drain_x + $half}] $drain_top
 
 # LO
-set lo_pad [pad $lo_x $p_poly_y]
-ovphi::rect li1 {*}$lo_pad
-ovphi::rect li1 [lindex $lo_pad 0] [lindex $lo_pad 1] [expr {$right_x + 0.085}] [lindex $lo_pad 3]
-ovphi::rect li1 [expr {$right_x - 0.085}] [expr {$n_middle - 0.165}] [expr {$right_x + 0.085}] [lindex $lo_pad 3]
-
-# SUPPLIES
-ovphi::rect li1 [expr {$left_x - 0.085}] 0 [expr {$left_x + 0.085}] [expr {$n_middle + 0.165}]
-ovphi::rect li1 [expr {$right_x - 0.085}] [expr {$p_middle - 0.17 - 0.165}] [expr {$right_x + 0.085}] $ovphi::site_height
+# The nMOS drain column reaches the LO track and rises to the pMOS gate
+# contact, which sits low enough to clear the VPWR column above.
+set lo_x [ovphi::track li1 2]
+set lo_bottom [lindex [ovphi::draw::contact_li $n_drain] 1]
+set lo_top [lindex $lo_poly 3]
+set lo_column [list [expr {[lindex $n_drain 0] - $half}] $lo_bottom [expr {$lo_x + $half}] $lo_top]
+ovphi::draw::paint li1 {*}$lo_column
+ovphi::draw::paint li1 [lindex $lo_poly 0] [lindex $lo_poly 1] [lindex $lo_column 2] [lindex $lo_poly 3]
 
 # PINS
 ovphi::pin HI li1 {*}$hi_pad output signal
-ovphi::pin LO li1 {*}$lo_pad output signal
+ovphi::pin LO li1 {*}$lo_column output signal
 ovphi::rails_pins
 
 ovphi::finish ovphi__tie_1

@@ -22,13 +22,12 @@ RUNS = ROOT / "build" / "sizing"
 
 SITE_WIDTH = 0.48
 NMOS_ZONE_MAX = 1.43        # widest device that the nMOS zone may hold
-LOGIC_LENGTH = 0.5
 MINIMUM_WIDTH = 0.42
 OXIDE_FF_PER_UM2 = 2.977    # 3.9 eps0 / toxe, toxe 11.6 nm in the g5v0d10v5 models
 
 # DRAWING ESTIMATE, after the strips of tech/adcl_inv.tcl
 END_REGION = 0.265          # diffusion end, contact and contact to gate
-BETWEEN_GATES = 0.28        # shared contact between two gates
+LOGIC_END = 2.285           # diffusion end past the Y contact on li1 track 4 (cells/adcl_gate.tcl)
 DIFF_SPACE = 0.30           # MV diffusion to MV diffusion
 EDGE = 0.15                 # half the diffusion spacing to the cell edge
 
@@ -127,8 +126,7 @@ def zones(edges=None):
 
 
 def row_length(c0_length):
-    logic = END_REGION + LOGIC_LENGTH + BETWEEN_GATES + LOGIC_LENGTH + END_REGION
-    return EDGE + logic + DIFF_SPACE + END_REGION + c0_length + END_REGION + EDGE
+    return LOGIC_END + DIFF_SPACE + END_REGION + c0_length + END_REGION + EDGE
 
 
 def fits(point, zone_heights):
@@ -523,7 +521,7 @@ def render(study, command, revision):
         "Energy is the cell's own VPHI plus VPWR energy per output cycle at tau 1 us.",
         "",
         f"Run: `{command}` at {revision}, one ngspice session per corner and circuit. "
-        "Widths in sites are estimated from the strips of tech/adcl_inv.tcl (contacts, gates, diffusion "
+        "Widths in sites are estimated from the strips of the layout generator (contacts, gates, diffusion "
         "spacing, edge margins) with C0 as one gate in each zone; the drawn cell decides.",
         "",
         zone_note(study.get("zones") or zones()),

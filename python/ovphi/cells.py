@@ -1,0 +1,122 @@
+import argparse
+import pathlib
+import re
+import sys
+import tomllib
+
+from ovphi import template
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "ovphi.toml"
+BEGIN = "<!-- cell table: written by `make readme` from signoff/ovphi.toml -->"
+END = "<!-- end of cell table -->"
+NAME = re.compile(r"ovphi__[a-z0-9]+(_[a-z0-9]+)*")
+
+
+class CellError(Exception):
+    pass
+
+
+def names(path=CONFIG):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CellError(f"cells: {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"cells: {path} is not TOML ({error})")
+    found = data.get("library", {}).get("cells")
+    if not isinstance(found, list) or not found:
+        raise CellError(f"cells: {path} has no [library] cells list")
+    seen = set()
+    for name in found:
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise CellError(f"cells: {name!r} in {path} is not an ovphi__ cell name")
+        if name in seen:
+            raise CellError(f"cells: {name} is listed twice in {path}")
+        seen.add(name)
+    return found
+
+
+# VIEWS
+def ports(cell, root=ROOT):
+    path = pathlib.Path(root) / "cells" / cell / f"{cell}.sym"
+    if not path.is_file():
+        raise CellError(f"cells: {path} is missing")
+    found = re.findall(r"^B 5 .*\{name=(\S+) dir=(\w+)\}", path.read_text(), flags=re.M)
+    if not found:
+        raise CellError(f"cells: {path} has no pins")
+    return found
+
+
+def description(cell, root=ROOT):
+    path = pathlib.Path(root) / "verilog" / f"{cell}.v"
+    if not path.is_file():
+        raise CellError(f"cells: {path} is missing")
+    first = path.read_text().splitlines()[0] if path.read_text() else ""
+    if not first.startswith("// ") or len(first) < 5:
+        raise CellError(f"cells: {path} does not begin with a one-line description")
+    return first[3:].strip()
+
+
+def sites(cell, site_width, root=ROOT):
+    path = pathlib.Path(root) / "lef" / f"{cell}.lef"
+    if not path.is_file():
+        raise CellError(f"cells: {path} is missing")
+    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), flags=re.M)
+    if len(found) != 1:
+        raise CellError(f"cells: {path} has {len(found)} SIZE lines, not one")
+    count = float(found[0][0]) / site_width
+    if abs(count - round(count)) > 1e-6:
+        raise CellError(f"cells: {cell} is {found[0][0]} um wide, not a whole number of sites")
+    return int(round(count))
+
+
+# README
+def table(cells, site_width, root=ROOT):
+    lines = ["| cell | description | ports | sites |", "|---|---|---|---|"]
+    for cell in cells:
+        pins = ", ".join(name for name, _ in ports(cell, root))
+        lines.append(f"| {cell} | {description(cell, root)} | {pins} | {sites(cell, site_width, root)} |")
+    return "\n".join(lines)
+
+
+def replace_table(readme, text):
+    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
+        raise CellError("cells: README needs exactly one pair of cell table markers")
+    head, rest = readme.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{text}\n{END}{tail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ovphi.cells")
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--readme", help="README whose cell table is renewed")
+    parser.add_argument("--check", action="store_true", help="fail if the README table is stale")
+    args = parser.parse_args(argv)
+    try:
+        cells = names(args.config)
+        if not args.readme:
+            print(" ".join(cells))
+            return 0
+        site_width = template.load()["value"]["site_width"]
+        path = pathlib.Path(args.readme)
+        if not path.is_file():
+            raise CellError(f"cells: {path} is missing")
+        old = path.read_text()
+        new = replace_table(old, table(cells, site_width))
+        if args.check:
+            if new != old:
+                print(f"cells: the cell table in {path} is stale; run make readme", file=sys.stderr)
+                return 1
+            return 0
+        path.write_text(new)
+        return 0
+    except (CellError, template.TemplateError) as error:
+        print(error, file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -27,17 +27,23 @@ The specification's ADCL rows are ngspice decks in benches/, which `signoff run`
 
 ## Cells
 
-| cell | kind | function | ports |
-|---|---|---|---|
-| ovphi__adcl_inv_1 | ADCL, minimum diodes | Y = !A | A, VPHI, Y, VPWR, VGND |
-| ovphi__adcl_inv_1_matched | ADCL, diodes as wide as the logic device on their side | Y = !A | A, VPHI, Y, VPWR, VGND |
-| ovphi__inv_1 | static, from VPWR | Y = !A | A, Y, VPWR, VGND |
-| ovphi__buf_2 | static, from VPWR, twice the output drive | X = A | A, X, VPWR, VGND |
-| ovphi__tie_1 | static constants | HI = 1, LO = 0 | HI, LO, VPWR, VGND |
-| ovphi__tap_1 | well tap | n-well to VPWR, substrate to VGND | VPWR, VGND |
-| ovphi__fill_1, ovphi__fill_2, ovphi__fill_4 | filler, 1, 2 and 4 sites | none | VPWR, VGND |
+The cell list is `[library] cells` in signoff/ovphi.toml, which the Makefile, the tests and the table below read. Each description is the first line of the cell's Verilog model, and the ports are in the order of its symbol.
 
-In ADCL cells VPWR only biases the n-well and VGND only biases the substrate and holds C0. VPHI is a met2 strap, LEF USE CLOCK.
+<!-- cell table: written by `make readme` from signoff/ovphi.toml -->
+| cell | description | ports | sites |
+|---|---|---|---|
+| ovphi__adcl_inv_1 | ADCL inverter, Y = !A, with minimum diodes. | A, VPHI, Y, VPWR, VGND | 17 |
+| ovphi__adcl_inv_1_matched | ADCL inverter, Y = !A, with diodes as wide as the logic device on their side. | A, VPHI, Y, VPWR, VGND | 17 |
+| ovphi__inv_1 | Static inverter from VPWR, Y = !A. | A, Y, VPWR, VGND | 3 |
+| ovphi__buf_2 | Static buffer from VPWR, X = A, twice the output drive. | A, X, VPWR, VGND | 7 |
+| ovphi__tie_1 | Tie cell, HI held at VPWR and LO at VGND. | HI, LO, VPWR, VGND | 3 |
+| ovphi__tap_1 | Well tap, n-well to VPWR and substrate to VGND. | VPWR, VGND | 2 |
+| ovphi__fill_1 | Filler, one site. | VPWR, VGND | 1 |
+| ovphi__fill_2 | Filler, two sites. | VPWR, VGND | 2 |
+| ovphi__fill_4 | Filler, four sites. | VPWR, VGND | 4 |
+<!-- end of cell table -->
+
+An ADCL cell takes all of its logic current from VPHI and returns it there. It touches the rails in one way only, through C0, whose nMOS half (gate on Y, source, drain and body on VGND) holds a high and whose pMOS half (gate on Y, source, drain and body on VPWR) holds a low. A MOS capacitor is large only while its channel is inverted, so one half alone would lose most of its capacitance over part of the swing. C0 cannot return to VPHI, which would couple the ramp into the held output. Both rails are AC ground for C0, and no net charge flows through either over a whole cycle. Otherwise VPWR only biases the n-well and VGND the substrate. VPHI is a met2 strap, LEF USE CLOCK.
 
 ## Template
 
@@ -50,13 +56,13 @@ Every value below is the one the layouts use. The row cells are tapless and abut
 | rails | VGND and VPWR on li1 and met1, 0.48 wide, centred on the bottom and top edges |
 | signal pins | li1, on a li1 x track crossed by a met1 y track, never on the VPHI column |
 | tracks (pitch, offset) | li1 0.48 / 0.24, met1 0.37 / 0.185, met2 0.48 / 0.24, met3 0.74 / 0.37, met4 0.96 / 0.48, met5 3.33 / 1.665 |
-| n-well | 2.005 to 4.165 |
+| n-well | 2.445 to 4.165 |
 | hvi | -0.350 to 4.165 |
-| nMOS diffusion | 0.675 to 1.665 |
-| pMOS diffusion | 2.335 to 3.835 |
-| nsdm | 0.550 to 1.790 |
-| psdm | 2.210 to 4.260, and 0.000 to 0.430 |
-| hvntm | 0.490 to 1.850 |
+| nMOS diffusion | 0.675 to 2.105 |
+| pMOS diffusion | 2.775 to 3.835 |
+| nsdm | 0.550 to 2.230 |
+| psdm | 2.650 to 4.260, and 0.000 to 0.430 |
+| hvntm | 0.490 to 2.290 |
 | tap_1 p-tap / n-tap | 0.135 to 0.305 / 3.345 to 3.755 |
 | tap spacing | every cell within 15 um of a tap_1 |
 | VPHI strap | met2, 0.28 wide on x = 0.24, y = 0.62 to 3.45 |
