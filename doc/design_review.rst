@@ -16,12 +16,12 @@ The table holds every case found against the plan by the first review, the secon
      - Two ADCL gates on one VPHI with the first gate's input moved every half period. The second gate's pMOS gate and source both ride VPHI less a diode drop, so it never conducts and its output peaks near 0.5 V.
      - high
      - Each node holds through the half after the one in which it settles. A value lasts three half periods and a dual-rail operation takes three VPHI periods.
-     - spec rows ``cascade_low`` and ``cascade_high`` from ``benches/cascade.sp``, whose data holds three half periods; pending ``ovphi:spec:cascade_low``, ``ovphi:spec:cascade_high``, ``project:bench:dual_rail_cascade``, ``project:block:generator``
+     - spec rows ``cascade_low`` and ``cascade_high`` from ``benches/cascade.sp``, whose data holds three half periods; pending ``project:bench:dual_rail_cascade``, ``project:block:generator``
    * - 2
      - A held output under a switching fanout of four moves far past the swing row (0.70 V to 1.81 V low, 4.13 V to 3.28 V high) because the fanout's channels couple into it, and an nMOS C0 gives about half its capacitance near 0 V.
      - high
-     - C0, the logic pMOS width and the Liberty fanout limit are set together from a fanout bench that measures the held low and the held high. The first cells carry an nMOS C0 of one gate W 0.95 L 3.4 (3.23 um2); it is not final.
-     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, the sizing study ``python/ovphi/sizing.py``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high`` and ``project:c0:whole_swing``
+     - C0, the logic pMOS width and the Liberty fanout limit are set together from a fanout bench that measures the held low and the held high. The redrawn inverters carry C0 halves of W 1.43 L 4.85 (nMOS) and W 1.06 L 4.85 (pMOS), 12.1 um2 of gate in all.
+     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, met at both corners in ``doc/results/adcl_inv.md``, and the sizing study ``python/ovphi/sizing.py``
    * - 3
      - The energy row compared adcl_inv_1 with an inv_1 driven by a 1 ns edge, about 70% of whose energy was crowbar current. Against an inv_1 driven by an inv_1 the ratio was 0.9 to 1.0.
      - high
@@ -55,7 +55,7 @@ The table holds every case found against the plan by the first review, the secon
    * - 9
      - The nMOS zone of a 4.07 um row cannot hold a 1.5 um C0.
      - low
-     - No device in the nMOS zone is wider than the zone. Our template gives 0.99 um (0.675 to 1.665 um) once the hvntm band keeps 0.185 um off the tap's p-tap; ``ovphi::derive`` refuses a zone over 1.43 um or under 0.42 um.
+     - No device in the nMOS zone is wider than the zone. The template now gives it the full 1.43 um (0.675 to 2.105 um) by narrowing the pMOS zone to 1.06 um; ``ovphi::derive`` refuses a zone over 1.43 um or under 0.42 um.
      - ``tests/test_template.py::test_nmos_zone_limit``; pending ``project:study:diode_size``
    * - 10
      - Block pairs are routed with no matching. 20 um more wire on one rail adds about 3 fF to a 20 fF node, so an operation that charges that rail draws about 15% more, and the block bench compares only logic values.
@@ -76,12 +76,12 @@ The table holds every case found against the plan by the first review, the secon
      - Swing, cascade and hold limits name no tau, while Liberty offers tau up to 4 us. Leakage that moves a held low by 4.5% in 2 us moves it by about 18% in 8 us.
      - medium
      - The swing, cascade and C0 hold limits apply at every tau that Liberty offers. The library is offered for tau from 1 to 4 us only (row 25), and the swing and cascade rows run at 1, 2 and 4 us.
-     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high``, ``ovphi:spec:cascade_low`` and ``ovphi:spec:cascade_high``. The C0 leakage limit (5% over two half periods at ss) has no bench yet: pending ``project:bench:c0_leakage``.
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, met on the redrawn cells. The C0 leakage limit (5% over two half periods at ss) has no bench yet: pending ``project:bench:c0_leakage``.
    * - 14
      - A fanout of four xor2 loads couples eight gates to the node, since each input rail feeds both rail gates, so the held-low lift nearly doubles past 1.2 V.
      - medium
      - The swing bench loads each cell with four fanout units of the library's most heavily coupling ADCL input pin, and each pin's Liberty fanout_load counts its coupled gates. Today that pin is A of adcl_inv_1. Both inverters share their logic widths, so the input of either is one unit.
-     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, and pending ``ovphi:spec:swing_low`` and ``ovphi:spec:swing_high``. The dual-rail loads come with pending ``project:cell:adcl_xor2_1``, and fanout_load with pending ``ovphi:liberty``.
+     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, met on the redrawn cells. The dual-rail loads come with pending ``project:cell:adcl_xor2_1``, and fanout_load with pending ``ovphi:liberty``.
    * - 15
      - Taps centred on the rails crossed into the flipped row, whose implant bands and taps sit at any x: the abutment array showed psdm over an n-tap, tap-to-tap spacing and nsdm corner touches.
      - high
@@ -95,28 +95,28 @@ The table holds every case found against the plan by the first review, the secon
    * - 17
      - A 1.5 um pMOS filling a pMOS zone that reached 0.15 um below the top edge put its gate end cap 0.04 um from the gates of the flipped row above, and the n-well overlapped the p-diffusion by only 0.165 um.
      - high
-     - The pMOS zone keeps an end cap plus half the poly spacing (0.235 um) from the top edge, and the n-well runs 0.33 um past the zone. The nMOS zone shrank to 0.99 um, so C0 became one gate of W 0.95 L 3.4.
+     - The pMOS zone keeps an end cap plus half the poly spacing (0.235 um) from the top edge, and the n-well runs 0.33 um past the zone. The nMOS zone shrank to 0.99 um, so C0 became one gate of W 0.95 L 3.4. The redraw gave the nMOS zone 0.44 um of the pMOS zone, which keeps the same margins at the top edge.
      - ``signoff`` abutment and drc; ``tests/test_template.py::test_edges_follow_rules``
    * - 18
      - On the first extracted adcl_inv_1 (C0 one nMOS gate of W 0.95 L 3.4, logic 1.5 / 0.75) with four adcl_inv_1 loads switching at tt and tau 1 us, a held low climbs from 0.72 V to 1.80 V and a held high drops by 0.85 V. With the loads idle the node moves about 30 mV. The energy is 2.3 times Q (VD1 + VD2), and a quarter of it goes to recharging the sagged high.
      - high
      - The logic devices start at the minimum width, and C0 is split into an nMOS half and a pMOS half. The swing and cascade rows are locked at three values of tau.
-     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high``, ``ovphi:spec:cascade_low``, ``ovphi:spec:cascade_high`` and ``project:layout:adcl_inv_sizes``
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, met at both corners on the redrawn cells (``doc/results/adcl_inv.md``)
    * - 19
      - C0 fixes the cell at 14 sites while 75 to 83% of the pMOS zone holds no diffusion, so the variant with minimum diodes is no smaller. D1 takes VPHI at the far end of the pMOS row through a met1 bar over 3.7 um that blocks two met1 tracks. A and Y have a single access point each, and with mirrored neighbours the router shorted and detoured.
      - high
      - The pMOS half of C0 fills the pMOS zone, and VPHI is placed beside its strap. Every signal pin covers two or more track crossings. tap_1 is CORE WELLTAP and the fillers are CORE SPACER.
-     - pending ``project:layout:adcl_inv_sizes``, ``project:layout:pin_access``, ``project:lef:classes``, ``project:study:diode_size`` and ``ovphi:routed``
+     - ``tests/test_access.py`` (two crossings for every signal pin, no in-cell met1 over 1 um), the LEF classes in ``lef/``, and pending ``project:study:diode_size`` and ``ovphi:routed``
    * - 20
      - In a schematic run at tt, a minimum cell with both C0 halves at W 0.95 L 3.4 under four minimum loads keeps its low at 1.04 V, but its high falls from 4.17 V to 3.77 V, 27 mV beyond the limit. VD1 uses 0.83 V of the 1.2 V allowance, and at a high the pMOS half sits near its threshold.
      - high
      - Each half is sized on the level it holds (the nMOS half on the held high, the pMOS half on the held low). The estimate of 10 sites is dropped and about 12 sites are expected, which row 25 shows to be too few. The template may give height to the nMOS zone.
-     - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high`` and ``project:layout:adcl_inv_sizes``
+     - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, met at both corners on the redrawn cells (``doc/results/adcl_inv.md``)
    * - 21
      - At the first logic widths (1.5 / 0.75) the input of the matched variant couples more than any other in the library. Used as the swing row's load it makes every cell fail, the matched one too (1.44 V low, 3.56 V high).
      - high
      - The two variants have the same logic widths and C0, and only the diode width differs. Each input pin's Liberty fanout_load is its coupling gate area counted in units of the input of adcl_inv_1, and every output has max_fanout 4. The swing bench loads each cell with four or more units of the heaviest pin.
-     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, the sizing study ``python/ovphi/sizing.py``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high``, ``project:layout:adcl_inv_sizes`` and ``ovphi:liberty``
+     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, the sizing study ``python/ovphi/sizing.py``, met on the redrawn cells, and pending ``ovphi:liberty``
    * - 22
      - In the falling half of the dual-rail all-1 spacer every fanout rail discharges with its nMOS conducting, and an xor2 input drives an nMOS in both rail gates (0.42 um2 at minimum). That input couples more than the one that already failed in row 21.
      - high
@@ -131,9 +131,29 @@ The table holds every case found against the plan by the first review, the secon
      - The pMOS half of C0 moves about 33 fC per transition through VPWR, although the rails are meant to carry only well bias and the static cells.
      - low
      - This is a deliberate exception. Both rails are AC ground for C0 and carry no net charge over a cycle, and energy is integrated over whole cycles from every supply.
-     - spec rows ``adiabatic_gain`` and ``against_static`` from ``benches/energy.sp``, which integrates the cell's VPHI and VPWR energy over whole cycles, and pending ``project:layout:adcl_inv_sizes`` until a pMOS half is drawn
+     - spec rows ``adiabatic_gain`` and ``against_static`` from ``benches/energy.sp``, which integrates the cell's VPHI and VPWR energy over whole cycles, on the redrawn cells whose pMOS half is drawn
    * - 25
      - At tau 0.25 us VD1 reaches 0.98 V at tt, which leaves a held high only 0.22 V to sag. With minimum logic and diodes under four minimum loads the nMOS half of C0 needed L 10 um (27 sites), against L 4.5 um (16 sites) at 1 us and L 3.4 um (14 sites) at 4 us. At 12 sites the held high falls short by 50 to 150 mV at tt at every tau.
      - high
      - The library is offered for tau from 1 to 4 us, and the Liberty tables and the locked rows index tau at 1, 2 and 4 us. The area goal becomes whatever the swing rows allow, and the diode-size study reports that C0 sets the width rather than the diodes.
-     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, and pending ``ovphi:spec:swing_low``, ``ovphi:spec:swing_high``, ``ovphi:spec:cascade_low``, ``ovphi:spec:cascade_high``, ``project:layout:adcl_inv_sizes``, ``project:study:diode_size`` and ``ovphi:liberty``
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, met on the redrawn cells, and pending ``project:study:diode_size`` and ``ovphi:liberty``
+   * - 26
+     - The first redraw passed the swing rows on the schematic (1.157 V high drop at 16 sites, tt, tau 1 us) and missed them after extraction (1.256 V at 15 sites). Each load couples A to its own Y by 0.09 to 0.17 fF and to its inner nodes by about 0.05 fF each, and the loads' outputs fall while the driver holds its high. Removing those capacitors alone from the extracted netlist of the 16-site cell moved the high drop by 44 mV.
+     - high
+     - The A pad spans two met1 tracks in the gap and no more, and the A gate column narrows to a contact pad's width between its end caps, which took the drop from 1.256 V to 1.222 V at 15 sites. The Y contacts were then put on their track, 0.145 um from the logic gate, which held the drop at 16 sites with 0.1 um less C0. At 16 sites (C0 L 4.4) the rows passed by 1.9 mV (swing) and 1.2 mV (cascade), so the cells are drawn at 17 sites (C0 L 4.85) with 20 mV of room.
+     - spec rows ``swing_high`` and ``cascade_high``; ``doc/results/adcl_inv.md``
+   * - 27
+     - signoff's logic check steps VPHI in one edge and gives each vector 6 ns without a Liberty. The redrawn inverter charges about 43 fF through D1 and MP and reached 3.0 V of the 3.8 V it needs in 5.4 ns at tt.
+     - low
+     - The ADCL cells' [[cell]] entries set ``step_ns = 100``. In use VPHI ramps for 1 us or more, so a cell that settles in 100 ns is not slow.
+     - signoff logic on both inverters at both corners
+   * - 28
+     - The pMOS zone gave 0.44 um to the nMOS zone, so the pMOS of inv_1 and buf_2 shrank from 1.5 um to 1.06 um, a third less drive from VPWR, to keep both cells at 3 and 7 sites.
+     - low
+     - Static cells drive ADCL inputs whose windows last a quarter of tau or more. Their delays and slews are characterised on the drawn cells.
+     - pending ``project:characterisation``
+   * - 29
+     - With the C0 that holds the swing rows (12.1 um2 of gate against 3.2) the inverter takes 404 fJ a cycle at tt against 369 fJ for inv_1 driven by inv_1, so ``against_static`` (at most 0.6) is missed at 1.10 (tt) and 1.17 (ss). The charge Q = 144 fC passes the diodes every cycle.
+     - medium
+     - The swing rows are binding and ``against_static`` is a stretch row. Less C0 lowers the energy but breaks the held high. The diode-size study reports energy against area for both variants.
+     - spec row ``against_static`` from ``benches/energy.sp``; pending ``project:stretch:against_static`` and ``project:study:diode_size``

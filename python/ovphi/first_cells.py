@@ -4,7 +4,8 @@ import pathlib
 import re
 import subprocess
 import sys
-import tomllib
+
+from ovphi import cells
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SITE_WIDTH = 0.48
@@ -87,9 +88,12 @@ def main(argv=None):
         figures = report["figures"]
     except (json.JSONDecodeError, KeyError) as error:
         raise ReportError(f"first_cells: {report_path} is not a signoff report ({error})")
-    cells = tomllib.loads(pathlib.Path(args.config).read_text())["library"]["cells"]
+    try:
+        listed = cells.names(args.config)
+    except cells.CellError as error:
+        raise ReportError(str(error))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    pathlib.Path(args.out).write_text(render(rows(cells, figures, args.lef), args.command, commit or "unknown"))
+    pathlib.Path(args.out).write_text(render(rows(listed, figures, args.lef), args.command, commit or "unknown"))
     return 0
 
 

@@ -76,7 +76,7 @@ def table(values):
     rows = [
         ("site", f"`{value['site_name']}`, CLASS CORE, {value['site_width']:.2f} by {value['site_height']:.2f}, SYMMETRY Y"),
         ("rails", f"VGND and VPWR on li1 and met1, {value['rail_width']:.2f} wide, centred on the bottom and top edges"),
-        ("signal pins", "li1, on a li1 x track crossed by a met1 y track, never on the VPHI column"),
+        ("signal pins", "li1, covering two or more crossings of a li1 x track and a met1 y track, never on the VPHI column"),
         ("tracks (pitch, offset)", ", ".join(f"{layer} {pitch:g} / {offset:g}" for layer, (pitch, offset) in track.items())),
         ("n-well", span(values, "nwell_bottom", "nwell_top")),
         ("hvi", span(values, "hvi_bottom", "hvi_top")),

@@ -13,7 +13,7 @@ Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3
 
 `signoff run signoff/ovphi.toml` judges the built views. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure, cell, bench and fault not met or not built yet.
 
-`make views` copies the rebuilt LEF files into lef/, `make readme` renews the template table below from tech/template.tcl, `make results` writes doc/results/first_cells.md from the last signoff run, and `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel).
+`make views` copies the rebuilt LEF files into lef/, `make readme` renews the cell and template tables below, `make results` writes doc/results/first_cells.md from the last signoff run, `PYTHONPATH=python python3 -m ovphi.access` lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it), and `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel).
 
 ## Benches
 
@@ -54,7 +54,7 @@ Every value below is the one the layouts use. The row cells are tapless and abut
 |---|---|
 | site | `ovphi_site`, CLASS CORE, 0.48 by 4.07, SYMMETRY Y |
 | rails | VGND and VPWR on li1 and met1, 0.48 wide, centred on the bottom and top edges |
-| signal pins | li1, on a li1 x track crossed by a met1 y track, never on the VPHI column |
+| signal pins | li1, covering two or more crossings of a li1 x track and a met1 y track, never on the VPHI column |
 | tracks (pitch, offset) | li1 0.48 / 0.24, met1 0.37 / 0.185, met2 0.48 / 0.24, met3 0.74 / 0.37, met4 0.96 / 0.48, met5 3.33 / 1.665 |
 | n-well | 2.445 to 4.165 |
 | hvi | -0.350 to 4.165 |
@@ -75,8 +75,9 @@ The implant bands and the thick-oxide marker are drawn as Magic mask hints over 
 | path | holds |
 |---|---|
 | `cells/CELL/` | xschem schematic and symbol, Magic Tcl layout script |
-| `tech/` | template, site LEF writer, netlist and layout build scripts |
-| `python/ovphi/` | template reader, sizing study and report writers |
+| `cells/adcl_gate.tcl` | generator of the ADCL cells, called with named sizes by their layout scripts |
+| `tech/` | template (rules, row, tracks), shared drawing layer `draw.tcl` (strips, gates, pads, VPHI access), site LEF writer, netlist and layout build scripts |
+| `python/ovphi/` | template and cell list readers, pin access figures, sizing study and report writers |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits, pending list |
 | `benches/` | ngspice decks of the specification's rows |
