@@ -124,10 +124,7 @@ proc ovphi::adcl::inverter {cell sizes} {
     ovphi::draw::paint li1 {*}$a_pad
 
     # Y
-    set low [lindex [ovphi::draw::contact_li $n_y] 1]
-    set high [lindex [ovphi::draw::contact_li $p_y] 3]
-    set y_column [list [expr {$y_x - $half}] $low [expr {$y_x + $half}] $high]
-    ovphi::draw::paint li1 {*}$y_column
+    set y_column [ovphi::draw::output $n_y $p_y $y_x]
     ovphi::draw::paint li1 [lindex $y_column 0] [lindex $c0_pad 1] [lindex $c0_pad 2] [lindex $c0_pad 3]
 
     # VPHI

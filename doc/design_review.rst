@@ -140,7 +140,7 @@ The table holds every case found against the plan by the first review, the secon
    * - 26
      - The first redraw passed the swing rows on the schematic (1.157 V high drop at 16 sites, tt, tau 1 us) and missed them after extraction (1.256 V at 15 sites). Each load couples A to its own Y by 0.09 to 0.17 fF and to its inner nodes by about 0.05 fF each, and the loads' outputs fall while the driver holds its high. Removing those capacitors alone from the extracted netlist of the 16-site cell moved the high drop by 44 mV.
      - high
-     - The A pad spans two met1 tracks in the gap and no more, and the A gate column narrows to a contact pad's width between its end caps, which took the drop from 1.256 V to 1.222 V at 15 sites. The Y contacts were then put on their track, 0.145 um from the logic gate, which held the drop at 16 sites with 0.1 um less C0. At 16 sites (C0 L 4.4) the rows passed by 1.9 mV (swing) and 1.2 mV (cascade), so the cells are drawn at 17 sites (C0 L 4.85) with 20 mV of room.
+     - The A pad spans two met1 tracks in the gap and no more, and the A gate column narrows to a contact pad's width between its end caps, which took the drop from 1.256 V to 1.222 V at 15 sites. At 16 sites (C0 L 4.4) the rows passed by 1.9 mV (swing) and 1.2 mV (cascade), so the cells are drawn at 17 sites (C0 L 4.85) with about 20 mV of room. Putting the Y contacts on their track, 0.145 um from the logic gate, took a further 1.8 mV off at 17 sites.
      - spec rows ``swing_high`` and ``cascade_high``; ``doc/results/adcl_inv.md``
    * - 27
      - signoff's logic check steps VPHI in one edge and gives each vector 6 ns without a Liberty. The redrawn inverter charges about 43 fF through D1 and MP and reached 3.0 V of the 3.8 V it needs in 5.4 ns at tt.

@@ -29,8 +29,8 @@ proc ovphi::draw::layers {kind} {
 # {width length}; the strip returns gates as {left right width}, contacts as
 # {x low high} with x the contact's centre, and its right end.  Contacts are
 # kept inside clip {low high} when it is given, to hold their li1 off a rail,
-# and the last contact moves right to x = last when that is given.
-proc ovphi::draw::strip {kind left base side gates {clip {}} {last {}}} {
+# and the last contact moves right to x = last_x when that is given.
+proc ovphi::draw::strip {kind left base side gates {clip {}} {last_x {}}} {
     lassign [layers $kind] diff cut
     set contact $ovphi::rule(licon)
     set reach [expr {$ovphi::rule(licon_gate) + $contact / 2.0}]
@@ -57,8 +57,8 @@ proc ovphi::draw::strip {kind left base side gates {clip {}} {last {}}} {
     }
     set last_gate [lindex $previous 1]
     set final [expr {$last_gate + $reach}]
-    if {$last ne ""} {
-        set final [expr {max($final, $last)}]
+    if {$last_x ne ""} {
+        set final [expr {max($final, $last_x)}]
     }
     lappend centres $final
     set right [expr {$final + $end}]
@@ -136,6 +136,37 @@ proc ovphi::draw::strip_length {gates} {
         set previous $width
     }
     return $length
+}
+
+# STATIC PAIRS
+# An nMOS and a pMOS strip standing on the bottom of their zones, with count
+# gates from the one centred on x and every contact kept off the rails
+proc ovphi::draw::cmos {x n_width p_width {count 1}} {
+    set length $ovphi::rule(gate_length)
+    set left [strip_left $x]
+    set clip [rail_clip]
+    set n [strip nmos $left $ovphi::edge(ndiff_bottom) 1 [lrepeat $count [list $n_width $length]] $clip]
+    set p [strip pmos $left $ovphi::edge(pdiff_bottom) 1 [lrepeat $count [list $p_width $length]] $clip]
+    return [dict create n $n p $p]
+}
+
+# A gate column across both zones of a static pair
+proc ovphi::draw::cmos_gate {gate p_width} {
+    lassign $gate left right
+    gate $left $right [cap $ovphi::edge(ndiff_bottom) 1] [cap [expr {$ovphi::edge(pdiff_bottom) + $p_width}] -1]
+}
+
+# An output column of li1 from the nMOS drain to the pMOS drain, widened to
+# cover the li1 track at x; returns the column
+proc ovphi::draw::output {n_contact p_contact x} {
+    set half [expr {$ovphi::rule(li_width) / 2.0}]
+    set low [lindex [contact_li $n_contact] 1]
+    set high [lindex [contact_li $p_contact] 3]
+    set left [expr {min([lindex $n_contact 0], $x) - $half}]
+    set right [expr {max([lindex $n_contact 0], $x) + $half}]
+    set column [list $left $low $right $high]
+    paint li1 {*}$column
+    return $column
 }
 
 # CONTACTS TO LI1

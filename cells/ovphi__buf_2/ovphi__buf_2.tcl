@@ -9,24 +9,17 @@ ovphi::frame
 # Each zone holds one strip: middle, A gate, supply, output finger, X drain,
 # output finger, supply.
 set a_x [ovphi::track li1 1]
-set left [ovphi::draw::strip_left $a_x]
+set n_width 0.75
+set pair [ovphi::draw::cmos $a_x $n_width $ovphi::pmos_width 3]
+lassign [dict get $pair n contacts] n_middle n_supply n_output n_far
+lassign [dict get $pair p contacts] p_middle p_supply p_output p_far
+lassign [dict get $pair n gates] input_gate left_gate right_gate
 set n_bottom $ovphi::edge(ndiff_bottom)
 set p_bottom $ovphi::edge(pdiff_bottom)
-set n_width 0.75
-set p_width $ovphi::pmos_width
-set length $ovphi::rule(gate_length)
-set clip [ovphi::draw::rail_clip]
-set n [ovphi::draw::strip nmos $left $n_bottom 1 [lrepeat 3 [list $n_width $length]] $clip]
-set p [ovphi::draw::strip pmos $left $p_bottom 1 [lrepeat 3 [list $p_width $length]] $clip]
-lassign [dict get $n contacts] n_middle n_supply n_output n_far
-lassign [dict get $p contacts] p_middle p_supply p_output p_far
-lassign [dict get $n gates] input_gate left_gate right_gate
 
 # GATES
-set bottom [ovphi::draw::cap $n_bottom 1]
-set top [ovphi::draw::cap [expr {$p_bottom + $p_width}] -1]
 foreach gate [list $input_gate $left_gate $right_gate] {
-    ovphi::draw::gate [lindex $gate 0] [lindex $gate 1] $bottom $top
+    ovphi::draw::cmos_gate $gate $ovphi::pmos_width
 }
 
 # INPUT
@@ -48,16 +41,10 @@ set middle_pad [ovphi::draw::poly_contact $middle_gate_x $middle_poly_y]
 set half [expr {$ovphi::rule(li_width) / 2.0}]
 ovphi::draw::paint li1 [lindex $middle_pad 0] $strip_bottom [lindex $middle_pad 2] [lindex $middle_pad 3]
 ovphi::draw::paint li1 [expr {[lindex $n_middle 0] - $half}] $strip_bottom [lindex $middle_pad 2] $strip_top
-set low [lindex [ovphi::draw::contact_li $n_middle] 1]
-set high [lindex [ovphi::draw::contact_li $p_middle] 3]
-ovphi::draw::paint li1 [expr {[lindex $n_middle 0] - $half}] $low [expr {[lindex $n_middle 0] + $half}] $high
+ovphi::draw::output $n_middle $p_middle [lindex $n_middle 0]
 
 # OUTPUT
-set x_x [ovphi::track li1 4]
-set low [lindex [ovphi::draw::contact_li $n_output] 1]
-set high [lindex [ovphi::draw::contact_li $p_output] 3]
-set x_strip [list [expr {[lindex $n_output 0] - $half}] $low [expr {$x_x + $half}] $high]
-ovphi::draw::paint li1 {*}$x_strip
+set x_strip [ovphi::draw::output $n_output $p_output [ovphi::track li1 4]]
 
 # SUPPLIES
 foreach contact [list $n_supply $n_far] {

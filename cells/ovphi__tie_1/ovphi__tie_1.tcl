@@ -10,18 +10,14 @@ ovphi::frame
 # and LO never cross on li1.  The nMOS sits at the bottom of its zone to make
 # room for the two gate contacts.
 set gate_x [ovphi::track li1 1]
-set left [ovphi::draw::strip_left $gate_x]
 set n_bottom $ovphi::edge(ndiff_bottom)
 set p_bottom $ovphi::edge(pdiff_bottom)
 set n_width $ovphi::rule(device_width)
 set p_width 0.75
-set length $ovphi::rule(gate_length)
-set clip [ovphi::draw::rail_clip]
-set n [ovphi::draw::strip nmos $left $n_bottom 1 [list [list $n_width $length]] $clip]
-set p [ovphi::draw::strip pmos $left $p_bottom 1 [list [list $p_width $length]] $clip]
-lassign [dict get $n contacts] n_source n_drain
-lassign [dict get $p contacts] p_drain p_source
-lassign [lindex [dict get $n gates] 0] gate_left gate_right
+set pair [ovphi::draw::cmos $gate_x $n_width $p_width]
+lassign [dict get $pair n contacts] n_source n_drain
+lassign [dict get $pair p contacts] p_drain p_source
+lassign [lindex [dict get $pair n gates] 0] gate_left gate_right
 
 # GATES
 set half [expr {$ovphi::rule(li_width) / 2.0}]
