@@ -153,7 +153,7 @@ The table holds every case found against the plan by the first review, the secon
      - Static cells drive ADCL inputs whose windows last a quarter of tau or more. Their delays and slews are characterised on the drawn cells.
      - pending ``project:characterisation``
    * - 29
-     - With the C0 that holds the swing rows (12.1 um2 of gate against 3.2) the inverter takes 404 fJ a cycle at tt against 369 fJ for inv_1 driven by inv_1, so ``against_static`` (at most 0.6) is missed at 1.10 (tt) and 1.17 (ss). The charge Q = 144 fC passes the diodes every cycle.
+     - With the C0 that holds the swing rows (12.1 um2 of gate against 3.2) the inverter takes 405 fJ a cycle at tt against 368 fJ for inv_1 driven by inv_1, so ``against_static`` (at most 0.6) is missed at 1.10 (tt) and 1.18 (ss). The charge Q = 144 fC passes the diodes every cycle.
      - medium
      - The swing rows are binding and ``against_static`` is a stretch row. Less C0 lowers the energy but breaks the held high. The diode-size study reports energy against area for both variants.
      - spec row ``against_static`` from ``benches/energy.sp``; pending ``project:stretch:against_static`` and ``project:study:diode_size``

@@ -80,3 +80,10 @@ def test_model_without_description(tmp_path):
     (tmp_path / "verilog" / "ovphi__x_1.v").write_text("module ovphi__x_1 (A);\nendmodule\n")
     with pytest.raises(cells.CellError, match="one-line description"):
         cells.description("ovphi__x_1", tmp_path)
+
+
+def test_readme_without_cell_markers(tmp_path, capsys):
+    readme = tmp_path / "README.md"
+    readme.write_text("no table here\n")
+    assert cells.main(["--readme", str(readme)]) == 2
+    assert "cell table" in capsys.readouterr().err

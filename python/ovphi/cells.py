@@ -81,14 +81,6 @@ def table(cells, site_width, root=ROOT):
     return "\n".join(lines)
 
 
-def replace_table(readme, text):
-    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
-        raise CellError("cells: README needs exactly one pair of cell table markers")
-    head, rest = readme.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{text}\n{END}{tail}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ovphi.cells")
     parser.add_argument("--config", default=str(CONFIG))
@@ -101,18 +93,7 @@ def main(argv=None):
             print(" ".join(cells))
             return 0
         site_width = template.load()["value"]["site_width"]
-        path = pathlib.Path(args.readme)
-        if not path.is_file():
-            raise CellError(f"cells: {path} is missing")
-        old = path.read_text()
-        new = replace_table(old, table(cells, site_width))
-        if args.check:
-            if new != old:
-                print(f"cells: the cell table in {path} is stale; run make readme", file=sys.stderr)
-                return 1
-            return 0
-        path.write_text(new)
-        return 0
+        return template.renew(args.readme, table(cells, site_width), args.check, BEGIN, END)
     except (CellError, template.TemplateError) as error:
         print(error, file=sys.stderr)
         return 2

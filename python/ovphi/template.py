@@ -94,12 +94,28 @@ def table(values):
     return "\n".join(lines)
 
 
-def replace_table(readme, text):
-    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
-        raise TemplateError("template: README needs exactly one pair of table markers")
-    head, rest = readme.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{text}\n{END}{tail}"
+def replace_table(readme, text, begin=BEGIN, end=END):
+    if readme.count(begin) != 1 or readme.count(end) != 1:
+        raise TemplateError(f"template: README needs exactly one {begin} and one {end}")
+    head, rest = readme.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{text}\n{end}{tail}"
+
+
+# A README table between markers, written or, with check, compared
+def renew(path, text, check, begin=BEGIN, end=END):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TemplateError(f"template: {path} is missing")
+    old = path.read_text()
+    new = replace_table(old, text, begin, end)
+    if check:
+        if new != old:
+            print(f"{path}: the table after {begin} is stale; run make readme", file=sys.stderr)
+            return 1
+        return 0
+    path.write_text(new)
+    return 0
 
 
 def main(argv=None):
@@ -111,18 +127,7 @@ def main(argv=None):
     if not args.readme:
         print(table(values))
         return 0
-    path = pathlib.Path(args.readme)
-    if not path.is_file():
-        raise TemplateError(f"template: {path} is missing")
-    old = path.read_text()
-    new = replace_table(old, table(values))
-    if args.check:
-        if new != old:
-            print(f"template: the table in {path} is stale; run make readme", file=sys.stderr)
-            return 1
-        return 0
-    path.write_text(new)
-    return 0
+    return renew(args.readme, table(values), args.check)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
-# ADCL benches on the inverters as drawn
+# ADCL benches on the first inverters
 
-The swing, cascade and energy benches measure the two inverters as they are drawn today: logic pMOS 1.5 um and nMOS 0.75 um, C0 one nMOS gate of W 0.95 L 3.4 um, no pMOS half. Every figure below comes from `signoff run signoff/ovphi.toml --only spec` at ecd5b4c, on the extracted cells, read from build/signoff/ovphi/spec/values.csv and the energy bench's run.log. The cells miss all four swing and cascade rows at both corners, and the rows stand on signoff/pending until the cells are redrawn to the sizes of doc/results/adcl_sizing.md.
+This note records the benches on the first drawing of the two inverters; doc/results/adcl_inv.md holds the redrawn cells. The swing, cascade and energy benches measured the two inverters as they were first drawn: logic pMOS 1.5 um and nMOS 0.75 um, C0 one nMOS gate of W 0.95 L 3.4 um, no pMOS half. Every figure below comes from `signoff run signoff/ovphi.toml --only spec` at ecd5b4c, on the extracted cells, read from build/signoff/ovphi/spec/values.csv and the energy bench's run.log. Those cells missed all four swing and cascade rows at both corners.
 
 ## Swing and cascade
 
