@@ -10,6 +10,6 @@ Each step was timed once on a fresh clone of commit 35e0eb5 with an empty HOME, 
 | sign-off | `signoff run signoff/ovphi.toml` | 26.4 | 25 |
 | spec benches (swing, cascade, energy at both corners) | `taskset -c 0,1 signoff run signoff/ovphi.toml --only spec` at 90126ae | 141 | within sign-off's 25 |
 
-The spec benches were timed once at 90126ae, pinned to two cores while the sizing study ran on six others. In the whole `.ci/run` on a clean clone of 68df3dd with an empty HOME, pinned to two cores with nothing else running, the spec check took 111 s and the whole run 126 s; 106 unit tests passed and sign-off ended SIGNOFF OPEN. The sizing study (`make sizing`) is a design run that CI does not take; its run at ecd5b4c took 43 minutes on six cores.
+The spec benches were timed once at 90126ae, pinned to two cores while the sizing study ran on six others. In the whole `.ci/run` on a clean clone of 68df3dd with an empty HOME, pinned to two cores with nothing else running, the spec check took 111 s and the whole run 126 s; 106 unit tests passed and sign-off ended SIGNOFF OPEN. With the redrawn inverters, `.ci/run` on a clean clone of a2d4702 with an empty HOME, pinned to two cores by `taskset -c 0,1`, took 135 s, of which the spec check took 120 s; 131 unit tests passed and sign-off ended SIGNOFF OPEN. The sizing study (`make sizing`) is a design run that CI does not take; its run at ecd5b4c took 43 minutes on six cores.
 
 Extraction with characterisation, place and route, and the release studies are not built yet, so they have no time here.
