@@ -32,7 +32,6 @@ proc ovphi::adcl::inverter {cell sizes} {
     ovphi::frame
     set length $ovphi::rule(gate_length)
     set half [expr {$ovphi::rule(li_width) / 2.0}]
-    set space $ovphi::rule(li_space)
     set n_bottom $ovphi::edge(ndiff_bottom)
     set n_top $ovphi::edge(ndiff_top)
     set p_bottom $ovphi::edge(pdiff_bottom)
