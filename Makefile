@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ovphi_site.lef
 
-.PHONY: all tools schematics layouts lefs views readme results sizing test unit signoff clean
+.PHONY: all tools schematics layouts lefs views readme results sizing studies test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -65,13 +65,19 @@ unit:
 signoff: all
 	signoff run signoff/ovphi.toml
 
-test: all unit signoff
+# Study 4 reads the signoff run that went before it; the copy in build/ keeps the committed report.
+studies:
+	@mkdir -p build/results
+	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size --out build/results/diode_size.md
+
+test: all unit signoff studies
 
 clean:
 	rm -rf build
 
 results:
 	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells --command "make test"
+	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size
 
 sizing: schematics
 	PYTHONPATH=python $(PYTHON) -m ovphi.sizing

@@ -1,6 +1,8 @@
 ADCL cascade: four adcl_inv_1 in a chain on one VPHI, fanout of four at every node
 * Gate j of a chain is logic level j and changes in halves 2 + j, 5 + j, 8 + j ...
 * Each output drives the next gate and three more adcl_inv_1 inputs, the last one four.
+* Two more chains of four adcl_nand2_1 take the previous level on A, with B held high by an
+* adcl_inv_1 whose input is low, and three adcl_inv_1 inputs more at every node.
 
 VPWR vpwr 0 {vdd}
 VPHI vphi 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
@@ -11,6 +13,20 @@ VTAU tau_value 0 {tau}
 x1 a vphi z1 vpwr vgnd ovphi__adcl_inv_1
 x2 a vphi z2 vpwr vgnd ovphi__adcl_inv_1
 x3 a vphi z3 vpwr vgnd ovphi__adcl_inv_1
+.ends
+
+.subckt high out vphi vpwr vgnd
+x1 vgnd vphi out vpwr vgnd ovphi__adcl_inv_1
+.ends
+
+.subckt nand_stage a y vphi vpwr vgnd
+x1 a b vphi y vpwr vgnd ovphi__adcl_nand2_1
+xh b vphi vpwr vgnd high
+.ends
+
+.subckt nand_stage_matched a y vphi vpwr vgnd
+x1 a b vphi y vpwr vgnd ovphi__adcl_nand2_1_matched
+xh b vphi vpwr vgnd high
 .ends
 
 .subckt load3_matched a vphi vpwr vgnd
@@ -41,6 +57,28 @@ xfan_mat1 mat1 vphi vpwr 0 load3_matched
 xfan_mat2 mat2 vphi vpwr 0 load3_matched
 xfan_mat3 mat3 vphi vpwr 0 load3_matched
 
+* NAND2, MINIMUM DIODES
+xnand0 data nand0 vphi vpwr 0 nand_stage
+xnand1 nand0 nand1 vphi vpwr 0 nand_stage
+xnand2 nand1 nand2 vphi vpwr 0 nand_stage
+xnand3 nand2 nand3 vphi vpwr 0 nand_stage
+xnand_end nand3 nand_end vphi vpwr 0 nand_stage
+xfan_nand0 nand0 vphi vpwr 0 load3
+xfan_nand1 nand1 vphi vpwr 0 load3
+xfan_nand2 nand2 vphi vpwr 0 load3
+xfan_nand3 nand3 vphi vpwr 0 load3
+
+* NAND2, MATCHED DIODES
+xnandm0 data nandm0 vphi vpwr 0 nand_stage_matched
+xnandm1 nandm0 nandm1 vphi vpwr 0 nand_stage_matched
+xnandm2 nandm1 nandm2 vphi vpwr 0 nand_stage_matched
+xnandm3 nandm2 nandm3 vphi vpwr 0 nand_stage_matched
+xnandm_end nandm3 nandm_end vphi vpwr 0 nand_stage_matched
+xfan_nandm0 nandm0 vphi vpwr 0 load3
+xfan_nandm1 nandm1 vphi vpwr 0 load3
+xfan_nandm2 nandm2 vphi vpwr 0 load3
+xfan_nandm3 nandm3 vphi vpwr 0 load3
+
 .tran {tau/400} {24*tau}
 
 .control
@@ -49,7 +87,7 @@ let tau = tau_value[0]
 let vi = v(vpwr)[0]
 let half = floor(time / tau + 1e-6)
 * Level j is held in the two halves after each change. The first operation is start-up.
-foreach chain min mat
+foreach chain min mat nand nandm
   foreach level 0 1 2 3
     let shifted = half - 2 - $level
     let operation = floor(shifted / 3)
@@ -59,6 +97,7 @@ foreach chain min mat
     let low = held - high
     let low_v = vecmax(v($chain$level) * low - 10 * (1 - low))
     let high_drop_v = vi - vecmin(v($chain$level) * high + 10 * (1 - high))
+    echo "chain $chain level $level"
     print low_v high_drop_v
   end
 end

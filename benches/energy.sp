@@ -3,6 +3,15 @@ ADCL energy per output cycle against 1 ns VPHI edges and against a static invert
 * It sits where the swing bench puts it: driven by adcl_inv_1, four adcl_inv_1 inputs as load.
 * Its output rises in half 12 and falls in half 15; energy is taken over halves 12 to 17.
 * The switched VPHI has 1 ns edges at the triangle's 50% points.
+* A NAND input that does not move is held high by an adcl_inv_1 whose input is low.
+*
+* case            cell under test               moving input
+* inv             adcl_inv_1                    A
+* inv_mat         adcl_inv_1_matched            A
+* nand_a, _b, _ab adcl_nand2_1                  A, B, both
+* nand_mat_a ..   adcl_nand2_1_matched          A, B, both
+* Sources VPHI_case and VPWR_case feed the triangle, VPHI_SW_case and VPWR_SW_case the switched copy.
+* Each case is echoed as "case NAME" before its figures.
 
 .param tau=1u
 .param tedge=1n
@@ -19,33 +28,117 @@ x3 a vphi z3 vpwr vgnd ovphi__adcl_inv_1
 x4 a vphi z4 vpwr vgnd ovphi__adcl_inv_1
 .ends
 
-* MINIMUM DIODES, TRIANGLE
-VPHI_MIN vphi_min 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
-VPWR_MIN vpwr_min 0 {vdd}
-xdrive_min data vphi a_min vpwr 0 ovphi__adcl_inv_1
-xdut_min a_min vphi_min y_min vpwr_min 0 ovphi__adcl_inv_1
-xload_min y_min vphi vpwr 0 load4
+.subckt high out vphi vpwr vgnd
+x1 vgnd vphi out vpwr vgnd ovphi__adcl_inv_1
+.ends
 
-* MATCHED DIODES, TRIANGLE
-VPHI_MAT vphi_mat 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
-VPWR_MAT vpwr_mat 0 {vdd}
-xdrive_mat data vphi a_mat vpwr 0 ovphi__adcl_inv_1
-xdut_mat a_mat vphi_mat y_mat vpwr_mat 0 ovphi__adcl_inv_1_matched
-xload_mat y_mat vphi vpwr 0 load4
+* An inverter under test: driver, cell on its own supplies with output y, load
+.subckt inv_case data vphi vpwr vphi_dut vpwr_dut y
+xdrive data vphi a vpwr 0 ovphi__adcl_inv_1
+xdut a vphi_dut y vpwr_dut 0 ovphi__adcl_inv_1
+xload y vphi vpwr 0 load4
+.ends
 
-* MINIMUM DIODES, SWITCHED
-VPHI_MIN_SW vphi_min_sw 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
-VPWR_MIN_SW vpwr_min_sw 0 {vdd}
-xdrive_min_sw data vphi a_min_sw vpwr 0 ovphi__adcl_inv_1
-xdut_min_sw a_min_sw vphi_min_sw y_min_sw vpwr_min_sw 0 ovphi__adcl_inv_1
-xload_min_sw y_min_sw vphi vpwr 0 load4
+.subckt inv_mat_case data vphi vpwr vphi_dut vpwr_dut y
+xdrive data vphi a vpwr 0 ovphi__adcl_inv_1
+xdut a vphi_dut y vpwr_dut 0 ovphi__adcl_inv_1_matched
+xload y vphi vpwr 0 load4
+.ends
 
-* MATCHED DIODES, SWITCHED
-VPHI_MAT_SW vphi_mat_sw 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
-VPWR_MAT_SW vpwr_mat_sw 0 {vdd}
-xdrive_mat_sw data vphi a_mat_sw vpwr 0 ovphi__adcl_inv_1
-xdut_mat_sw a_mat_sw vphi_mat_sw y_mat_sw vpwr_mat_sw 0 ovphi__adcl_inv_1_matched
-xload_mat_sw y_mat_sw vphi vpwr 0 load4
+* A NAND under test with A, B or both moving
+.subckt nand_a_case data vphi vpwr vphi_dut vpwr_dut y
+xdrive data vphi a vpwr 0 ovphi__adcl_inv_1
+xhold b vphi vpwr 0 high
+xdut a b vphi_dut y vpwr_dut 0 ovphi__adcl_nand2_1
+xload y vphi vpwr 0 load4
+.ends
+
+.subckt nand_b_case data vphi vpwr vphi_dut vpwr_dut y
+xdrive data vphi b vpwr 0 ovphi__adcl_inv_1
+xhold a vphi vpwr 0 high
+xdut a b vphi_dut y vpwr_dut 0 ovphi__adcl_nand2_1
+xload y vphi vpwr 0 load4
+.ends
+
+.subckt nand_ab_case data vphi vpwr vphi_dut vpwr_dut y
+xdrive_a data vphi a vpwr 0 ovphi__adcl_inv_1
+xdrive_b data vphi b vpwr 0 ovphi__adcl_inv_1
+xdut a b vphi_dut y vpwr_dut 0 ovphi__adcl_nand2_1
+xload y vphi vpwr 0 load4
+.ends
+
+.subckt nand_mat_a_case data vphi vpwr vphi_dut vpwr_dut y
+xdrive data vphi a vpwr 0 ovphi__adcl_inv_1
+xhold b vphi vpwr 0 high
+xdut a b vphi_dut y vpwr_dut 0 ovphi__adcl_nand2_1_matched
+xload y vphi vpwr 0 load4
+.ends
+
+.subckt nand_mat_b_case data vphi vpwr vphi_dut vpwr_dut y
+xdrive data vphi b vpwr 0 ovphi__adcl_inv_1
+xhold a vphi vpwr 0 high
+xdut a b vphi_dut y vpwr_dut 0 ovphi__adcl_nand2_1_matched
+xload y vphi vpwr 0 load4
+.ends
+
+.subckt nand_mat_ab_case data vphi vpwr vphi_dut vpwr_dut y
+xdrive_a data vphi a vpwr 0 ovphi__adcl_inv_1
+xdrive_b data vphi b vpwr 0 ovphi__adcl_inv_1
+xdut a b vphi_dut y vpwr_dut 0 ovphi__adcl_nand2_1_matched
+xload y vphi vpwr 0 load4
+.ends
+
+* TRIANGLE
+VPHI_INV vphi_inv 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VPWR_INV vpwr_inv 0 {vdd}
+xinv data vphi vpwr vphi_inv vpwr_inv y_inv inv_case
+VPHI_INV_MAT vphi_inv_mat 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VPWR_INV_MAT vpwr_inv_mat 0 {vdd}
+xinv_mat data vphi vpwr vphi_inv_mat vpwr_inv_mat y_inv_mat inv_mat_case
+VPHI_NAND_A vphi_nand_a 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VPWR_NAND_A vpwr_nand_a 0 {vdd}
+xnand_a data vphi vpwr vphi_nand_a vpwr_nand_a y_nand_a nand_a_case
+VPHI_NAND_B vphi_nand_b 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VPWR_NAND_B vpwr_nand_b 0 {vdd}
+xnand_b data vphi vpwr vphi_nand_b vpwr_nand_b y_nand_b nand_b_case
+VPHI_NAND_AB vphi_nand_ab 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VPWR_NAND_AB vpwr_nand_ab 0 {vdd}
+xnand_ab data vphi vpwr vphi_nand_ab vpwr_nand_ab y_nand_ab nand_ab_case
+VPHI_NAND_MAT_A vphi_nand_mat_a 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VPWR_NAND_MAT_A vpwr_nand_mat_a 0 {vdd}
+xnand_mat_a data vphi vpwr vphi_nand_mat_a vpwr_nand_mat_a y_nand_mat_a nand_mat_a_case
+VPHI_NAND_MAT_B vphi_nand_mat_b 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VPWR_NAND_MAT_B vpwr_nand_mat_b 0 {vdd}
+xnand_mat_b data vphi vpwr vphi_nand_mat_b vpwr_nand_mat_b y_nand_mat_b nand_mat_b_case
+VPHI_NAND_MAT_AB vphi_nand_mat_ab 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VPWR_NAND_MAT_AB vpwr_nand_mat_ab 0 {vdd}
+xnand_mat_ab data vphi vpwr vphi_nand_mat_ab vpwr_nand_mat_ab y_nand_mat_ab nand_mat_ab_case
+
+* SWITCHED
+VPHI_SW_INV vphi_sw_inv 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_INV vpwr_sw_inv 0 {vdd}
+xsw_inv data vphi vpwr vphi_sw_inv vpwr_sw_inv y_sw_inv inv_case
+VPHI_SW_INV_MAT vphi_sw_inv_mat 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_INV_MAT vpwr_sw_inv_mat 0 {vdd}
+xsw_inv_mat data vphi vpwr vphi_sw_inv_mat vpwr_sw_inv_mat y_sw_inv_mat inv_mat_case
+VPHI_SW_NAND_A vphi_sw_nand_a 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_NAND_A vpwr_sw_nand_a 0 {vdd}
+xsw_nand_a data vphi vpwr vphi_sw_nand_a vpwr_sw_nand_a y_sw_nand_a nand_a_case
+VPHI_SW_NAND_B vphi_sw_nand_b 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_NAND_B vpwr_sw_nand_b 0 {vdd}
+xsw_nand_b data vphi vpwr vphi_sw_nand_b vpwr_sw_nand_b y_sw_nand_b nand_b_case
+VPHI_SW_NAND_AB vphi_sw_nand_ab 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_NAND_AB vpwr_sw_nand_ab 0 {vdd}
+xsw_nand_ab data vphi vpwr vphi_sw_nand_ab vpwr_sw_nand_ab y_sw_nand_ab nand_ab_case
+VPHI_SW_NAND_MAT_A vphi_sw_nand_mat_a 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_NAND_MAT_A vpwr_sw_nand_mat_a 0 {vdd}
+xsw_nand_mat_a data vphi vpwr vphi_sw_nand_mat_a vpwr_sw_nand_mat_a y_sw_nand_mat_a nand_mat_a_case
+VPHI_SW_NAND_MAT_B vphi_sw_nand_mat_b 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_NAND_MAT_B vpwr_sw_nand_mat_b 0 {vdd}
+xsw_nand_mat_b data vphi vpwr vphi_sw_nand_mat_b vpwr_sw_nand_mat_b y_sw_nand_mat_b nand_mat_b_case
+VPHI_SW_NAND_MAT_AB vphi_sw_nand_mat_ab 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_NAND_MAT_AB vpwr_sw_nand_mat_ab 0 {vdd}
+xsw_nand_mat_ab data vphi vpwr vphi_sw_nand_mat_ab vpwr_sw_nand_mat_ab y_sw_nand_mat_ab nand_mat_ab_case
 
 * STATIC inv_1 driven by inv_1, output toggling with the same activity
 VPWR_ST vpwr_st 0 {vdd}
@@ -61,20 +154,6 @@ let tau = tau_value[0]
 let vi = v(vpwr)[0]
 let start = 12 * tau
 let stop = 18 * tau
-let p_min = -v(vphi_min) * i(VPHI_MIN) - v(vpwr_min) * i(VPWR_MIN)
-let p_mat = -v(vphi_mat) * i(VPHI_MAT) - v(vpwr_mat) * i(VPWR_MAT)
-let p_min_sw = -v(vphi_min_sw) * i(VPHI_MIN_SW) - v(vpwr_min_sw) * i(VPWR_MIN_SW)
-let p_mat_sw = -v(vphi_mat_sw) * i(VPHI_MAT_SW) - v(vpwr_mat_sw) * i(VPWR_MAT_SW)
-let p_st = -v(vpwr_st) * i(VPWR_ST)
-let i_min = -i(VPHI_MIN)
-let i_st = -i(VPWR_ST)
-meas tran e_min integ p_min from=$&start to=$&stop
-meas tran e_mat integ p_mat from=$&start to=$&stop
-meas tran e_min_sw integ p_min_sw from=$&start to=$&stop
-meas tran e_mat_sw integ p_mat_sw from=$&start to=$&stop
-meas tran e_st integ p_st from=$&start to=$&stop
-
-* energy of each half of the cell under test: rise, hold, hold, fall, hold, hold
 let t12 = 12 * tau
 let t13 = 13 * tau
 let t14 = 14 * tau
@@ -82,58 +161,56 @@ let t15 = 15 * tau
 let t16 = 16 * tau
 let t17 = 17 * tau
 let t18 = 18 * tau
-meas tran min_rise integ p_min from=$&t12 to=$&t13
-meas tran min_hold1 integ p_min from=$&t13 to=$&t14
-meas tran min_hold2 integ p_min from=$&t14 to=$&t15
-meas tran min_fall integ p_min from=$&t15 to=$&t16
-meas tran min_hold4 integ p_min from=$&t16 to=$&t17
-meas tran min_hold5 integ p_min from=$&t17 to=$&t18
-meas tran mat_rise integ p_mat from=$&t12 to=$&t13
-meas tran mat_hold1 integ p_mat from=$&t13 to=$&t14
-meas tran mat_hold2 integ p_mat from=$&t14 to=$&t15
-meas tran mat_fall integ p_mat from=$&t15 to=$&t16
-meas tran mat_hold4 integ p_mat from=$&t16 to=$&t17
-meas tran mat_hold5 integ p_mat from=$&t17 to=$&t18
-let min_rise_fj = min_rise * 1e15
-let min_hold1_fj = min_hold1 * 1e15
-let min_hold2_fj = min_hold2 * 1e15
-let min_fall_fj = min_fall * 1e15
-let min_hold4_fj = min_hold4 * 1e15
-let min_hold5_fj = min_hold5 * 1e15
-let mat_rise_fj = mat_rise * 1e15
-let mat_hold1_fj = mat_hold1 * 1e15
-let mat_hold2_fj = mat_hold2 * 1e15
-let mat_fall_fj = mat_fall * 1e15
-let mat_hold4_fj = mat_hold4 * 1e15
-let mat_hold5_fj = mat_hold5 * 1e15
-print min_rise_fj min_hold1_fj min_hold2_fj min_fall_fj min_hold4_fj min_hold5_fj
-print mat_rise_fj mat_hold1_fj mat_hold2_fj mat_fall_fj mat_hold4_fj mat_hold5_fj
-
-* charge and diode drops for the hand estimate
-meas tran q_rise integ i_min from=$&t12 to=$&t13
-meas tran q_fall integ i_min from=$&t15 to=$&t16
+let p_st = -v(vpwr_st) * i(VPWR_ST)
+let i_st = -i(VPWR_ST)
+meas tran e_st integ p_st from=$&start to=$&stop
 meas tran q_static integ i_st from=$&start to=$&stop
-meas tran high_min find v(y_min) at=$&t13
-meas tran low_min find v(y_min) at=$&t16
-let vd1_v = vi - high_min
-let vd2_v = low_min
-let q_rise_fc = q_rise * 1e15
-let q_static_fc = q_static * 1e15
-let q_fall_fc = q_fall * 1e15
-
-let e_min_fj = e_min * 1e15
-let e_mat_fj = e_mat * 1e15
-let e_min_sw_fj = e_min_sw * 1e15
-let e_mat_sw_fj = e_mat_sw * 1e15
 let e_static_fj = e_st * 1e15
-let adiabatic_gain = e_min / e_min_sw
-print adiabatic_gain
-let adiabatic_gain = e_mat / e_mat_sw
-print adiabatic_gain
-let static_ratio = e_min / e_st
+let q_static_fc = q_static * 1e15
+print e_static_fj q_static_fc
+
+foreach case inv inv_mat nand_a nand_b nand_ab nand_mat_a nand_mat_b nand_mat_ab
+  echo "case $case"
+  let p = -v(vphi_$case) * i(VPHI_$case) - v(vpwr_$case) * i(VPWR_$case)
+  let p_sw = -v(vphi_sw_$case) * i(VPHI_SW_$case) - v(vpwr_sw_$case) * i(VPWR_SW_$case)
+  let i_vphi = -i(VPHI_$case)
+  meas tran e integ p from=$&start to=$&stop
+  meas tran e_sw integ p_sw from=$&start to=$&stop
+* energy of each half: rise, hold, hold, fall, hold, hold
+  meas tran rise integ p from=$&t12 to=$&t13
+  meas tran hold1 integ p from=$&t13 to=$&t14
+  meas tran hold2 integ p from=$&t14 to=$&t15
+  meas tran fall integ p from=$&t15 to=$&t16
+  meas tran hold4 integ p from=$&t16 to=$&t17
+  meas tran hold5 integ p from=$&t17 to=$&t18
+* charge and diode drops for the hand estimate
+  meas tran q_rise integ i_vphi from=$&t12 to=$&t13
+  meas tran q_fall integ i_vphi from=$&t15 to=$&t16
+  meas tran high find v(y_$case) at=$&t13
+  meas tran low find v(y_$case) at=$&t16
+  let e_fj = e * 1e15
+  let e_sw_fj = e_sw * 1e15
+  let adiabatic_gain = e / e_sw
+  let rise_fj = rise * 1e15
+  let hold1_fj = hold1 * 1e15
+  let hold2_fj = hold2 * 1e15
+  let fall_fj = fall * 1e15
+  let hold4_fj = hold4 * 1e15
+  let hold5_fj = hold5 * 1e15
+  let q_rise_fc = q_rise * 1e15
+  let q_fall_fc = q_fall * 1e15
+  let vd1_v = vi - high
+  let vd2_v = low
+  let static_ratio_case = e / e_st
+  print e_fj e_sw_fj adiabatic_gain static_ratio_case
+  print rise_fj hold1_fj hold2_fj fall_fj hold4_fj hold5_fj
+  print q_rise_fc q_fall_fc vd1_v vd2_v
+end
+
+* against static: adcl_inv_1 only, as the row defines it
+let p_inv = -v(vphi_inv) * i(VPHI_INV) - v(vpwr_inv) * i(VPWR_INV)
+meas tran e_inv integ p_inv from=$&start to=$&stop
+let static_ratio = e_inv / e_st
 print static_ratio
-let static_ratio_matched = e_mat / e_st
-print static_ratio_matched
-print e_min_fj e_mat_fj e_min_sw_fj e_mat_sw_fj e_static_fj q_rise_fc q_fall_fc q_static_fc vd1_v vd2_v
 .endc
 .end

@@ -1,28 +1,97 @@
-ADCL swing: each cell driven by adcl_inv_1 and loaded by four fanout units on one VPHI
+ADCL swing: each ADCL cell driven by adcl_inv_1 and loaded by four fanout units on one VPHI
 * The data toggles every three half periods. Half k runs from k*tau, rising for even k.
 * Drivers change in halves 2, 5, 8 ..., cells under test in 3, 6, 9 ... and loads in 4, 7, 10 ...
 * A cell's output settles at the VPHI extreme that ends its half and holds through the next two halves.
+* The load is four adcl_inv_1 A pins, the library's most heavily coupling input: the inverter under
+* test is also loaded by four adcl_nand2_1 A pins and by four B pins, which hold it less far.
+* A NAND input that does not move is held high by an adcl_inv_1 whose input is low.
+* Each case is echoed as "case NAME" before its two figures:
+*   inv, inv_mat            adcl_inv_1, adcl_inv_1_matched
+*   nand_a, nand_b, nand_ab adcl_nand2_1 with A, B or both moving
+*   nand_mat_a, _b, _ab     adcl_nand2_1_matched, the same
+*   pin_a, pin_b            adcl_inv_1 under four adcl_nand2_1 A or B pins
 
 VPWR vpwr 0 {vdd}
 VPHI vphi 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
 VDATA data 0 PULSE({vdd} 0 {2*tau - tau/50} {tau/50} {tau/50} {3*tau - tau/50} {6*tau})
 VTAU tau_value 0 {tau}
 
-* MINIMUM DIODES
-xdrive_min data vphi a_min vpwr 0 ovphi__adcl_inv_1
-xdut_min a_min vphi y_min vpwr 0 ovphi__adcl_inv_1
-xload_min1 y_min vphi z_min1 vpwr 0 ovphi__adcl_inv_1
-xload_min2 y_min vphi z_min2 vpwr 0 ovphi__adcl_inv_1
-xload_min3 y_min vphi z_min3 vpwr 0 ovphi__adcl_inv_1
-xload_min4 y_min vphi z_min4 vpwr 0 ovphi__adcl_inv_1
+.subckt high out vphi vpwr vgnd
+x1 vgnd vphi out vpwr vgnd ovphi__adcl_inv_1
+.ends
 
-* MATCHED DIODES
-xdrive_mat data vphi a_mat vpwr 0 ovphi__adcl_inv_1
-xdut_mat a_mat vphi y_mat vpwr 0 ovphi__adcl_inv_1_matched
-xload_mat1 y_mat vphi z_mat1 vpwr 0 ovphi__adcl_inv_1
-xload_mat2 y_mat vphi z_mat2 vpwr 0 ovphi__adcl_inv_1
-xload_mat3 y_mat vphi z_mat3 vpwr 0 ovphi__adcl_inv_1
-xload_mat4 y_mat vphi z_mat4 vpwr 0 ovphi__adcl_inv_1
+.subckt inv_a a vphi vpwr vgnd
+x1 a vphi z1 vpwr vgnd ovphi__adcl_inv_1
+x2 a vphi z2 vpwr vgnd ovphi__adcl_inv_1
+x3 a vphi z3 vpwr vgnd ovphi__adcl_inv_1
+x4 a vphi z4 vpwr vgnd ovphi__adcl_inv_1
+.ends
+
+.subckt nand_a a vphi vpwr vgnd
+x1 a h1 vphi z1 vpwr vgnd ovphi__adcl_nand2_1
+x2 a h2 vphi z2 vpwr vgnd ovphi__adcl_nand2_1
+x3 a h3 vphi z3 vpwr vgnd ovphi__adcl_nand2_1
+x4 a h4 vphi z4 vpwr vgnd ovphi__adcl_nand2_1
+xh1 h1 vphi vpwr vgnd high
+xh2 h2 vphi vpwr vgnd high
+xh3 h3 vphi vpwr vgnd high
+xh4 h4 vphi vpwr vgnd high
+.ends
+
+.subckt nand_b b vphi vpwr vgnd
+x1 h1 b vphi z1 vpwr vgnd ovphi__adcl_nand2_1
+x2 h2 b vphi z2 vpwr vgnd ovphi__adcl_nand2_1
+x3 h3 b vphi z3 vpwr vgnd ovphi__adcl_nand2_1
+x4 h4 b vphi z4 vpwr vgnd ovphi__adcl_nand2_1
+xh1 h1 vphi vpwr vgnd high
+xh2 h2 vphi vpwr vgnd high
+xh3 h3 vphi vpwr vgnd high
+xh4 h4 vphi vpwr vgnd high
+.ends
+
+* INVERTERS
+xdrive_inv data vphi a_inv vpwr 0 ovphi__adcl_inv_1
+xdut_inv a_inv vphi y_inv vpwr 0 ovphi__adcl_inv_1
+xload_inv y_inv vphi vpwr 0 inv_a
+xdrive_inv_mat data vphi a_inv_mat vpwr 0 ovphi__adcl_inv_1
+xdut_inv_mat a_inv_mat vphi y_inv_mat vpwr 0 ovphi__adcl_inv_1_matched
+xload_inv_mat y_inv_mat vphi vpwr 0 inv_a
+
+* NAND2, MINIMUM DIODES: A moving, B moving, both moving
+xdrive_nand_a data vphi a_nand_a vpwr 0 ovphi__adcl_inv_1
+xhold_nand_a b_nand_a vphi vpwr 0 high
+xdut_nand_a a_nand_a b_nand_a vphi y_nand_a vpwr 0 ovphi__adcl_nand2_1
+xload_nand_a y_nand_a vphi vpwr 0 inv_a
+xdrive_nand_b data vphi b_nand_b vpwr 0 ovphi__adcl_inv_1
+xhold_nand_b a_nand_b vphi vpwr 0 high
+xdut_nand_b a_nand_b b_nand_b vphi y_nand_b vpwr 0 ovphi__adcl_nand2_1
+xload_nand_b y_nand_b vphi vpwr 0 inv_a
+xdrive_nand_ab_a data vphi a_nand_ab vpwr 0 ovphi__adcl_inv_1
+xdrive_nand_ab_b data vphi b_nand_ab vpwr 0 ovphi__adcl_inv_1
+xdut_nand_ab a_nand_ab b_nand_ab vphi y_nand_ab vpwr 0 ovphi__adcl_nand2_1
+xload_nand_ab y_nand_ab vphi vpwr 0 inv_a
+
+* NAND2, MATCHED DIODES: the same cases
+xdrive_nand_mat_a data vphi a_nand_mat_a vpwr 0 ovphi__adcl_inv_1
+xhold_nand_mat_a b_nand_mat_a vphi vpwr 0 high
+xdut_nand_mat_a a_nand_mat_a b_nand_mat_a vphi y_nand_mat_a vpwr 0 ovphi__adcl_nand2_1_matched
+xload_nand_mat_a y_nand_mat_a vphi vpwr 0 inv_a
+xdrive_nand_mat_b data vphi b_nand_mat_b vpwr 0 ovphi__adcl_inv_1
+xhold_nand_mat_b a_nand_mat_b vphi vpwr 0 high
+xdut_nand_mat_b a_nand_mat_b b_nand_mat_b vphi y_nand_mat_b vpwr 0 ovphi__adcl_nand2_1_matched
+xload_nand_mat_b y_nand_mat_b vphi vpwr 0 inv_a
+xdrive_nand_mat_ab_a data vphi a_nand_mat_ab vpwr 0 ovphi__adcl_inv_1
+xdrive_nand_mat_ab_b data vphi b_nand_mat_ab vpwr 0 ovphi__adcl_inv_1
+xdut_nand_mat_ab a_nand_mat_ab b_nand_mat_ab vphi y_nand_mat_ab vpwr 0 ovphi__adcl_nand2_1_matched
+xload_nand_mat_ab y_nand_mat_ab vphi vpwr 0 inv_a
+
+* LOAD PINS: adcl_inv_1 under four adcl_nand2_1 A pins and under four B pins
+xdrive_pin_a data vphi a_pin_a vpwr 0 ovphi__adcl_inv_1
+xdut_pin_a a_pin_a vphi y_pin_a vpwr 0 ovphi__adcl_inv_1
+xload_pin_a y_pin_a vphi vpwr 0 nand_a
+xdrive_pin_b data vphi a_pin_b vpwr 0 ovphi__adcl_inv_1
+xdut_pin_b a_pin_b vphi y_pin_b vpwr 0 ovphi__adcl_inv_1
+xload_pin_b y_pin_b vphi vpwr 0 nand_b
 
 .tran {tau/400} {21*tau}
 
@@ -36,11 +105,11 @@ let phase = half - 3 * floor(half / 3)
 let held = (phase gt 0.5) * (half ge 9.5)
 let low = held * ((floor(half / 3) - 2 * floor(half / 6)) gt 0.5)
 let high = held - low
-let low_v = vecmax(v(y_min) * low - 10 * (1 - low))
-let high_drop_v = vi - vecmin(v(y_min) * high + 10 * (1 - high))
-print low_v high_drop_v
-let low_v = vecmax(v(y_mat) * low - 10 * (1 - low))
-let high_drop_v = vi - vecmin(v(y_mat) * high + 10 * (1 - high))
-print low_v high_drop_v
+foreach case inv inv_mat nand_a nand_b nand_ab nand_mat_a nand_mat_b nand_mat_ab pin_a pin_b
+  let low_v = vecmax(v(y_$case) * low - 10 * (1 - low))
+  let high_drop_v = vi - vecmin(v(y_$case) * high + 10 * (1 - high))
+  echo "case $case"
+  print low_v high_drop_v
+end
 .endc
 .end

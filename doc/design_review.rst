@@ -157,3 +157,13 @@ The table holds every case found against the plan by the first review, the secon
      - medium
      - The swing rows are binding and ``against_static`` is a stretch row. Less C0 lowers the energy but breaks the held high. The diode-size study reports energy against area for both variants.
      - spec row ``against_static`` from ``benches/energy.sp``; pending ``project:stretch:against_static`` and ``project:study:diode_size``
+   * - 30
+     - A parallel pull-up puts the NAND's pMOS Y contact between its two gates, while the series pull-down ends in Y on the right. Y must cross the A gate column, and its jog in the gap over A's poly link raises A's extracted coupling to Y from 0.088 fF (inverter) to 0.128 fF. A heavier A pin would hold every driver's levels less well.
+     - medium
+     - The two pull-up sources meet over the top of the pMOS row below the VPWR rail, so that the only crossing is Y's jog over A's narrow link. Measured in the swing bench, four adcl_nand2_1 A inputs hold a driver 11 mV less far than four adcl_inv_1 inputs (tt, tau 1 us), so the inverter's A stays the heaviest pin. The extracted capacitances alone do not rank them, and the cause was not isolated. The series node between the two nMOS is left without a contact.
+     - spec rows ``swing_low`` and ``swing_high``, cases ``pin_a`` and ``pin_b`` of ``benches/swing.sp``; ``doc/results/adcl_nand2.md``
+   * - 31
+     - The plan ranks input pins by gate area (Liberty ``fanout_load``), which cannot tell apart pins of equal area. Every ADCL input of release 1 has 0.485 um2 of gate, and their coupling into a held driver differs by up to 30 mV.
+     - medium
+     - The swing bench loads every cell with four adcl_inv_1 A inputs, measured as the heaviest, and also loads adcl_inv_1 with four adcl_nand2_1 A and four B inputs, so that every sign-off run shows the ranking. A new cell's inputs join those cases when it is drawn.
+     - spec rows ``swing_low`` and ``swing_high``, cases ``pin_a`` and ``pin_b`` of ``benches/swing.sp``

@@ -29,8 +29,10 @@ proc ovphi::draw::layers {kind} {
 # {width length}; the strip returns gates as {left right width}, contacts as
 # {x low high} with x the contact's centre, and its right end.  Contacts are
 # kept inside clip {low high} when it is given, to hold their li1 off a rail,
-# and the last contact moves right to x = last_x when that is given.
-proc ovphi::draw::strip {kind left base side gates {clip {}} {last_x {}}} {
+# and the last contact moves right to x = last_x when that is given.  The
+# contacts numbered in bare (from 0) are left out, for the inner node of a
+# series stack; they are still returned.
+proc ovphi::draw::strip {kind left base side gates {clip {}} {last_x {}} {bare {}}} {
     lassign [layers $kind] diff cut
     set contact $ovphi::rule(licon)
     set reach [expr {$ovphi::rule(licon_gate) + $contact / 2.0}]
@@ -84,6 +86,7 @@ proc ovphi::draw::strip {kind left base side gates {clip {}} {last_x {}}} {
     }
 
     set contacts {}
+    set index 0
     foreach x $centres width $widths {
         set low [expr {$side > 0 ? $base + $inset : $base - $width + $inset}]
         set high [expr {$side > 0 ? $base + $width - $inset : $base - $inset}]
@@ -91,8 +94,11 @@ proc ovphi::draw::strip {kind left base side gates {clip {}} {last_x {}}} {
             set low [expr {max($low, [lindex $clip 0])}]
             set high [expr {min($high, [lindex $clip 1])}]
         }
-        paint $cut [expr {$x - $contact / 2.0}] $low [expr {$x + $contact / 2.0}] $high
+        if {$index ni $bare} {
+            paint $cut [expr {$x - $contact / 2.0}] $low [expr {$x + $contact / 2.0}] $high
+        }
         lappend contacts [list $x $low $high]
+        incr index
     }
     return [dict create gates $placed contacts $contacts right $right]
 }

@@ -1,0 +1,483 @@
+"""Study 4, diode size: area, swing and energy of the minimum and matched ADCL variants.
+
+Reads a finished `signoff run` (the swing and energy benches' run logs and report.json)
+and the committed LEF, checks VD1 against a DC operating point of each extracted cell,
+and writes doc/results/diode_size.md.
+"""
+import argparse
+import hashlib
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+RUN = ROOT / "build/signoff/ovphi"
+LIMITS = ROOT / "signoff/ovphi.limits.toml"
+WORK = ROOT / "build/diode_size"
+OUT = ROOT / "doc/results/diode_size.md"
+BENCHES = ("benches/swing.sp", "benches/energy.sp")
+
+# Each family: its two cells and the bench cases that hold each of them.
+FAMILIES = [
+    {"family": "inverter", "moving": ["A"],
+     "minimum": "ovphi__adcl_inv_1", "matched": "ovphi__adcl_inv_1_matched",
+     "cases": {"minimum": ["inv"], "matched": ["inv_mat"]}},
+    {"family": "nand2", "moving": ["A", "B", "both"],
+     "minimum": "ovphi__adcl_nand2_1", "matched": "ovphi__adcl_nand2_1_matched",
+     "cases": {"minimum": ["nand_a", "nand_b", "nand_ab"],
+               "matched": ["nand_mat_a", "nand_mat_b", "nand_mat_ab"]}},
+]
+SWING_FIGURES = ("low_v", "high_drop_v")
+ENERGY_FIGURES = ("e_fj", "q_rise_fc", "vd1_v", "vd2_v")
+
+# The diode-shrink report, section 5: area with conventional diodes (Wp/Wn 8.2/2 um)
+# and with diodes of 0.42/0.42 um, and the drop it prints.
+REPORT = [
+    {"gate": "NOT", "where": "section 5.2, Table 2 and Fig. 8", "before": 88.44, "after": 47.876, "printed": 45.87},
+    {"gate": "2-input NAND", "where": "section 5.3, Table 4 and Fig. 11", "before": 108.259, "after": 58.516, "printed": 45.95},
+]
+
+# VD1 from the DC check must lie within this fraction of the bench's VD1.
+VD1_TOLERANCE = 0.05
+# The energy bench runs at tau 1 us.
+TAU = 1e-6
+
+
+class StudyError(Exception):
+    pass
+
+
+# READING
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"diode_size: {where}: {text!r} is not a number")
+    if not math.isfinite(value):
+        raise StudyError(f"diode_size: {where}: {text!r} is not finite")
+    return value
+
+
+def cases(text, where):
+    """Figures of each "case NAME" block of a bench log, {name: {figure: value}}."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        line = line.strip()
+        match = re.fullmatch(r"case (\w+)", line)
+        if match:
+            current = match.group(1)
+            if current in found:
+                raise StudyError(f"diode_size: {where}: case {current} appears twice")
+            found[current] = {}
+            continue
+        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line)
+        if match and current is not None:
+            name, value = match.groups()
+            if name in found[current]:
+                raise StudyError(f"diode_size: {where}: case {current} prints {name} twice")
+            found[current][name] = number(value, f"{where}, case {current}, {name}")
+    return found
+
+
+def need(found, case, figures, where):
+    if case not in found:
+        raise StudyError(f"diode_size: {where} has no case {case}")
+    for name in figures:
+        if name not in found[case]:
+            raise StudyError(f"diode_size: {where}, case {case} has no figure {name}")
+    return {name: found[case][name] for name in figures}
+
+
+def limits(path=LIMITS):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise StudyError(f"diode_size: {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"diode_size: {path} is not TOML ({error})")
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+    corners = [corner.get("name") for corner in data.get("corner", [])]
+    if not corners:
+        raise StudyError(f"diode_size: {path} names no corner")
+    result = {"corners": corners}
+    for name in ("swing_low", "swing_high"):
+        row = rows.get(name)
+        if row is None or "max" not in row:
+            raise StudyError(f"diode_size: {path} has no {name} row with a max")
+        result[name] = float(row["max"])
+    taus = rows["swing_low"].get("at", {}).get("tau")
+    if not taus:
+        raise StudyError(f"diode_size: {path}: swing_low runs at no tau")
+    result["taus"] = list(taus)
+    return result
+
+
+def read_log(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise StudyError(f"diode_size: {path} is missing; run signoff first")
+    return path.read_text(errors="replace")
+
+
+def check_inputs(run, root=ROOT):
+    """The run must have read the benches that are in the tree now."""
+    path = pathlib.Path(run) / "report.json"
+    if not path.is_file():
+        raise StudyError(f"diode_size: {path} is missing; run signoff first")
+    try:
+        inputs = json.loads(path.read_text())["inputs"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise StudyError(f"diode_size: {path} is not a signoff report ({error})")
+    for bench in BENCHES:
+        if bench not in inputs:
+            raise StudyError(f"diode_size: {path} did not read {bench}")
+        digest = hashlib.sha256((pathlib.Path(root) / bench).read_bytes()).hexdigest()
+        if inputs[bench] != digest:
+            raise StudyError(f"diode_size: {bench} changed since the run in {run}; run signoff again")
+
+
+def lef_size(cell, root=ROOT):
+    path = pathlib.Path(root) / "lef" / f"{cell}.lef"
+    if not path.is_file():
+        raise StudyError(f"diode_size: {path} is missing")
+    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if len(found) != 1:
+        raise StudyError(f"diode_size: {path} has {len(found)} SIZE lines, not one")
+    return float(found[0][0]), float(found[0][1])
+
+
+def site_width(root=ROOT):
+    path = pathlib.Path(root) / "lef" / "ovphi_site.lef"
+    if not path.is_file():
+        raise StudyError(f"diode_size: {path} is missing")
+    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if len(found) != 1:
+        raise StudyError(f"diode_size: {path} has {len(found)} SIZE lines, not one")
+    return float(found[0][0])
+
+
+# FIGURES
+def worst(values):
+    """Highest value and where it was found, from {where: value}."""
+    if not values:
+        raise StudyError("diode_size: no values to take the worst of")
+    where = max(values, key=lambda key: values[key])
+    return values[where], where
+
+
+def judge(value, limit):
+    if value <= limit:
+        return f"within {1000 * (limit - value):.0f} mV"
+    return f"over by {1000 * (value - limit):.1f} mV"
+
+
+def area(family, root=ROOT):
+    site = site_width(root)
+    result = {}
+    for variant in ("minimum", "matched"):
+        width, height = lef_size(family[variant], root)
+        sites = width / site
+        if abs(sites - round(sites)) > 1e-6:
+            raise StudyError(f"diode_size: {family[variant]} is {width} um wide, not a whole number of sites")
+        result[variant] = {"sites": int(round(sites)), "area": width * height}
+    drop = result["matched"]["area"] - result["minimum"]["area"]
+    result["drop"] = drop
+    result["drop_percent"] = 100.0 * drop / result["matched"]["area"]
+    return result
+
+
+def swing(run, family, variant, corner, taus):
+    lows, drops = {}, {}
+    for tau in taus:
+        where = pathlib.Path(run) / "spec/swing" / f"{corner}_tau_{tau}" / "run.log"
+        found = cases(read_log(where), where)
+        for case in family["cases"][variant]:
+            figures = need(found, case, SWING_FIGURES, where)
+            lows[(tau, case)] = figures["low_v"]
+            drops[(tau, case)] = figures["high_drop_v"]
+    return worst(lows), worst(drops)
+
+
+def energy(run, family, variant, corner):
+    where = pathlib.Path(run) / "spec/energy" / corner / "run.log"
+    found = cases(read_log(where), where)
+    return {case: need(found, case, ENERGY_FIGURES, where) for case in family["cases"][variant]}
+
+
+def report_drops():
+    rows = []
+    for row in REPORT:
+        computed = 100.0 * (1.0 - row["after"] / row["before"])
+        rows.append(dict(row, computed=computed))
+    return rows
+
+
+# SECOND MEASUREMENT
+# At the VPHI peak the output still follows VPHI, so D1 and the pull-up carry
+# C dV/dt = C V_I / tau, with C the charge of the rise over the held swing.  A DC
+# operating point of the extracted cell with that current drawn from Y and VPHI
+# at V_I gives VD1 a second time.
+def current(point, vdd, tau=TAU):
+    swing = vdd - point["vd1"] - point["vd2"]
+    if swing <= 0:
+        raise StudyError(f"diode_size: {point['cell']} holds no swing (VD1 {point['vd1']} V, VD2 {point['vd2']} V)")
+    return point["charge"] / swing * vdd / tau
+
+
+def dc_deck(header, points, vdd):
+    lines = [header.rstrip("\n"), f".param vi={vdd}"]
+    for index, point in enumerate(points):
+        cell = point["cell"]
+        low = point["vd2"]
+        high = vdd - point["vd1"]
+        lines.append(f"VPHI{index} vphi{index} 0 {{vi}}")
+        lines.append(f"VA{index} a{index} 0 {low}")
+        if "nand2" in cell:
+            lines.append(f"VB{index} b{index} 0 {high}")
+            lines.append(f"X{index} a{index} b{index} vphi{index} y{index} vpwr 0 {cell}")
+        else:
+            lines.append(f"X{index} a{index} vphi{index} y{index} vpwr 0 {cell}")
+        lines.append(f"I{index} y{index} 0 {point['current']:.6e}")
+    lines += ["VPWR vpwr 0 {vi}", ".control", "op"]
+    for index in range(len(points)):
+        lines.append(f"let vd1_{index} = v(vphi{index}) - v(y{index})")
+        lines.append(f"print vd1_{index}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def header_of(run_sp):
+    """The kit models, corner and cells of a signoff run deck, up to its cells."""
+    text = read_log(run_sp)
+    lines = []
+    for line in text.splitlines():
+        lines.append(line)
+        if re.fullmatch(r"\.include\s+cells\.spice\s*", line.strip()):
+            return "\n".join(lines) + "\n"
+    raise StudyError(f"diode_size: {run_sp} has no .include cells.spice line")
+
+
+def vdd_of(header, where):
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M)
+    if len(found) != 1:
+        raise StudyError(f"diode_size: {where} sets vdd {len(found)} times, not once")
+    return number(found[0], f"{where}, vdd")
+
+
+def parse_dc(text, count, where):
+    found = dict(re.findall(r"^vd1_(\d+)\s*=\s*(\S+)", text, re.M))
+    values = []
+    for index in range(count):
+        if str(index) not in found:
+            raise StudyError(f"diode_size: {where} printed no vd1_{index}")
+        values.append(number(found[str(index)], f"{where}, vd1_{index}"))
+    return values
+
+
+def compare_vd1(bench, dc, tolerance=VD1_TOLERANCE):
+    if bench <= 0:
+        raise StudyError(f"diode_size: bench VD1 {bench} V is not positive")
+    ratio = dc / bench
+    if abs(ratio - 1.0) > tolerance:
+        raise StudyError(f"diode_size: VD1 from the DC point ({dc:.3f} V) is {ratio:.3f} times the bench's ({bench:.3f} V)")
+    return ratio
+
+
+def dc_check(run, corner, points, work=WORK):
+    energy_dir = pathlib.Path(run) / "spec/energy" / corner
+    header = header_of(energy_dir / "run.sp")
+    vdd = vdd_of(header, energy_dir / "run.sp")
+    folder = pathlib.Path(work) / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_spice = energy_dir / "cells.spice"
+    if not cells_spice.is_file():
+        raise StudyError(f"diode_size: {cells_spice} is missing")
+    shutil.copyfile(cells_spice, folder / "cells.spice")
+    for point in points:
+        point["current"] = current(point, vdd)
+    deck = folder / "vd1.sp"
+    deck.write_text(dc_deck(header, points, vdd))
+    if shutil.which("ngspice") is None:
+        raise StudyError("diode_size: ngspice is not on PATH")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                env=environment, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"diode_size: ngspice on {deck} ran past 600 s")
+    (folder / "vd1.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
+        raise StudyError(f"diode_size: ngspice failed on {deck}; see {folder / 'vd1.log'}")
+    return parse_dc(result.stdout, len(points), folder / "vd1.log")
+
+
+# STUDY
+def study(run=RUN, root=ROOT, limits_path=LIMITS, work=WORK, dc=True):
+    spec = limits(limits_path)
+    result = {"limits": spec, "families": [], "check": []}
+    for family in FAMILIES:
+        entry = {"family": family, "area": area(family, root), "corners": {}}
+        for corner in spec["corners"]:
+            entry["corners"][corner] = {}
+            for variant in ("minimum", "matched"):
+                (low, low_at), (drop, drop_at) = swing(run, family, variant, corner, spec["taus"])
+                entry["corners"][corner][variant] = {
+                    "low": low, "low_at": low_at, "drop": drop, "drop_at": drop_at,
+                    "energy": energy(run, family, variant, corner)}
+        result["families"].append(entry)
+    if dc:
+        for corner in spec["corners"]:
+            points = []
+            for entry in result["families"]:
+                for variant in ("minimum", "matched"):
+                    case = entry["family"]["cases"][variant][0]
+                    figures = entry["corners"][corner][variant]["energy"][case]
+                    points.append({"cell": entry["family"][variant], "case": case,
+                                   "charge": figures["q_rise_fc"] * 1e-15,
+                                   "vd1": figures["vd1_v"], "vd2": figures["vd2_v"]})
+            values = dc_check(run, corner, points, work)
+            for point, value in zip(points, values):
+                ratio = compare_vd1(point["vd1"], value)
+                result["check"].append(dict(point, corner=corner, dc=value, ratio=ratio))
+    return result
+
+
+# REPORT
+def mean_energy(figures):
+    return sum(case["e_fj"] for case in figures.values()) / len(figures)
+
+
+def render(result, command, commit):
+    spec = result["limits"]
+    lines = [
+        "<!-- Generated by python -m ovphi.diode_size; do not edit. -->",
+        "# Study 4: diode size",
+        "",
+        f"Run: `{command}` at {commit}, then `python -m ovphi.diode_size`. Swing and energy come from that run's",
+        "swing and energy benches on the extracted cells (spec/swing/*/run.log, spec/energy/*/run.log), area from the",
+        "committed LEF. In both benches the two variants of a family sit in the same circuit: the same driver,",
+        "the same four adcl_inv_1 loads and the same VPHI waveform, so that only the diodes differ.",
+        "",
+        "## Area",
+        "",
+        "| family | minimum variant | sites | area (um2) | matched variant | sites | area (um2) | drop (um2) | drop (%) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for entry in result["families"]:
+        family, size = entry["family"], entry["area"]
+        lines.append(
+            f"| {family['family']} | {family['minimum']} | {size['minimum']['sites']} | {size['minimum']['area']:.3f} "
+            f"| {family['matched']} | {size['matched']['sites']} | {size['matched']['area']:.3f} "
+            f"| {size['drop']:.3f} | {size['drop_percent']:.2f} |")
+    lines += [
+        "",
+        "## Diode drops, swing and energy",
+        "",
+        f"VD1 is V_I less the output at the VPHI peak that ends its rise, VD2 the output at the trough that ends its",
+        f"fall, both in the energy bench at tau 1 us. The swing columns are the worst over tau "
+        f"{', '.join(spec['taus'])} and over the moving inputs, against the swing rows "
+        f"(low at most {spec['swing_low']} V, high drop at most {spec['swing_high']} V). Energy is the cell's VPHI plus",
+        "VPWR energy over one output cycle (halves 12 to 17) at tau 1 us, for each moving input.",
+        "",
+        "| corner | family | variant | VD1 (V) | VD2 (V) | worst low (V) | swing_low | worst high drop (V) | swing_high | energy per cycle (fJ) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in spec["corners"]:
+        for entry in result["families"]:
+            family = entry["family"]
+            for variant in ("minimum", "matched"):
+                data = entry["corners"][corner][variant]
+                first = data["energy"][family["cases"][variant][0]]
+                energies = ", ".join(
+                    f"{moving} {data['energy'][case]['e_fj']:.1f}"
+                    for moving, case in zip(family["moving"], family["cases"][variant]))
+                lines.append(
+                    f"| {corner} | {family['family']} | {variant} | {first['vd1_v']:.3f} | {first['vd2_v']:.3f} "
+                    f"| {data['low']:.3f} | {judge(data['low'], spec['swing_low'])} "
+                    f"| {data['drop']:.3f} | {judge(data['drop'], spec['swing_high'])} | {energies} |")
+    lines += [
+        "",
+        "## What the area drop costs",
+        "",
+        "| corner | family | area drop (um2) | area drop (%) | VD1 minimum less matched (mV) | worst high drop, minimum less matched (mV) | worst low, minimum less matched (mV) | energy, minimum against matched (%) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in spec["corners"]:
+        for entry in result["families"]:
+            family, size = entry["family"], entry["area"]
+            low = entry["corners"][corner]["minimum"]
+            high = entry["corners"][corner]["matched"]
+            vd1 = 1000 * (low["energy"][family["cases"]["minimum"][0]]["vd1_v"]
+                          - high["energy"][family["cases"]["matched"][0]]["vd1_v"])
+            energy_change = 100.0 * (mean_energy(low["energy"]) / mean_energy(high["energy"]) - 1.0)
+            lines.append(
+                f"| {corner} | {family['family']} | {size['drop']:.3f} | {size['drop_percent']:.2f} | {vd1:+.1f} "
+                f"| {1000 * (low['drop'] - high['drop']):+.1f} | {1000 * (low['low'] - high['low']):+.1f} "
+                f"| {energy_change:+.2f} |")
+    lines += [
+        "",
+        "The energy column compares the mean over the moving inputs of each variant.",
+        "",
+        "## Against the diode-shrink report",
+        "",
+        "The diode-shrink report gives these areas for its gates with conventional diodes (Wp/Wn 8.2/2 um, as wide",
+        "as its logic devices) and with diodes of 0.42/0.42 um. The drop is computed here from its two areas.",
+        "",
+        "| gate | where | area before (um2) | area after (um2) | drop printed (%) | drop from its areas (%) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in report_drops():
+        lines.append(f"| {row['gate']} | {row['where']} | {row['before']} | {row['after']} | {row['printed']} | {row['computed']:.2f} |")
+    if result["check"]:
+        lines += [
+            "",
+            "## Second measurement of VD1",
+            "",
+            "At the VPHI peak the output still follows VPHI, so D1 and the pull-up carry C V_I / tau, with C the charge",
+            "of the rise over the held swing (C = Q_rise / (V_I - VD1 - VD2)). A DC operating point of the same",
+            "extracted cell, with VPHI at V_I, the input at VD2 (a held high on the other NAND input) and that current",
+            "drawn from Y, gives VD1 a second time (build/diode_size/CORNER/vd1.sp). The study fails if the two differ",
+            f"by more than {100 * VD1_TOLERANCE:.0f}%.",
+            "",
+            "| corner | cell | case | Q_rise (fC) | current (nA) | VD1, bench (V) | VD1, DC point (V) | DC over bench |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for row in result["check"]:
+            lines.append(
+                f"| {row['corner']} | {row['cell']} | {row['case']} | {row['charge'] * 1e15:.1f} "
+                f"| {row['current'] * 1e9:.1f} | {row['vd1']:.3f} | {row['dc']:.3f} | {row['ratio']:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def commit_of(root=ROOT):
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    return found.stdout.strip() or "unknown"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ovphi.diode_size", description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
+    parser.add_argument("--command", default="signoff run signoff/ovphi.toml", help="the run's command, for the report")
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        check_inputs(args.run)
+        result = study(args.run)
+        pathlib.Path(args.out).write_text(render(result, args.command, commit_of()))
+    except StudyError as error:
+        print(error, file=sys.stderr)
+        return 2
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,7 @@ Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3
 
 `signoff run signoff/ovphi.toml` judges the built views. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure, cell, bench and fault not met or not built yet.
 
-`make views` copies the rebuilt LEF files into lef/, `make readme` renews the cell and template tables below, `make results` writes doc/results/first_cells.md from the last signoff run, `PYTHONPATH=python python3 -m ovphi.access` lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it), and `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel).
+`make views` copies the rebuilt LEF files into lef/, `make readme` renews the cell and template tables below, `make results` writes doc/results/first_cells.md from the last signoff run, `PYTHONPATH=python python3 -m ovphi.access` lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it), `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel), and `python -m ovphi.diode_size` (in `make results`) writes study 4, doc/results/diode_size.md, from the last signoff run. `make test` runs study 4 after signoff into build/results/.
 
 ## Benches
 
@@ -21,9 +21,9 @@ The specification's ADCL rows are ngspice decks in benches/, which `signoff run`
 
 | bench | circuit | prints | rows |
 |---|---|---|---|
-| benches/swing.sp | each ADCL cell driven by adcl_inv_1, loaded by four fanout units of the most heavily coupling ADCL input (today four adcl_inv_1 inputs) | `low_v` and `high_drop_v` of each cell, from the VPHI extreme that ends its settling half through the two halves that hold it, from the second operation on | swing_low, swing_high at tau 1, 2 and 4 us |
-| benches/cascade.sp | four adcl_inv_1 in a chain for each variant, fanout of four at every node | `low_v` and `high_drop_v` of every node over the whole run after the first operation | cascade_low, cascade_high at tau 1, 2 and 4 us |
-| benches/energy.sp | the swing circuit with the cell on its own VPHI and VPWR sources; the same with VPHI switched by 1 ns edges at the triangle's 50% points; inv_1 driven by inv_1 with the same load | `adiabatic_gain` for each variant, `static_ratio`, energy of each half period, charge and diode drops | adiabatic_gain, against_static (stretch) at tau 1 us |
+| benches/swing.sp | each ADCL cell driven by adcl_inv_1 (each NAND with A, B and both inputs moving, a still input held high by an ADCL driver), loaded by four fanout units of the most heavily coupling ADCL input, which is adcl_inv_1's A; adcl_inv_1 also under four adcl_nand2_1 A and four B inputs, to show the ranking | `low_v` and `high_drop_v` of each case, from the VPHI extreme that ends its settling half through the two halves that hold it, from the second operation on | swing_low, swing_high at tau 1, 2 and 4 us |
+| benches/cascade.sp | four adcl_inv_1 in a chain for each variant, fanout of four at every node; the same with adcl_nand2_1 and its matched variant (B held high) | `low_v` and `high_drop_v` of every node over the whole run after the first operation | cascade_low, cascade_high at tau 1, 2 and 4 us |
+| benches/energy.sp | the swing circuit with the cell on its own VPHI and VPWR sources, for each inverter and for each NAND with A, B and both moving; the same with VPHI switched by 1 ns edges at the triangle's 50% points; inv_1 driven by inv_1 with the same load | for each case, energy per output cycle, `adiabatic_gain`, energy of each half period, charge and diode drops; `static_ratio` of adcl_inv_1 | adiabatic_gain, against_static (stretch) at tau 1 us |
 
 ## Cells
 
@@ -34,6 +34,8 @@ The cell list is `[library] cells` in signoff/ovphi.toml, which the Makefile, th
 |---|---|---|---|
 | ovphi__adcl_inv_1 | ADCL inverter, Y = !A, with minimum diodes. | A, VPHI, Y, VPWR, VGND | 17 |
 | ovphi__adcl_inv_1_matched | ADCL inverter, Y = !A, with diodes as wide as the logic device on their side. | A, VPHI, Y, VPWR, VGND | 17 |
+| ovphi__adcl_nand2_1 | ADCL two-input NAND, Y = !(A & B), with minimum diodes. | A, B, VPHI, Y, VPWR, VGND | 19 |
+| ovphi__adcl_nand2_1_matched | ADCL two-input NAND, Y = !(A & B), with diodes as wide as the logic devices on their side. | A, B, VPHI, Y, VPWR, VGND | 19 |
 | ovphi__inv_1 | Static inverter from VPWR, Y = !A. | A, Y, VPWR, VGND | 3 |
 | ovphi__buf_2 | Static buffer from VPWR, X = A, twice the output drive. | A, X, VPWR, VGND | 7 |
 | ovphi__tie_1 | Tie cell, HI held at VPWR and LO at VGND. | HI, LO, VPWR, VGND | 3 |
@@ -77,7 +79,7 @@ The implant bands and the thick-oxide marker are drawn as Magic mask hints over 
 | `cells/CELL/` | xschem schematic and symbol, Magic Tcl layout script |
 | `cells/adcl_gate.tcl` | generator of the ADCL cells, called with named sizes by their layout scripts |
 | `tech/` | template (rules, row, tracks), shared drawing layer `draw.tcl` (strips, gates, pads, VPHI access), site LEF writer, netlist and layout build scripts |
-| `python/ovphi/` | template and cell list readers, pin access figures, sizing study and report writers |
+| `python/ovphi/` | template and cell list readers, pin access figures, sizing and diode-size studies, report writers |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits, pending list |
 | `benches/` | ngspice decks of the specification's rows |
