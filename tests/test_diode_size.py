@@ -27,8 +27,8 @@ def make_root(folder, sites=None):
 
 
 def make_run(folder, swing=None, energy=None):
-    swing = swing if swing is not None else (CASES / "swing.log").read_text()
-    energy = energy if energy is not None else (CASES / "energy.log").read_text()
+    swing = swing if swing is not None else (CASES / "swing_run.txt").read_text()
+    energy = energy if energy is not None else (CASES / "energy_run.txt").read_text()
     for corner in CORNERS:
         for tau in TAUS:
             path = folder / "spec/swing" / f"{corner}_tau_{tau}"
@@ -42,26 +42,26 @@ def make_run(folder, swing=None, energy=None):
 
 # READING
 def test_cases_are_read():
-    found = diode_size.cases((CASES / "energy.log").read_text(), "energy.log")
+    found = diode_size.cases((CASES / "energy_run.txt").read_text(), "energy.log")
     assert found["nand_b"]["e_fj"] == pytest.approx(417.4)
     assert found["inv_mat"]["vd1_v"] == pytest.approx(0.903)
     assert "e_static_fj" not in found["inv"]
 
 
 def test_garbled_value_fails():
-    text = (CASES / "energy.log").read_text().replace("e_fj = 4.0480000000e+02", "e_fj = 4.04x0e+02")
+    text = (CASES / "energy_run.txt").read_text().replace("e_fj = 4.0480000000e+02", "e_fj = 4.04x0e+02")
     with pytest.raises(diode_size.StudyError, match="not a number"):
         diode_size.cases(text, "energy.log")
 
 
 def test_repeated_case_fails():
-    text = (CASES / "swing.log").read_text() + "case inv\nlow_v = 1.0\n"
+    text = (CASES / "swing_run.txt").read_text() + "case inv\nlow_v = 1.0\n"
     with pytest.raises(diode_size.StudyError, match="twice"):
         diode_size.cases(text, "swing.log")
 
 
 def test_missing_case_and_figure_fail():
-    found = diode_size.cases((CASES / "swing.log").read_text(), "swing.log")
+    found = diode_size.cases((CASES / "swing_run.txt").read_text(), "swing.log")
     with pytest.raises(diode_size.StudyError, match="no case nand_c"):
         diode_size.need(found, "nand_c", ["low_v"], "swing.log")
     with pytest.raises(diode_size.StudyError, match="no figure e_fj"):
@@ -235,7 +235,7 @@ def test_study_and_report_without_the_dc_point(tmp_path):
 
 def test_study_with_a_missing_energy_case_fails(tmp_path):
     root = make_root(tmp_path / "root")
-    energy = (CASES / "energy.log").read_text().replace("case nand_mat_ab", "case nand_mat_abc")
+    energy = (CASES / "energy_run.txt").read_text().replace("case nand_mat_ab", "case nand_mat_abc")
     run = make_run(tmp_path / "run", energy=energy)
     with pytest.raises(diode_size.StudyError, match="no case nand_mat_ab"):
         diode_size.study(run, root, LIMITS, tmp_path / "work", dc=False)
