@@ -1,5 +1,6 @@
 import hashlib
 import json
+import shutil
 
 import pytest
 
@@ -23,6 +24,8 @@ def make_root(folder, sites=None):
     (folder / "lef/ovphi_site.lef").write_text(lef(0.48))
     for cell, count in sites.items():
         (folder / "lef" / f"{cell}.lef").write_text(lef(0.48 * count))
+        (folder / "cells" / cell).mkdir(parents=True)
+        shutil.copyfile(ROOT / "cells" / cell / f"{cell}.sch", folder / "cells" / cell / f"{cell}.sch")
     return folder
 
 
@@ -240,3 +243,40 @@ def test_study_with_a_missing_energy_case_fails(tmp_path):
     with pytest.raises(diode_size.StudyError, match="no case nand_mat_ab"):
         diode_size.study(run, root, LIMITS, tmp_path / "work", dc=False)
 
+
+
+# AREA AGAINST SIGNOFF
+@pytest.mark.parametrize("value, fails", [(37.118, False), (37.118 * 1.0009, False), (37.118 * 1.0011, True),
+                                          (37.118 * 0.9989, True), ("37.118", True)])
+def test_area_against_signoff_just_past_its_tolerance(value, fails):
+    areas = {"ovphi__adcl_nand2_1": value}
+    if fails:
+        with pytest.raises(diode_size.StudyError):
+            diode_size.compare_area("ovphi__adcl_nand2_1", 19 * 0.48 * 4.07, areas)
+    else:
+        diode_size.compare_area("ovphi__adcl_nand2_1", 19 * 0.48 * 4.07, areas)
+
+
+def test_area_missing_from_signoff_fails():
+    with pytest.raises(diode_size.StudyError, match="no ovphi__adcl_inv_1.area_um2"):
+        diode_size.compare_area("ovphi__adcl_inv_1", 33.211, {})
+
+
+def test_schematic_without_a_diode_fails(tmp_path):
+    root = make_root(tmp_path)
+    path = root / "cells/ovphi__adcl_inv_1/ovphi__adcl_inv_1.sch"
+    path.write_text(path.read_text().replace("name=D1\n", "name=DX\n"))
+    with pytest.raises(diode_size.StudyError, match="no device D1"):
+        diode_size.devices("ovphi__adcl_inv_1", root)
+
+
+def test_cost_text_in_both_senses(tmp_path):
+    root = make_root(tmp_path / "root")
+    run = make_run(tmp_path / "run")
+    result = diode_size.study(run, root, LIMITS, tmp_path / "work", dc=False)
+    assert "11.0 mV larger" in diode_size.cost_text(result)
+    # matched worse than minimum reads as smaller
+    for corner in CORNERS:
+        data = result["families"][0]["corners"][corner]
+        data["matched"]["drop"] = data["minimum"]["drop"] + 0.005
+    assert "5.0 mV smaller" in diode_size.cost_text(result)

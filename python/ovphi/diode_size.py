@@ -41,12 +41,17 @@ ENERGY_FIGURES = ("e_fj", "q_rise_fc", "vd1_v", "vd2_v")
 REPORT = [
     {"gate": "NOT", "where": "section 5.2, Table 2 and Fig. 8", "before": 88.44, "after": 47.876, "printed": 45.87},
     {"gate": "2-input NAND", "where": "section 5.3, Table 4 and Fig. 11", "before": 108.259, "after": 58.516, "printed": 45.95},
+    {"gate": "3-input NAND", "where": "section 5.4, Table 6 and Fig. 14", "before": 124.036, "after": 73.247, "printed": 45.95},
 ]
+# The report's logic devices, Table 1 (W um, pMOS and nMOS), which its conventional diodes match.
+REPORT_LOGIC = (8.2, 2.0)
 
 # VD1 from the DC check must lie within this fraction of the bench's VD1.
 VD1_TOLERANCE = 0.05
 # The energy bench runs at tau 1 us.
 TAU = 1e-6
+# A LEF area must match the signoff run's CELL.area_um2 to this fraction.
+AREA_TOLERANCE = 0.001
 
 
 class StudyError(Exception):
@@ -144,6 +149,25 @@ def check_inputs(run, root=ROOT):
             raise StudyError(f"diode_size: {bench} changed since the run in {run}; run signoff again")
 
 
+def signoff_areas(run):
+    """CELL.area_um2 figures of a signoff run."""
+    path = pathlib.Path(run) / "report.json"
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise StudyError(f"diode_size: {path} holds no figures ({error})")
+    return {name[:-len(".area_um2")]: value for name, value in figures.items() if name.endswith(".area_um2")}
+
+
+def compare_area(cell, lef_area, areas, tolerance=AREA_TOLERANCE):
+    if cell not in areas:
+        raise StudyError(f"diode_size: the signoff run has no {cell}.area_um2")
+    value = areas[cell]
+    if not isinstance(value, (int, float)) or abs(value - lef_area) > tolerance * lef_area:
+        raise StudyError(f"diode_size: {cell} is {lef_area:.4f} um2 in the LEF and {value} um2 in the signoff run")
+    return float(value)
+
+
 def lef_size(cell, root=ROOT):
     path = pathlib.Path(root) / "lef" / f"{cell}.lef"
     if not path.is_file():
@@ -152,6 +176,20 @@ def lef_size(cell, root=ROOT):
     if len(found) != 1:
         raise StudyError(f"diode_size: {path} has {len(found)} SIZE lines, not one")
     return float(found[0][0]), float(found[0][1])
+
+
+def devices(cell, root=ROOT):
+    """Width and length of each device of a cell's schematic, {name: (W, L)}."""
+    path = pathlib.Path(root) / "cells" / cell / f"{cell}.sch"
+    if not path.is_file():
+        raise StudyError(f"diode_size: {path} is missing")
+    found = {}
+    for name, width, length in re.findall(r"\{name=(\w+)\nW=([0-9.]+)\nL=([0-9.]+)\n", path.read_text()):
+        found[name] = (float(width), float(length))
+    for name in ("D1", "D2", "C0N", "C0P"):
+        if name not in found:
+            raise StudyError(f"diode_size: {path} has no device {name} with W and L")
+    return found
 
 
 def site_width(root=ROOT):
@@ -320,11 +358,15 @@ def dc_check(run, corner, points, work=WORK):
 
 
 # STUDY
-def study(run=RUN, root=ROOT, limits_path=LIMITS, work=WORK, dc=True):
+def study(run=RUN, root=ROOT, limits_path=LIMITS, work=WORK, dc=True, areas=None):
     spec = limits(limits_path)
     result = {"limits": spec, "families": [], "check": []}
     for family in FAMILIES:
-        entry = {"family": family, "area": area(family, root), "corners": {}}
+        entry = {"family": family, "area": area(family, root), "corners": {},
+                 "devices": {variant: devices(family[variant], root) for variant in ("minimum", "matched")}}
+        if areas is not None:
+            for variant in ("minimum", "matched"):
+                entry["area"][variant]["signoff"] = compare_area(family[variant], entry["area"][variant]["area"], areas)
         for corner in spec["corners"]:
             entry["corners"][corner] = {}
             for variant in ("minimum", "matched"):
@@ -363,7 +405,7 @@ def render(result, command, commit):
         "",
         f"Run: `{command}` at {commit}, then `python -m ovphi.diode_size`. Swing and energy come from that run's",
         "swing and energy benches on the extracted cells (spec/swing/*/run.log, spec/energy/*/run.log), area from the",
-        "committed LEF. In both benches the two variants of a family sit in the same circuit: the same driver,",
+        "committed LEF, each equal to the run's CELL.area_um2 to 0.1%. In both benches the two variants of a family sit in the same circuit: the same driver,",
         "the same four adcl_inv_1 loads and the same VPHI waveform, so that only the diodes differ.",
         "",
         "## Area",
@@ -377,6 +419,17 @@ def render(result, command, commit):
             f"| {family['family']} | {family['minimum']} | {size['minimum']['sites']} | {size['minimum']['area']:.3f} "
             f"| {family['matched']} | {size['matched']['sites']} | {size['matched']['area']:.3f} "
             f"| {size['drop']:.3f} | {size['drop_percent']:.2f} |")
+    lines += [
+        "",
+        "| family | variant | D1 W (um) | D2 W (um) | pull-up W (um) | pull-down W (um) | C0 nMOS half W / L (um) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for entry in result["families"]:
+        for variant in ("minimum", "matched"):
+            found = entry["devices"][variant]
+            lines.append(
+                f"| {entry['family']['family']} | {variant} | {found['D1'][0]} | {found['D2'][0]} "
+                f"| {pull(found, 'MP')} | {pull(found, 'MN')} | {found['C0N'][0]} / {found['C0N'][1]} |")
     lines += [
         "",
         "## Diode drops, swing and energy",
@@ -426,6 +479,8 @@ def render(result, command, commit):
         "",
         "The energy column compares the mean over the moving inputs of each variant.",
         "",
+        cost_text(result),
+        "",
         "## Against the diode-shrink report",
         "",
         "The diode-shrink report gives these areas for its gates with conventional diodes (Wp/Wn 8.2/2 um, as wide",
@@ -436,6 +491,7 @@ def render(result, command, commit):
     ]
     for row in report_drops():
         lines.append(f"| {row['gate']} | {row['where']} | {row['before']} | {row['after']} | {row['printed']} | {row['computed']:.2f} |")
+    lines += ["", why_text(result)]
     if result["check"]:
         lines += [
             "",
@@ -457,6 +513,59 @@ def render(result, command, commit):
     return "\n".join(lines) + "\n"
 
 
+def pull(found, prefix):
+    """Width of a family's logic devices on one side, one value when they are equal."""
+    widths = sorted({width for name, (width, _) in found.items() if name == prefix or name.startswith(prefix + "_")})
+    if not widths:
+        raise StudyError(f"diode_size: no {prefix} device in the schematic")
+    return " / ".join(f"{width}" for width in widths)
+
+
+def cost_text(result):
+    spec = result["limits"]
+    parts = []
+    for entry in result["families"]:
+        family, size = entry["family"], entry["area"]
+        drops = []
+        energies = []
+        for corner in spec["corners"]:
+            low = entry["corners"][corner]["minimum"]
+            high = entry["corners"][corner]["matched"]
+            difference = 1000 * (low["drop"] - high["drop"])
+            change = 100.0 * (mean_energy(low["energy"]) / mean_energy(high["energy"]) - 1.0)
+            drops.append(f"{abs(difference):.1f} mV {'larger' if difference > 0 else 'smaller'} at {corner}")
+            energies.append(f"{abs(change):.2f}% {'higher' if change > 0 else 'lower'} at {corner}")
+        saved = ("saves no area" if abs(size["drop"]) < 1e-9
+                 else f"saves {size['drop']:.3f} um2 ({size['drop_percent']:.2f}%)")
+        parts.append(f"The minimum {family['family']} {saved}. Against the matched variant its worst high drop is "
+                     f"{' and '.join(drops)}, and its energy per cycle is {' and '.join(energies)}.")
+    return " ".join(parts)
+
+
+def why_text(result):
+    report = report_drops()
+    lines = []
+    ours = ", ".join(f"{entry['area']['drop_percent']:.2f}% ({entry['family']['family']})" for entry in result["families"])
+    lines.append(f"Our drop is {ours}, against {report[0]['printed']}% for the report's NOT gate.")
+    entry = result["families"][0]
+    minimum, matched = entry["devices"]["minimum"], entry["devices"]["matched"]
+    lines.append(
+        f"The report's conventional diodes are as wide as its logic devices ({REPORT_LOGIC[0]} and {REPORT_LOGIC[1]} um),"
+        f" so shrinking them to 0.42 um removes most of two large devices. Our logic devices are already near the"
+        f" minimum ({pull(matched, 'MP')} and {pull(matched, 'MN')} um), so the matched diodes are {matched['D1'][0]} and"
+        f" {matched['D2'][0]} um, and the minimum variant narrows D1 by {matched['D1'][0] - minimum['D1'][0]:.2f} um and D2 by"
+        f" {matched['D2'][0] - minimum['D2'][0]:.2f} um.")
+    lines.append(
+        "Our gates also stand across the row, so a device's width is its height in its zone and moves no edge of the cell."
+        f" The cell's width is set by C0, whose gate is {minimum['C0N'][1]} um long, and by the strips of the logic.")
+    mismatched = [row for row in report if round(row["computed"], 2) != row["printed"]]
+    for row in mismatched:
+        lines.append(
+            f"The report prints {row['printed']}% for its {row['gate']} ({row['where']}), while its own areas give"
+            f" {row['computed']:.2f}%.")
+    return " ".join(lines)
+
+
 def commit_of(root=ROOT):
     found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     return found.stdout.strip() or "unknown"
@@ -470,7 +579,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         check_inputs(args.run)
-        result = study(args.run)
+        result = study(args.run, areas=signoff_areas(args.run))
         pathlib.Path(args.out).write_text(render(result, args.command, commit_of()))
     except StudyError as error:
         print(error, file=sys.stderr)

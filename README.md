@@ -82,6 +82,6 @@ The implant bands and the thick-oxide marker are drawn as Magic mask hints over 
 | `python/ovphi/` | template and cell list readers, pin access figures, sizing and diode-size studies, report writers |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits, pending list |
-| `benches/` | ngspice decks of the specification's rows |
+| `benches/` | ngspice decks of the specification's rows; benches/sizing/ keeps the circuits that the sizing study ran on |
 | `tests/` | pytest tests; `tests/cases/` holds inputs that we wrote |
 | `doc/` | design review and results |
