@@ -56,7 +56,7 @@ The table holds every case found against the plan by the first review, the secon
      - The nMOS zone of a 4.07 um row cannot hold a 1.5 um C0.
      - low
      - No device in the nMOS zone is wider than the zone. The template now gives it the full 1.43 um (0.675 to 2.105 um) by narrowing the pMOS zone to 1.06 um; ``ovphi::derive`` refuses a zone over 1.43 um or under 0.42 um.
-     - ``tests/test_template.py::test_nmos_zone_limit``; pending ``project:study:diode_size``
+     - ``tests/test_template.py::test_nmos_zone_limit``; the diode-size study ``python/ovphi/diode_size.py`` (``doc/results/diode_size.md``)
    * - 10
      - Block pairs are routed with no matching. 20 um more wire on one rail adds about 3 fF to a 20 fF node, so an operation that charges that rail draws about 15% more, and the block bench compares only logic values.
      - high
@@ -106,7 +106,7 @@ The table holds every case found against the plan by the first review, the secon
      - C0 fixes the cell at 14 sites while 75 to 83% of the pMOS zone holds no diffusion, so the variant with minimum diodes is no smaller. D1 takes VPHI at the far end of the pMOS row through a met1 bar over 3.7 um that blocks two met1 tracks. A and Y have a single access point each, and with mirrored neighbours the router shorted and detoured.
      - high
      - The pMOS half of C0 fills the pMOS zone, and VPHI is placed beside its strap. Every signal pin covers two or more track crossings. tap_1 is CORE WELLTAP and the fillers are CORE SPACER.
-     - ``tests/test_access.py`` (two crossings for every signal pin, no in-cell met1 over 1 um), the LEF classes in ``lef/``, and pending ``project:study:diode_size`` and ``ovphi:routed``
+     - ``tests/test_access.py`` (two crossings for every signal pin, no in-cell met1 over 1 um), the LEF classes in ``lef/``, the diode-size study ``doc/results/diode_size.md`` (no area drop on either family), and pending ``ovphi:routed``
    * - 20
      - In a schematic run at tt, a minimum cell with both C0 halves at W 0.95 L 3.4 under four minimum loads keeps its low at 1.04 V, but its high falls from 4.17 V to 3.77 V, 27 mV beyond the limit. VD1 uses 0.83 V of the 1.2 V allowance, and at a high the pMOS half sits near its threshold.
      - high
@@ -126,7 +126,7 @@ The table holds every case found against the plan by the first review, the secon
      - If the variants have different logic widths, the diode-size study cannot isolate the cost of the diodes. With each cell loaded by its own kind, the minimum cell comes out better on both levels.
      - medium
      - Only the diode width differs between the variants, and both are compared under the same loads.
-     - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, ``benches/swing.sp`` (both variants under the same loads), and pending ``project:study:diode_size``
+     - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, ``benches/swing.sp`` and ``benches/energy.sp`` (both variants of each family under the same loads), and the diode-size study ``doc/results/diode_size.md``
    * - 24
      - The pMOS half of C0 moves about 33 fC per transition through VPWR, although the rails are meant to carry only well bias and the static cells.
      - low
@@ -136,7 +136,7 @@ The table holds every case found against the plan by the first review, the secon
      - At tau 0.25 us VD1 reaches 0.98 V at tt, which leaves a held high only 0.22 V to sag. With minimum logic and diodes under four minimum loads the nMOS half of C0 needed L 10 um (27 sites), against L 4.5 um (16 sites) at 1 us and L 3.4 um (14 sites) at 4 us. At 12 sites the held high falls short by 50 to 150 mV at tt at every tau.
      - high
      - The library is offered for tau from 1 to 4 us, and the Liberty tables and the locked rows index tau at 1, 2 and 4 us. The area goal becomes whatever the swing rows allow, and the diode-size study reports that C0 sets the width rather than the diodes.
-     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, met on the redrawn cells, and pending ``project:study:diode_size`` and ``ovphi:liberty``
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, met on the redrawn cells, the diode-size study ``doc/results/diode_size.md``, and pending ``ovphi:liberty``
    * - 26
      - The first redraw passed the swing rows on the schematic (1.157 V high drop at 16 sites, tt, tau 1 us) and missed them after extraction (1.256 V at 15 sites). Each load couples A to its own Y by 0.09 to 0.17 fF and to its inner nodes by about 0.05 fF each, and the loads' outputs fall while the driver holds its high. Removing those capacitors alone from the extracted netlist of the 16-site cell moved the high drop by 44 mV.
      - high
@@ -156,7 +156,7 @@ The table holds every case found against the plan by the first review, the secon
      - With the C0 that holds the swing rows (12.1 um2 of gate against 3.2) the inverter takes 405 fJ a cycle at tt against 368 fJ for inv_1 driven by inv_1, so ``against_static`` (at most 0.6) is missed at 1.10 (tt) and 1.18 (ss). The charge Q = 144 fC passes the diodes every cycle.
      - medium
      - The swing rows are binding and ``against_static`` is a stretch row. Less C0 lowers the energy but breaks the held high. The diode-size study reports energy against area for both variants.
-     - spec row ``against_static`` from ``benches/energy.sp``; pending ``project:stretch:against_static`` and ``project:study:diode_size``
+     - spec row ``against_static`` from ``benches/energy.sp``; pending ``project:stretch:against_static``; energy and area of both variants in ``doc/results/diode_size.md``
    * - 30
      - A parallel pull-up puts the NAND's pMOS Y contact between its two gates, while the series pull-down ends in Y on the right. Y must cross the A gate column, and its jog in the gap over A's poly link raises A's extracted coupling to Y from 0.088 fF (inverter) to 0.128 fF. A heavier A pin would hold every driver's levels less well.
      - medium
