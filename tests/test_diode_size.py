@@ -280,3 +280,9 @@ def test_cost_text_in_both_senses(tmp_path):
         data = result["families"][0]["corners"][corner]
         data["matched"]["drop"] = data["minimum"]["drop"] + 0.005
     assert "5.0 mV smaller" in diode_size.cost_text(result)
+
+
+def test_narrowing_names_each_diode():
+    minimum = {"D1": (0.42, 0.5), "D2": (0.42, 0.5)}
+    matched = {"D1": (0.55, 0.5), "D2": (0.42, 0.5)}
+    assert diode_size.narrowing(minimum, matched) == "narrows D1 by 0.13 um and keeps D2"

@@ -542,6 +542,14 @@ def cost_text(result):
     return " ".join(parts)
 
 
+def narrowing(minimum, matched):
+    parts = []
+    for name in ("D1", "D2"):
+        step = matched[name][0] - minimum[name][0]
+        parts.append(f"narrows {name} by {step:.2f} um" if abs(step) > 1e-9 else f"keeps {name}")
+    return " and ".join(parts)
+
+
 def why_text(result):
     report = report_drops()
     lines = []
@@ -553,8 +561,7 @@ def why_text(result):
         f"The report's conventional diodes are as wide as its logic devices ({REPORT_LOGIC[0]} and {REPORT_LOGIC[1]} um),"
         f" so shrinking them to 0.42 um removes most of two large devices. Our logic devices are already near the"
         f" minimum ({pull(matched, 'MP')} and {pull(matched, 'MN')} um), so the matched diodes are {matched['D1'][0]} and"
-        f" {matched['D2'][0]} um, and the minimum variant narrows D1 by {matched['D1'][0] - minimum['D1'][0]:.2f} um and D2 by"
-        f" {matched['D2'][0] - minimum['D2'][0]:.2f} um.")
+        f" {matched['D2'][0]} um, and the minimum variant {narrowing(minimum, matched)}.")
     lines.append(
         "Our gates also stand across the row, so a device's width is its height in its zone and moves no edge of the cell."
         f" The cell's width is set by C0, whose gate is {minimum['C0N'][1]} um long, and by the strips of the logic.")
