@@ -39,6 +39,14 @@ proc ovphi::adcl::sizes {cell sizes} {
     return $size
 }
 
+# Checked sizes, with the cell begun and its frame drawn
+proc ovphi::adcl::start {cell sizes} {
+    set size [sizes $cell $sizes]
+    ovphi::begin $cell [dict get $size sites]
+    ovphi::frame
+    return $size
+}
+
 # C0 right of the strips whose right ends are given; returns the li1 pad of its
 # poly contact in the gap
 proc ovphi::adcl::c0 {cell size rights} {
@@ -126,10 +134,8 @@ proc ovphi::adcl::vphi {n_vphi p_vphi} {
 # track 3 and the Y contacts sit on track 4, a little further from the gate
 # than the rules ask, which halves the gate's coupling to Y in a load.
 proc ovphi::adcl::inverter {cell sizes} {
-    set size [sizes $cell $sizes]
+    set size [start $cell $sizes]
     set sites [dict get $size sites]
-    ovphi::begin $cell $sites
-    ovphi::frame
     set length $ovphi::rule(gate_length)
     set n_bottom $ovphi::edge(ndiff_bottom)
     set p_bottom $ovphi::edge(pdiff_bottom)
@@ -188,10 +194,8 @@ proc ovphi::adcl::inverter {cell sizes} {
 # the two pull-ups joins it through the gap, where C0 takes Y too.  The two
 # pull-up sources meet over the top of the pMOS row, below the VPWR rail.
 proc ovphi::adcl::nand2 {cell sizes} {
-    set size [sizes $cell $sizes]
+    set size [start $cell $sizes]
     set sites [dict get $size sites]
-    ovphi::begin $cell $sites
-    ovphi::frame
     set length $ovphi::rule(gate_length)
     set half [expr {$ovphi::rule(li_width) / 2.0}]
     set n_bottom $ovphi::edge(ndiff_bottom)

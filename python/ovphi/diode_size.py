@@ -168,14 +168,19 @@ def compare_area(cell, lef_area, areas, tolerance=AREA_TOLERANCE):
     return float(value)
 
 
-def lef_size(cell, root=ROOT):
-    path = pathlib.Path(root) / "lef" / f"{cell}.lef"
+def size_of(path):
+    """Width and height from a LEF's one SIZE line."""
+    path = pathlib.Path(path)
     if not path.is_file():
         raise StudyError(f"diode_size: {path} is missing")
     found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
     if len(found) != 1:
         raise StudyError(f"diode_size: {path} has {len(found)} SIZE lines, not one")
     return float(found[0][0]), float(found[0][1])
+
+
+def lef_size(cell, root=ROOT):
+    return size_of(pathlib.Path(root) / "lef" / f"{cell}.lef")
 
 
 def devices(cell, root=ROOT):
@@ -193,13 +198,7 @@ def devices(cell, root=ROOT):
 
 
 def site_width(root=ROOT):
-    path = pathlib.Path(root) / "lef" / "ovphi_site.lef"
-    if not path.is_file():
-        raise StudyError(f"diode_size: {path} is missing")
-    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
-    if len(found) != 1:
-        raise StudyError(f"diode_size: {path} has {len(found)} SIZE lines, not one")
-    return float(found[0][0])
+    return size_of(pathlib.Path(root) / "lef" / "ovphi_site.lef")[0]
 
 
 # FIGURES
@@ -434,7 +433,7 @@ def render(result, command, commit):
         "",
         "## Diode drops, swing and energy",
         "",
-        f"VD1 is V_I less the output at the VPHI peak that ends its rise, VD2 the output at the trough that ends its",
+        "VD1 is V_I less the output at the VPHI peak that ends its rise, VD2 the output at the trough that ends its",
         f"fall, both in the energy bench at tau 1 us. The swing columns are the worst over tau "
         f"{', '.join(spec['taus'])} and over the moving inputs, against the swing rows "
         f"(low at most {spec['swing_low']} V, high drop at most {spec['swing_high']} V). Energy is the cell's VPHI plus",
@@ -466,14 +465,14 @@ def render(result, command, commit):
     for corner in spec["corners"]:
         for entry in result["families"]:
             family, size = entry["family"], entry["area"]
-            low = entry["corners"][corner]["minimum"]
-            high = entry["corners"][corner]["matched"]
-            vd1 = 1000 * (low["energy"][family["cases"]["minimum"][0]]["vd1_v"]
-                          - high["energy"][family["cases"]["matched"][0]]["vd1_v"])
-            energy_change = 100.0 * (mean_energy(low["energy"]) / mean_energy(high["energy"]) - 1.0)
+            minimum = entry["corners"][corner]["minimum"]
+            matched = entry["corners"][corner]["matched"]
+            vd1 = 1000 * (minimum["energy"][family["cases"]["minimum"][0]]["vd1_v"]
+                          - matched["energy"][family["cases"]["matched"][0]]["vd1_v"])
+            energy_change = 100.0 * (mean_energy(minimum["energy"]) / mean_energy(matched["energy"]) - 1.0)
             lines.append(
                 f"| {corner} | {family['family']} | {size['drop']:.3f} | {size['drop_percent']:.2f} | {vd1:+.1f} "
-                f"| {1000 * (low['drop'] - high['drop']):+.1f} | {1000 * (low['low'] - high['low']):+.1f} "
+                f"| {1000 * (minimum['drop'] - matched['drop']):+.1f} | {1000 * (minimum['low'] - matched['low']):+.1f} "
                 f"| {energy_change:+.2f} |")
     lines += [
         "",
@@ -529,10 +528,10 @@ def cost_text(result):
         drops = []
         energies = []
         for corner in spec["corners"]:
-            low = entry["corners"][corner]["minimum"]
-            high = entry["corners"][corner]["matched"]
-            difference = 1000 * (low["drop"] - high["drop"])
-            change = 100.0 * (mean_energy(low["energy"]) / mean_energy(high["energy"]) - 1.0)
+            minimum = entry["corners"][corner]["minimum"]
+            matched = entry["corners"][corner]["matched"]
+            difference = 1000 * (minimum["drop"] - matched["drop"])
+            change = 100.0 * (mean_energy(minimum["energy"]) / mean_energy(matched["energy"]) - 1.0)
             drops.append(f"{abs(difference):.1f} mV {'larger' if difference > 0 else 'smaller'} at {corner}")
             energies.append(f"{abs(change):.2f}% {'higher' if change > 0 else 'lower'} at {corner}")
         saved = ("saves no area" if abs(size["drop"]) < 1e-9
