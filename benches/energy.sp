@@ -150,67 +150,8 @@ xload_st y_st vphi vpwr 0 load4
 
 .control
 run
-let tau = tau_value[0]
-let vi = v(vpwr)[0]
-let start = 12 * tau
-let stop = 18 * tau
-let t12 = 12 * tau
-let t13 = 13 * tau
-let t14 = 14 * tau
-let t15 = 15 * tau
-let t16 = 16 * tau
-let t17 = 17 * tau
-let t18 = 18 * tau
-let p_st = -v(vpwr_st) * i(VPWR_ST)
-let i_st = -i(VPWR_ST)
-meas tran e_st integ p_st from=$&start to=$&stop
-meas tran q_static integ i_st from=$&start to=$&stop
-let e_static_fj = e_st * 1e15
-let q_static_fc = q_static * 1e15
-print e_static_fj q_static_fc
-
-foreach case inv inv_mat nand_a nand_b nand_ab nand_mat_a nand_mat_b nand_mat_ab
-  echo "case $case"
-  let p = -v(vphi_$case) * i(VPHI_$case) - v(vpwr_$case) * i(VPWR_$case)
-  let p_sw = -v(vphi_sw_$case) * i(VPHI_SW_$case) - v(vpwr_sw_$case) * i(VPWR_SW_$case)
-  let i_vphi = -i(VPHI_$case)
-  meas tran e integ p from=$&start to=$&stop
-  meas tran e_sw integ p_sw from=$&start to=$&stop
-* energy of each half: rise, hold, hold, fall, hold, hold
-  meas tran rise integ p from=$&t12 to=$&t13
-  meas tran hold1 integ p from=$&t13 to=$&t14
-  meas tran hold2 integ p from=$&t14 to=$&t15
-  meas tran fall integ p from=$&t15 to=$&t16
-  meas tran hold4 integ p from=$&t16 to=$&t17
-  meas tran hold5 integ p from=$&t17 to=$&t18
-* charge and diode drops for the hand estimate
-  meas tran q_rise integ i_vphi from=$&t12 to=$&t13
-  meas tran q_fall integ i_vphi from=$&t15 to=$&t16
-  meas tran high find v(y_$case) at=$&t13
-  meas tran low find v(y_$case) at=$&t16
-  let e_fj = e * 1e15
-  let e_sw_fj = e_sw * 1e15
-  let adiabatic_gain = e / e_sw
-  let rise_fj = rise * 1e15
-  let hold1_fj = hold1 * 1e15
-  let hold2_fj = hold2 * 1e15
-  let fall_fj = fall * 1e15
-  let hold4_fj = hold4 * 1e15
-  let hold5_fj = hold5 * 1e15
-  let q_rise_fc = q_rise * 1e15
-  let q_fall_fc = q_fall * 1e15
-  let vd1_v = vi - high
-  let vd2_v = low
-  let static_ratio_case = e / e_st
-  print e_fj e_sw_fj adiabatic_gain static_ratio_case
-  print rise_fj hold1_fj hold2_fj fall_fj hold4_fj hold5_fj
-  print q_rise_fc q_fall_fc vd1_v vd2_v
-end
-
-* against static: adcl_inv_1 only, as the row defines it
-let p_inv = -v(vphi_inv) * i(VPHI_INV) - v(vpwr_inv) * i(VPWR_INV)
-meas tran e_inv integ p_inv from=$&start to=$&stop
-let static_ratio = e_inv / e_st
-print static_ratio
+set cases = ( inv inv_mat nand_a nand_b nand_ab nand_mat_a nand_mat_b nand_mat_ab )
+set static_case = inv
+.include measure/energy.inc
 .endc
 .end

@@ -2,6 +2,7 @@ ADCL swing: each ADCL cell driven by adcl_inv_1 and loaded by four fanout units 
 * The data toggles every three half periods. Half k runs from k*tau, rising for even k.
 * Drivers change in halves 2, 5, 8 ..., cells under test in 3, 6, 9 ... and loads in 4, 7, 10 ...
 * A cell's output settles at the VPHI extreme that ends its half and holds through the next two halves.
+* measure/swing.inc takes the levels from the third operation on.
 * The load is four adcl_inv_1 A pins, the library's most heavily coupling input: the inverter under
 * test is also loaded by four adcl_nand2_1 A pins and by four B pins, which hold it less far.
 * A NAND input that does not move is held high by an adcl_inv_1 whose input is low.
@@ -97,19 +98,7 @@ xload_pin_b y_pin_b vphi vpwr 0 nand_b
 
 .control
 run
-let tau = tau_value[0]
-let vi = v(vpwr)[0]
-let half = floor(time / tau + 1e-6)
-let phase = half - 3 * floor(half / 3)
-* held after a change in half 3 + 3m: phase 1 and 2 of halves 4 onwards
-let held = (phase gt 0.5) * (half ge 9.5)
-let low = held * ((floor(half / 3) - 2 * floor(half / 6)) gt 0.5)
-let high = held - low
-foreach case inv inv_mat nand_a nand_b nand_ab nand_mat_a nand_mat_b nand_mat_ab pin_a pin_b
-  let low_v = vecmax(v(y_$case) * low - 10 * (1 - low))
-  let high_drop_v = vi - vecmin(v(y_$case) * high + 10 * (1 - high))
-  echo "case $case"
-  print low_v high_drop_v
-end
+set cases = ( inv inv_mat nand_a nand_b nand_ab nand_mat_a nand_mat_b nand_mat_ab pin_a pin_b )
+.include measure/swing.inc
 .endc
 .end

@@ -1,0 +1,249 @@
+import pytest
+
+import standin
+from ovphi import benchlog
+from standin import HIGH, LOW, VI, TAU, MEASURE
+
+SWING_STOP = 21
+CASCADE_STOP = 24
+
+
+# SWING
+def swing_wave(bumps=(), swapped=False):
+    sense = (lambda m: (m + 1) % 2 == 1) if swapped else (lambda m: (m + 1) % 2 == 0)
+    return standin.with_bumps(standin.gate(3, SWING_STOP, sense), bumps)
+
+
+def swing(tmp_path, waves, cases=None):
+    sources = [f"VY_{case} y_{case} 0 {standin.pwl(points)}" for case, points in waves.items()]
+    control = [f"set cases = ( {' '.join(cases or waves)} )", f".include {MEASURE / 'swing.inc'}"]
+    return standin.run(standin.deck("swing stand-in", sources, SWING_STOP, control), tmp_path)
+
+
+def test_swing_levels(tmp_path):
+    found = swing(tmp_path, {"one": swing_wave()})
+    assert found["case one"]["low_v"] == pytest.approx(LOW, abs=1e-6)
+    assert found["case one"]["high_drop_v"] == pytest.approx(VI - HIGH, abs=1e-6)
+
+
+def test_swing_senses_swapped(tmp_path):
+    # an output that holds the other level in every window reads as a full swing missed
+    found = swing(tmp_path, {"one": swing_wave(swapped=True)})
+    assert found["case one"]["low_v"] == pytest.approx(HIGH, abs=1e-6)
+    assert found["case one"]["high_drop_v"] == pytest.approx(VI - LOW, abs=1e-6)
+
+
+# low windows: halves 10 and 11, 16 and 17; high windows: halves 13 and 14, 19 and 20.
+# Half 8 holds a high of the second operation, which is start-up.
+@pytest.mark.parametrize("time, counted", [
+    (9.998, False), (10.002, True), (11.998, True), (12.002, False)])
+def test_swing_low_window_edges(tmp_path, time, counted):
+    found = swing(tmp_path, {"one": swing_wave([(time, 1.5)])})
+    assert found["case one"]["low_v"] == pytest.approx(1.5 if counted else LOW, abs=1e-6)
+
+
+@pytest.mark.parametrize("time, counted", [
+    (8.998, False), (12.998, False), (13.002, True), (14.998, True), (15.002, False)])
+def test_swing_high_window_edges(tmp_path, time, counted):
+    found = swing(tmp_path, {"one": swing_wave([(time, 3.5)])})
+    assert found["case one"]["high_drop_v"] == pytest.approx(VI - 3.5 if counted else VI - HIGH, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.6), (1.6, 1.3)])
+def test_swing_highest_low_in_either_window(tmp_path, first, second):
+    found = swing(tmp_path, {"one": swing_wave([(10.5, first), (16.5, second)])})
+    assert found["case one"]["low_v"] == pytest.approx(1.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3.7, 3.4), (3.4, 3.7)])
+def test_swing_lowest_high_in_either_window(tmp_path, first, second):
+    found = swing(tmp_path, {"one": swing_wave([(13.5, first), (19.5, second)])})
+    assert found["case one"]["high_drop_v"] == pytest.approx(VI - 3.4, abs=1e-6)
+
+
+def test_swing_cases_kept_apart(tmp_path):
+    found = swing(tmp_path, {"one": swing_wave([(10.5, 1.6)]), "two": swing_wave([(13.5, 3.4)])})
+    assert found["case one"] == pytest.approx({"low_v": 1.6, "high_drop_v": VI - HIGH}, abs=1e-6)
+    assert found["case two"] == pytest.approx({"low_v": LOW, "high_drop_v": VI - 3.4}, abs=1e-6)
+
+
+def test_swing_missing_node_fails(tmp_path):
+    with pytest.raises(benchlog.LogError, match="ngspice says"):
+        swing(tmp_path, {"one": swing_wave()}, cases=["one", "absent"])
+
+
+# CASCADE
+def chain_waves(chain, bumps=None, swapped=False):
+    waves = {}
+    for level in range(4):
+        sense = (lambda m, j=level: (m + j) % 2 == (1 if swapped else 0))
+        points = standin.gate(2 + level, CASCADE_STOP, sense)
+        waves[f"{chain}{level}"] = standin.with_bumps(points, (bumps or {}).get(level, ()))
+    return waves
+
+
+def cascade(tmp_path, waves, chains):
+    sources = [f"V_{node} {node} 0 {standin.pwl(points)}" for node, points in waves.items()]
+    control = [f"set chains = ( {' '.join(chains)} )", f".include {MEASURE / 'cascade.inc'}"]
+    return standin.run(standin.deck("cascade stand-in", sources, CASCADE_STOP, control), tmp_path)
+
+
+def test_cascade_levels(tmp_path):
+    found = cascade(tmp_path, chain_waves("a"), ["a"])
+    for level in range(4):
+        assert found[f"chain a level {level}"] == pytest.approx({"low_v": LOW, "high_drop_v": VI - HIGH}, abs=1e-6)
+
+
+def test_cascade_senses_swapped(tmp_path):
+    found = cascade(tmp_path, chain_waves("a", swapped=True), ["a"])
+    for level in range(4):
+        assert found[f"chain a level {level}"] == pytest.approx({"low_v": HIGH, "high_drop_v": VI - LOW}, abs=1e-6)
+
+
+# Level 0 is low in halves 6 and 7 and high in 9 and 10; its first operation (halves 3 and 4, high)
+# is start-up. Level 3 is high in halves 9 and 10 and low in 12 and 13.
+@pytest.mark.parametrize("level, time, value, counted", [
+    (0, 4.998, 3.5, False), (0, 5.998, 1.5, False), (0, 6.002, 1.5, True), (0, 7.998, 1.5, True),
+    (0, 8.002, 1.5, False), (0, 9.002, 3.5, True), (0, 10.998, 3.5, True), (0, 11.002, 3.5, False),
+    (3, 8.998, 3.5, False), (3, 9.002, 3.5, True), (3, 10.998, 3.5, True), (3, 11.002, 3.5, False),
+    (3, 11.998, 1.5, False), (3, 12.002, 1.5, True)])
+def test_cascade_window_edges(tmp_path, level, time, value, counted):
+    found = cascade(tmp_path, chain_waves("a", {level: [(time, value)]}), ["a"])
+    figures = found[f"chain a level {level}"]
+    if value < 2.5:
+        assert figures["low_v"] == pytest.approx(value if counted else LOW, abs=1e-6)
+    else:
+        assert figures["high_drop_v"] == pytest.approx(VI - value if counted else VI - HIGH, abs=1e-6)
+
+
+def test_cascade_bump_stays_on_its_level(tmp_path):
+    found = cascade(tmp_path, chain_waves("a", {2: [(8.5, 1.6)]}), ["a"])
+    assert found["chain a level 2"]["low_v"] == pytest.approx(1.6, abs=1e-6)
+    for level in (0, 1, 3):
+        assert found[f"chain a level {level}"]["low_v"] == pytest.approx(LOW, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.6), (1.6, 1.3)])
+def test_cascade_highest_low_in_either_window(tmp_path, first, second):
+    found = cascade(tmp_path, chain_waves("a", {1: [(10.5, first), (16.5, second)]}), ["a"])
+    assert found["chain a level 1"]["low_v"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_cascade_missing_level_fails(tmp_path):
+    waves = chain_waves("a")
+    del waves["a2"]
+    with pytest.raises(benchlog.LogError, match="ngspice says"):
+        cascade(tmp_path, waves, ["a"])
+
+
+# ENERGY
+# Each supply drives a resistor, so every figure has a closed form: a triangle from 0 to V over
+# tau gives V^2 tau / (3 R) a half and V tau / (2 R) of charge.
+R_PHI = 1e6
+R_PWR = 1e7
+R_SW = 2e6
+R_STATIC = 4e6
+TEDGE = 1e-9
+Y_HIGH = 4.1                # output at the peak that ends half 12
+Y_LOW = 0.8                 # output at the trough that ends half 15
+ENERGY_STOP = 19
+
+
+def energy_case(case, r_phi=R_PHI, extra=(), switched=True):
+    triangle = "PWL(0 0 {tau} {vi} {2*tau} 0) r=0".replace("{tau}", f"{TAU:g}").replace("{2*tau}", f"{2 * TAU:g}")
+    triangle = triangle.replace("{vi}", f"{VI:g}")
+    lines = [f"VPHI_{case} vphi_{case} 0 {triangle}", f"R_PHI_{case} vphi_{case} 0 {r_phi:g}",
+             f"VPWR_{case} vpwr_{case} 0 {VI}", f"R_PWR_{case} vpwr_{case} 0 {R_PWR:g}",
+             f"VY_{case} y_{case} 0 PWL(0 0 {13 * TAU:g} {Y_HIGH} {16 * TAU:g} {Y_LOW} {20 * TAU:g} {Y_LOW})"]
+    if switched:
+        lines += [f"VPHI_SW_{case} vphi_sw_{case} 0 PULSE(0 {VI} {TAU / 2 - TEDGE / 2:g} {TEDGE:g} {TEDGE:g} "
+                  f"{TAU - TEDGE:g} {2 * TAU:g})",
+                  f"R_SW_{case} vphi_sw_{case} 0 {R_SW:g}",
+                  f"VPWR_SW_{case} vpwr_sw_{case} 0 {VI}", f"R_PWR_SW_{case} vpwr_sw_{case} 0 {R_PWR:g}"]
+    lines += list(extra)
+    return lines
+
+
+def pulse(node, time, name="IPULSE", charge=2e-12):
+    """A current pulse out of a node, of the given charge over 2 ns."""
+    start = time * TAU - 1e-9
+    return [f"{name} {node} 0 PWL(0 0 {start:.9g} 0 {start + 1e-10:.9g} {charge / 2e-9:g} "
+            f"{start + 2e-9:.9g} {charge / 2e-9:g} {start + 2.1e-9:.9g} 0)"]
+
+
+def energy(tmp_path, case_lines, cases, static_case):
+    sources = [f"VPWR_ST vpwr_st 0 {VI}", f"R_ST vpwr_st 0 {R_STATIC:g}", *case_lines]
+    control = [f"set cases = ( {' '.join(cases)} )", f"set static_case = {static_case}",
+               f".include {MEASURE / 'energy.inc'}"]
+    return standin.run(standin.deck("energy stand-in", sources, ENERGY_STOP, control, step=TAU / 2000), tmp_path)
+
+
+def triangle_half(r_phi=R_PHI):
+    return VI ** 2 * TAU / (3 * r_phi) + VI ** 2 * TAU / R_PWR
+
+
+def switched_cycle():
+    high = TAU - TEDGE + 2 * TEDGE / 3
+    return 3 * VI ** 2 * high / R_SW + 6 * VI ** 2 * TAU / R_PWR
+
+
+def test_energy_figures(tmp_path):
+    found = energy(tmp_path, energy_case("one"), ["one"], "one")
+    figures = found["case one"]
+    static = 6 * VI ** 2 * TAU / R_STATIC
+    assert found["static reference"]["e_static_fj"] == pytest.approx(static * 1e15, rel=1e-3)
+    assert found["static reference"]["q_static_fc"] == pytest.approx(6 * VI * TAU / R_STATIC * 1e15, rel=1e-3)
+    assert figures["e_fj"] == pytest.approx(6 * triangle_half() * 1e15, rel=1e-3)
+    assert figures["e_sw_fj"] == pytest.approx(switched_cycle() * 1e15, rel=1e-3)
+    assert figures["adiabatic_gain"] == pytest.approx(6 * triangle_half() / switched_cycle(), rel=1e-3)
+    for name in ("rise_fj", "hold1_fj", "hold2_fj", "fall_fj", "hold4_fj", "hold5_fj"):
+        assert figures[name] == pytest.approx(triangle_half() * 1e15, rel=1e-3)
+    assert figures["q_rise_fc"] == pytest.approx(VI * TAU / (2 * R_PHI) * 1e15, rel=1e-3)
+    assert figures["vd1_v"] == pytest.approx(VI - Y_HIGH, abs=1e-6)
+    assert figures["vd2_v"] == pytest.approx(Y_LOW, abs=1e-6)
+    assert figures["static_ratio_case"] == pytest.approx(6 * triangle_half() / static, rel=1e-3)
+    assert found["against static"]["static_ratio"] == pytest.approx(6 * triangle_half() / static, rel=1e-3)
+
+
+# A 2 pC pulse drawn from VPWR of the case adds 10 pJ inside the cycle from 12 tau to 18 tau.
+@pytest.mark.parametrize("time, counted", [(11.99, False), (12.01, True), (17.99, True), (18.01, False)])
+def test_energy_window_edges(tmp_path, time, counted):
+    found = energy(tmp_path, energy_case("one", extra=pulse("vpwr_one", time)), ["one"], "one")
+    expected = 6 * triangle_half() + (VI * 2e-12 if counted else 0)
+    assert found["case one"]["e_fj"] == pytest.approx(expected * 1e15, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, half", [(12.99, "rise_fj"), (13.01, "hold1_fj"), (14.99, "hold2_fj"),
+                                        (15.01, "fall_fj"), (15.99, "fall_fj"), (16.01, "hold4_fj")])
+def test_energy_halves_edges(tmp_path, time, half):
+    found = energy(tmp_path, energy_case("one", extra=pulse("vpwr_one", time)), ["one"], "one")
+    figures = found["case one"]
+    for name in ("rise_fj", "hold1_fj", "hold2_fj", "fall_fj", "hold4_fj", "hold5_fj"):
+        expected = triangle_half() + (VI * 2e-12 if name == half else 0)
+        assert figures[name] == pytest.approx(expected * 1e15, rel=1e-3), name
+
+
+def test_energy_rise_and_fall_charge_kept_apart(tmp_path):
+    # a pulse drawn from VPHI at its peak in the fall half adds to q_fall alone
+    found = energy(tmp_path, energy_case("one", extra=pulse("vphi_one", 15.2)), ["one"], "one")
+    base = VI * TAU / (2 * R_PHI)
+    assert found["case one"]["q_rise_fc"] == pytest.approx(base * 1e15, rel=1e-3)
+    assert found["case one"]["q_fall_fc"] == pytest.approx((base + 2e-12) * 1e15, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("light", "heavy"), ("heavy", "light")])
+@pytest.mark.parametrize("static_case", ["light", "heavy"])
+def test_energy_static_ratio_takes_its_case(tmp_path, order, static_case):
+    resistance = {"light": 4e6, "heavy": 5e5}
+    lines = [line for case in order for line in energy_case(case, r_phi=resistance[case])]
+    found = energy(tmp_path, lines, list(order), static_case)
+    static = 6 * VI ** 2 * TAU / R_STATIC
+    expected = 6 * triangle_half(resistance[static_case]) / static
+    assert found["against static"]["static_ratio"] == pytest.approx(expected, rel=1e-3)
+    for case in order:
+        assert found[f"case {case}"]["e_fj"] == pytest.approx(6 * triangle_half(resistance[case]) * 1e15, rel=1e-3)
+
+
+def test_energy_missing_switched_case_fails(tmp_path):
+    with pytest.raises(benchlog.LogError, match="ngspice says"):
+        energy(tmp_path, energy_case("one", switched=False), ["one"], "one")
