@@ -62,8 +62,12 @@ readme:
 unit:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
+# The run's commit and tree are recorded beside report.json, and the reports refuse any other.
 signoff: all
-	signoff run signoff/ovphi.toml
+	PYTHONPATH=python $(PYTHON) -m ovphi.runrecord start
+	status=0; signoff run signoff/ovphi.toml || status=$$?; \
+	PYTHONPATH=python $(PYTHON) -m ovphi.runrecord finish --command "make $(firstword $(MAKECMDGOALS) signoff)" || status=$$?; \
+	exit $$status
 
 # Study 4 reads the signoff run that went before it; the copy in build/ keeps the committed report.
 studies:
