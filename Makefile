@@ -69,7 +69,8 @@ signoff: all
 	PYTHONPATH=python $(PYTHON) -m ovphi.runrecord finish --command "make $(firstword $(MAKECMDGOALS) signoff)" || status=$$?; \
 	exit $$status
 
-# Study 4 reads the signoff run that went before it; the copy in build/ keeps the committed report.
+# Study 4 reads the signoff run that went before it, and refuses a run of another tree; the copy
+# in build/ keeps the committed report.
 studies:
 	@mkdir -p build/results
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size --out build/results/diode_size.md
@@ -79,8 +80,9 @@ test: all unit signoff studies
 clean:
 	rm -rf build
 
+# Each report names the recorded run it quotes (build/signoff/ovphi/run.json).
 results:
-	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells --command "make test"
+	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size
 
 sizing: schematics

@@ -1,11 +1,5 @@
-"""Study 4, diode size: area, swing and energy of the minimum and matched ADCL variants.
-
-Reads a finished `signoff run` (the swing and energy benches' run logs and report.json)
-and the committed LEF, checks VD1 against a DC operating point of each extracted cell,
-and writes doc/results/diode_size.md.
-"""
+"""Study 4, diode size: area, swing and energy of the minimum and matched ADCL variants."""
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -16,12 +10,15 @@ import subprocess
 import sys
 import tomllib
 
+from ovphi import benchlog, runrecord
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 RUN = ROOT / "build/signoff/ovphi"
-LIMITS = ROOT / "signoff/ovphi.limits.toml"
 WORK = ROOT / "build/diode_size"
 OUT = ROOT / "doc/results/diode_size.md"
+LIMITS_FILE = "signoff/ovphi.limits.toml"
 BENCHES = ("benches/swing.sp", "benches/energy.sp")
+ROWS = ("swing_low", "swing_high")
 
 # Each family: its two cells and the bench cases that hold each of them.
 FAMILIES = [
@@ -61,46 +58,13 @@ class StudyError(Exception):
 # READING
 def number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise StudyError(f"diode_size: {where}: {text!r} is not a number")
-    if not math.isfinite(value):
-        raise StudyError(f"diode_size: {where}: {text!r} is not finite")
-    return value
+        return benchlog.number(text, where)
+    except benchlog.LogError as error:
+        raise StudyError(f"diode_size: {error}") from None
 
 
-def cases(text, where):
-    """Figures of each "case NAME" block of a bench log, {name: {figure: value}}."""
-    found = {}
-    current = None
-    for line in text.splitlines():
-        line = line.strip()
-        match = re.fullmatch(r"case (\w+)", line)
-        if match:
-            current = match.group(1)
-            if current in found:
-                raise StudyError(f"diode_size: {where}: case {current} appears twice")
-            found[current] = {}
-            continue
-        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line)
-        if match and current is not None:
-            name, value = match.groups()
-            if name in found[current]:
-                raise StudyError(f"diode_size: {where}: case {current} prints {name} twice")
-            found[current][name] = number(value, f"{where}, case {current}, {name}")
-    return found
-
-
-def need(found, case, figures, where):
-    if case not in found:
-        raise StudyError(f"diode_size: {where} has no case {case}")
-    for name in figures:
-        if name not in found[case]:
-            raise StudyError(f"diode_size: {where}, case {case} has no figure {name}")
-    return {name: found[case][name] for name in figures}
-
-
-def limits(path=LIMITS):
+def conditions(path):
+    """Corners and taus of the swing rows, which say where the run logs are."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise StudyError(f"diode_size: {path} is missing")
@@ -112,17 +76,12 @@ def limits(path=LIMITS):
     corners = [corner.get("name") for corner in data.get("corner", [])]
     if not corners:
         raise StudyError(f"diode_size: {path} names no corner")
-    result = {"corners": corners}
-    for name in ("swing_low", "swing_high"):
-        row = rows.get(name)
-        if row is None or "max" not in row:
-            raise StudyError(f"diode_size: {path} has no {name} row with a max")
-        result[name] = float(row["max"])
+    if "swing_low" not in rows:
+        raise StudyError(f"diode_size: {path} has no swing_low row")
     taus = rows["swing_low"].get("at", {}).get("tau")
     if not taus:
         raise StudyError(f"diode_size: {path}: swing_low runs at no tau")
-    result["taus"] = list(taus)
-    return result
+    return {"corners": corners, "taus": list(taus)}
 
 
 def read_log(path):
@@ -132,30 +91,38 @@ def read_log(path):
     return path.read_text(errors="replace")
 
 
-def check_inputs(run, root=ROOT):
-    """The run must have read the benches that are in the tree now."""
+def log_blocks(path):
+    try:
+        return benchlog.blocks(read_log(path), path)
+    except benchlog.LogError as error:
+        raise StudyError(str(error)) from None
+
+
+def need(found, case, figures, where):
+    try:
+        return benchlog.need(found, f"case {case}", figures, where)
+    except benchlog.LogError as error:
+        raise StudyError(str(error)) from None
+
+
+def report_of(run):
     path = pathlib.Path(run) / "report.json"
     if not path.is_file():
         raise StudyError(f"diode_size: {path} is missing; run signoff first")
     try:
-        inputs = json.loads(path.read_text())["inputs"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
         raise StudyError(f"diode_size: {path} is not a signoff report ({error})")
-    for bench in BENCHES:
-        if bench not in inputs:
-            raise StudyError(f"diode_size: {path} did not read {bench}")
-        digest = hashlib.sha256((pathlib.Path(root) / bench).read_bytes()).hexdigest()
-        if inputs[bench] != digest:
-            raise StudyError(f"diode_size: {bench} changed since the run in {run}; run signoff again")
+    if not isinstance(report, dict):
+        raise StudyError(f"diode_size: {path} is not a signoff report")
+    return report
 
 
 def signoff_areas(run):
     """CELL.area_um2 figures of a signoff run."""
-    path = pathlib.Path(run) / "report.json"
-    try:
-        figures = json.loads(path.read_text())["figures"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
-        raise StudyError(f"diode_size: {path} holds no figures ({error})")
+    figures = report_of(run).get("figures")
+    if not isinstance(figures, dict):
+        raise StudyError(f"diode_size: {pathlib.Path(run) / 'report.json'} holds no figures")
     return {name[:-len(".area_um2")]: value for name, value in figures.items() if name.endswith(".area_um2")}
 
 
@@ -201,6 +168,91 @@ def site_width(root=ROOT):
     return size_of(pathlib.Path(root) / "lef" / "ovphi_site.lef")[0]
 
 
+# SIGNOFF'S WORD
+# Signoff prints a spec item as "VALUE UNIT (at most LIMIT) at CORNER tau=TAU; N values from A to B".
+ITEM = re.compile(r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+)(?:;.*)?")
+
+
+def read_item(item, where):
+    """Corner, tau and limit from one spec item's text."""
+    text = item.get("text")
+    match = ITEM.fullmatch(text.strip()) if isinstance(text, str) else None
+    limit = re.fullmatch(r"at most (\S+)", match.group("limit")) if match else None
+    words = match.group("where").split() if match else []
+    taus = [word[len("tau="):] for word in words[1:] if word.startswith("tau=")]
+    if not match or not limit or len(taus) != 1:
+        raise StudyError(f"diode_size: {where}: cannot read the {item.get('name')} item "
+                         f"(status {item.get('status')!r}, text {text!r})")
+    return {"corner": words[0], "tau": taus[0], "unit": match.group("unit") or "",
+            "limit_text": match.group("limit"), "limit": number(limit.group(1), f"{where}, {item.get('name')} limit")}
+
+
+def signoff_rows(run):
+    """Verdict, worst figure, place and limit of each swing row, as the run's spec check gave them."""
+    path = pathlib.Path(run) / "report.json"
+    checks = report_of(run).get("checks")
+    spec = checks.get("spec") if isinstance(checks, dict) else None
+    if not isinstance(spec, dict):
+        raise StudyError(f"diode_size: {path} has no spec check, so signoff judged no swing row")
+    if not isinstance(spec.get("items"), list):
+        raise StudyError(f"diode_size: {path}: the spec check holds no list of items")
+    items = {}
+    for item in spec["items"]:
+        if not isinstance(item, dict):
+            raise StudyError(f"diode_size: {path}: the spec check holds an item that is not a table")
+        if item.get("name") in items:
+            raise StudyError(f"diode_size: {path}: the spec check has two {item.get('name')} items")
+        items[item.get("name")] = item
+    figures = spec.get("figures", {})
+    rows = []
+    for name in ROWS:
+        if name not in items:
+            raise StudyError(f"diode_size: {path}: the spec check has no {name} item")
+        figure = figures.get(f"spec.{name}") if isinstance(figures, dict) else None
+        value = figure.get("value") if isinstance(figure, dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise StudyError(f"diode_size: {path}: the spec check has no spec.{name} figure")
+        status = items[name].get("status")
+        if not isinstance(status, str) or not status:
+            raise StudyError(f"diode_size: {path}: the {name} item has no status")
+        place = read_item(items[name], path)
+        rows.append(dict(place, row=name, verdict=status, figure=float(value), margin=place["limit"] - float(value)))
+    return rows
+
+
+# RUN RECORD
+def includes(bench, root=ROOT):
+    """Files of the tree that a bench includes by a relative path."""
+    path = pathlib.Path(root) / bench
+    if not path.is_file():
+        raise StudyError(f"diode_size: {path} is missing")
+    found = []
+    for name in re.findall(r"^\.inc(?:lude)?\s+(\S+)", path.read_text(), re.M | re.I):
+        name = name.strip("'\"")
+        if not name.startswith(("/", "$")):
+            found.append(str(pathlib.PurePosixPath(bench).parent / name))
+    return found
+
+
+def reads(root=ROOT):
+    """Every file of the tree that the study reads."""
+    files = ["lef/ovphi_site.lef", LIMITS_FILE]
+    for family in FAMILIES:
+        for variant in ("minimum", "matched"):
+            cell = family[variant]
+            files += [f"lef/{cell}.lef", f"cells/{cell}/{cell}.sch"]
+    for bench in BENCHES:
+        files += [bench, *includes(bench, root)]
+    return files
+
+
+def record_of(run=RUN, root=ROOT):
+    try:
+        return runrecord.check(reads(root), run, root)
+    except runrecord.RecordError as error:
+        raise StudyError(f"diode_size: {error}") from None
+
+
 # FIGURES
 def worst(values):
     """Highest value and where it was found, from {where: value}."""
@@ -208,12 +260,6 @@ def worst(values):
         raise StudyError("diode_size: no values to take the worst of")
     where = max(values, key=lambda key: values[key])
     return values[where], where
-
-
-def judge(value, limit):
-    if value <= limit:
-        return f"within {1000 * (limit - value):.0f} mV"
-    return f"over by {1000 * (value - limit):.1f} mV"
 
 
 def area(family, root=ROOT):
@@ -235,7 +281,7 @@ def swing(run, family, variant, corner, taus):
     lows, drops = {}, {}
     for tau in taus:
         where = pathlib.Path(run) / "spec/swing" / f"{corner}_tau_{tau}" / "run.log"
-        found = cases(read_log(where), where)
+        found = log_blocks(where)
         for case in family["cases"][variant]:
             figures = need(found, case, SWING_FIGURES, where)
             lows[(tau, case)] = figures["low_v"]
@@ -245,7 +291,7 @@ def swing(run, family, variant, corner, taus):
 
 def energy(run, family, variant, corner):
     where = pathlib.Path(run) / "spec/energy" / corner / "run.log"
-    found = cases(read_log(where), where)
+    found = log_blocks(where)
     return {case: need(found, case, ENERGY_FIGURES, where) for case in family["cases"][variant]}
 
 
@@ -357,25 +403,25 @@ def dc_check(run, corner, points, work=WORK):
 
 
 # STUDY
-def study(run=RUN, root=ROOT, limits_path=LIMITS, work=WORK, dc=True, areas=None):
-    spec = limits(limits_path)
-    result = {"limits": spec, "families": [], "check": []}
+def study(run=RUN, root=ROOT, work=WORK, dc=True):
+    sweep = conditions(pathlib.Path(root) / LIMITS_FILE)
+    areas = signoff_areas(run)
+    result = {"conditions": sweep, "rows": signoff_rows(run), "families": [], "check": []}
     for family in FAMILIES:
         entry = {"family": family, "area": area(family, root), "corners": {},
                  "devices": {variant: devices(family[variant], root) for variant in ("minimum", "matched")}}
-        if areas is not None:
-            for variant in ("minimum", "matched"):
-                entry["area"][variant]["signoff"] = compare_area(family[variant], entry["area"][variant]["area"], areas)
-        for corner in spec["corners"]:
+        for variant in ("minimum", "matched"):
+            entry["area"][variant]["signoff"] = compare_area(family[variant], entry["area"][variant]["area"], areas)
+        for corner in sweep["corners"]:
             entry["corners"][corner] = {}
             for variant in ("minimum", "matched"):
-                (low, low_at), (drop, drop_at) = swing(run, family, variant, corner, spec["taus"])
+                (low, low_at), (drop, drop_at) = swing(run, family, variant, corner, sweep["taus"])
                 entry["corners"][corner][variant] = {
                     "low": low, "low_at": low_at, "drop": drop, "drop_at": drop_at,
                     "energy": energy(run, family, variant, corner)}
         result["families"].append(entry)
     if dc:
-        for corner in spec["corners"]:
+        for corner in sweep["corners"]:
             points = []
             for entry in result["families"]:
                 for variant in ("minimum", "matched"):
@@ -396,16 +442,37 @@ def mean_energy(figures):
     return sum(case["e_fj"] for case in figures.values()) / len(figures)
 
 
-def render(result, command, commit):
-    spec = result["limits"]
+def render(result, record):
+    sweep = result["conditions"]
     lines = [
         "<!-- Generated by python -m ovphi.diode_size; do not edit. -->",
         "# Study 4: diode size",
         "",
-        f"Run: `{command}` at {commit}, then `python -m ovphi.diode_size`. Swing and energy come from that run's",
-        "swing and energy benches on the extracted cells (spec/swing/*/run.log, spec/energy/*/run.log), area from the",
-        "committed LEF, each equal to the run's CELL.area_um2 to 0.1%. In both benches the two variants of a family sit in the same circuit: the same driver,",
-        "the same four adcl_inv_1 loads and the same VPHI waveform, so that only the diodes differ.",
+        f"Run: `{record['command']}` at {record['commit'][:7]}, then `python -m ovphi.diode_size`. The run's record",
+        "(run.json beside its report.json) shows a clean tree at that commit, and every file read here is unchanged",
+        "since. These are the LEF, the cells' schematics, the swing and energy benches with their measurements, and the",
+        "limits file for the corners and taus.",
+        "",
+        "Swing and energy come from that run's swing and energy benches on the extracted cells (spec/swing/*/run.log,",
+        "spec/energy/*/run.log), area from the committed LEF, each equal to the run's CELL.area_um2 to 0.1%. In both",
+        "benches the two variants of a family sit in the same circuit: the same driver, the same four adcl_inv_1 loads",
+        "and the same VPHI waveform, so that only the diodes differ.",
+        "",
+        "## Swing rows",
+        "",
+        "Signoff judged the swing rows in this run. Each row's verdict, its worst figure with the corner and tau where it",
+        "was found, and its limit are quoted from the run's spec check in report.json. The margin is signoff's limit less",
+        "signoff's figure.",
+        "",
+        "| row | signoff's verdict | worst figure | corner | tau | limit | margin |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in result["rows"]:
+        unit = f" {row['unit']}" if row["unit"] else ""
+        lines.append(
+            f"| {row['row']} | {row['verdict']} | {row['figure']:.7g}{unit} | {row['corner']} | {row['tau']} "
+            f"| {row['limit_text']} | {row['margin']:+.6f}{unit} |")
+    lines += [
         "",
         "## Area",
         "",
@@ -434,15 +501,15 @@ def render(result, command, commit):
         "## Diode drops, swing and energy",
         "",
         "VD1 is V_I less the output at the VPHI peak that ends its rise, VD2 the output at the trough that ends its",
-        f"fall, both in the energy bench at tau 1 us. The swing columns are the worst over tau "
-        f"{', '.join(spec['taus'])} and over the moving inputs, against the swing rows "
-        f"(low at most {spec['swing_low']} V, high drop at most {spec['swing_high']} V). Energy is the cell's VPHI plus",
-        "VPWR energy over one output cycle (halves 12 to 17) at tau 1 us, for each moving input.",
+        f"fall, both in the energy bench at tau 1 us. The swing columns are each variant's worst over tau "
+        f"{', '.join(sweep['taus'])}",
+        "and over the moving inputs, as figures. Signoff's verdicts are those of the swing rows above. Energy is the",
+        "cell's VPHI plus VPWR energy over one output cycle (halves 12 to 17) at tau 1 us, for each moving input.",
         "",
-        "| corner | family | variant | VD1 (V) | VD2 (V) | worst low (V) | swing_low | worst high drop (V) | swing_high | energy per cycle (fJ) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | family | variant | VD1 (V) | VD2 (V) | worst low (V) | worst high drop (V) | energy per cycle (fJ) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for corner in spec["corners"]:
+    for corner in sweep["corners"]:
         for entry in result["families"]:
             family = entry["family"]
             for variant in ("minimum", "matched"):
@@ -453,8 +520,7 @@ def render(result, command, commit):
                     for moving, case in zip(family["moving"], family["cases"][variant]))
                 lines.append(
                     f"| {corner} | {family['family']} | {variant} | {first['vd1_v']:.3f} | {first['vd2_v']:.3f} "
-                    f"| {data['low']:.3f} | {judge(data['low'], spec['swing_low'])} "
-                    f"| {data['drop']:.3f} | {judge(data['drop'], spec['swing_high'])} | {energies} |")
+                    f"| {data['low']:.3f} | {data['drop']:.3f} | {energies} |")
     lines += [
         "",
         "## What the area drop costs",
@@ -462,7 +528,7 @@ def render(result, command, commit):
         "| corner | family | area drop (um2) | area drop (%) | VD1 minimum less matched (mV) | worst high drop, minimum less matched (mV) | worst low, minimum less matched (mV) | energy, minimum against matched (%) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for corner in spec["corners"]:
+    for corner in sweep["corners"]:
         for entry in result["families"]:
             family, size = entry["family"], entry["area"]
             minimum = entry["corners"][corner]["minimum"]
@@ -521,13 +587,13 @@ def pull(found, prefix):
 
 
 def cost_text(result):
-    spec = result["limits"]
+    sweep = result["conditions"]
     parts = []
     for entry in result["families"]:
         family, size = entry["family"], entry["area"]
         drops = []
         energies = []
-        for corner in spec["corners"]:
+        for corner in sweep["corners"]:
             minimum = entry["corners"][corner]["minimum"]
             matched = entry["corners"][corner]["matched"]
             difference = 1000 * (minimum["drop"] - matched["drop"])
@@ -572,25 +638,25 @@ def why_text(result):
     return " ".join(lines)
 
 
-def commit_of(root=ROOT):
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    return found.stdout.strip() or "unknown"
+def write(out=OUT, run=RUN, root=ROOT, work=WORK, dc=True):
+    """The report, once the run is known to be of this tree; nothing is written otherwise."""
+    record = record_of(run, root)
+    text = render(study(run, root, work, dc), record)
+    pathlib.Path(out).write_text(text)
+    return record
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ovphi.diode_size", description=__doc__.splitlines()[0])
     parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
-    parser.add_argument("--command", default="signoff run signoff/ovphi.toml", help="the run's command, for the report")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     try:
-        check_inputs(args.run)
-        result = study(args.run, areas=signoff_areas(args.run))
-        pathlib.Path(args.out).write_text(render(result, args.command, commit_of()))
+        record = write(args.out, args.run, ROOT)
     except StudyError as error:
         print(error, file=sys.stderr)
         return 2
-    print(f"wrote {args.out}")
+    print(f"wrote {args.out} from the run at {record['commit'][:7]} ({record['command']})")
     return 0
 
 

@@ -13,7 +13,7 @@ Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3
 
 `signoff run signoff/ovphi.toml` judges the built views. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure, cell, bench and fault not met or not built yet.
 
-`make views` copies the rebuilt LEF files into lef/, `make readme` renews the cell and template tables below, `make results` writes doc/results/first_cells.md from the last signoff run, `PYTHONPATH=python python3 -m ovphi.access` lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it), `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel), and `python -m ovphi.diode_size` (in `make results`) writes study 4, doc/results/diode_size.md, from the last signoff run. `make test` runs study 4 after signoff into build/results/.
+`make views` copies the rebuilt LEF files into lef/, `make readme` renews the cell and template tables below, `make results` writes doc/results/first_cells.md from the last signoff run, `PYTHONPATH=python python3 -m ovphi.access` lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it), `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel), and `python -m ovphi.diode_size` (in `make results`) writes study 4, doc/results/diode_size.md, from the last signoff run. `make test` runs study 4 after signoff into build/results/. Each of these reports names the signoff run it quotes, by the commit and command that `make signoff` records in build/signoff/ovphi/run.json, and refuses to write from a run of another tree.
 
 ## Benches
 
