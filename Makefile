@@ -69,10 +69,11 @@ signoff: all
 	PYTHONPATH=python $(PYTHON) -m ovphi.runrecord finish --command "make $(firstword $(MAKECMDGOALS) signoff)" || status=$$?; \
 	exit $$status
 
-# Study 4 reads the signoff run that went before it, and refuses a run of another tree; the copy
-# in build/ keeps the committed report.
+# The reports read the signoff run that went before them and refuse a run of another tree; the
+# copies in build/ keep the committed reports.
 studies:
 	@mkdir -p build/results
+	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells --out build/results/first_cells.md
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size --out build/results/diode_size.md
 
 test: all unit signoff studies
