@@ -79,7 +79,8 @@ xfan_nandm1 nandm1 vphi vpwr 0 load3
 xfan_nandm2 nandm2 vphi vpwr 0 load3
 xfan_nandm3 nandm3 vphi vpwr 0 load3
 
-.tran {tau/400} {24*tau}
+.param steps=400
+.tran {tau/steps} {24*tau}
 
 .control
 run

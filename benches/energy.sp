@@ -146,7 +146,8 @@ xdrive_st step a_st vpwr 0 ovphi__inv_1
 xdut_st a_st y_st vpwr_st 0 ovphi__inv_1
 xload_st y_st vphi vpwr 0 load4
 
-.tran {tau/2000} {18*tau}
+.param steps=2000
+.tran {tau/steps} {18*tau}
 
 .control
 run

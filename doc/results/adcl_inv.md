@@ -39,7 +39,7 @@ Limits are 1.2 V for the highest held low and for V_I less the lowest held high.
 | ss_125C_4v50 | 2 | 0.889 / 0.889 | 0.997 / 0.977 | 0.889 / 0.894 | 1.000 / 0.984 |
 | ss_125C_4v50 | 4 | 0.848 / 0.849 | 0.959 / 0.941 | 0.849 / 0.854 | 0.965 / 0.950 |
 
-The tightest row is swing_high on the minimum variant at tt and tau 1 us, 22 mV inside the limit. The first drawing held a low of up to 1.86 V and dropped a high by up to 1.79 V in the same bench (doc/results/adcl_benches.md, run at ecd5b4c).
+The tightest row is cascade_high on the minimum chain at tt and tau 1 us, 1.179 V or 21 mV inside the limit, with swing_high on the minimum variant next at 1.178 V (22 mV). Both come from the run at 4949e7a. The first drawing held a low of up to 1.86 V and dropped a high by up to 1.79 V in the same bench (doc/results/adcl_benches.md, run at ecd5b4c).
 
 ## Energy
 
