@@ -3,6 +3,7 @@ import shutil
 
 import pytest
 
+import standin
 from conftest import ROOT
 from ovphi import sizing
 
@@ -15,9 +16,51 @@ def row(low=1.0, drop=1.0, gain=0.5, energy=200.0, static=0.3):
     return {"low_v": low, "high_drop_v": drop, "gain": gain, "energy_fj": energy, "static_ratio": static}
 
 
-def result_line(point, tau, low=1.0, drop=1.0, energy=2e-13, switched=5e-13, static=6e-13):
-    return (f"result {point} {tau:g} {low} {drop} {low} {drop} {energy} {energy} "
-            f"{switched} {switched} {static}")
+# NGSPICE OUTPUT, as the shared measurements print it under the study's markers
+def swing_text(point, tau, low=1.0, drop=1.0, mat=None):
+    mat_low, mat_drop = mat or (low, drop)
+    return (f"sizing swing point {point} tau {tau:g}\ncase min\nlow_v = {low}\nhigh_drop_v = {drop}\n"
+            f"case mat\nlow_v = {mat_low}\nhigh_drop_v = {mat_drop}\n")
+
+
+def case_text(case, energy, switched):
+    return (f"case {case}\ne                   =  {energy * 1e-15:g} from=  1.2e-05 to=  1.8e-05\n"
+            f"e_fj = {energy}\ne_sw_fj = {switched}\nadiabatic_gain = {energy / switched}\n"
+            f"static_ratio_case = 0.5\nrise_fj = 120\nhold1_fj = 6\nhold2_fj = -7\nfall_fj = 60\n"
+            f"hold4_fj = -3\nhold5_fj = 16\nq_rise_fc = 70\nq_fall_fc = -37\nvd1_v = 0.88\nvd2_v = 0.72\n")
+
+
+def energy_text(point, tau, energy=200.0, switched=500.0, static=600.0):
+    return (f"sizing energy point {point} tau {tau:g}\nstatic reference\ne_static_fj = {static}\n"
+            f"q_static_fc = 110\n{case_text('min', energy, switched)}{case_text('mat', energy, switched)}"
+            f"against static\nstatic_ratio = {energy / static}\n")
+
+
+def drop_text(point, tau, rise=91.0, fall=44.4):
+    return f"sizing drop point {point} tau {tau:g}\nlost_rise_fj = {rise}\nlost_fall_fj = {fall}\n"
+
+
+def sweep_text(points=(0,), taus=(1e-6,), energy_tau=1e-6):
+    text = "Circuit: ovphi sizing sweep\n"
+    for point in points:
+        for tau in taus:
+            text += swing_text(point, tau)
+            if tau == energy_tau:
+                text += energy_text(point, tau)
+    return text
+
+
+def chain_text(chain, levels):
+    return "".join(f"chain {chain} level {level}\nlow_v = {low}\nhigh_drop_v = {drop}\n"
+                   for level, (low, drop) in enumerate(levels))
+
+
+def cascade_text(point, tau, minimum=((1.0, 1.0),) * 4, matched=((1.0, 1.0),) * 4):
+    return f"sizing cascade point {point} tau {tau:g}\n" + chain_text("min", minimum) + chain_text("mat", matched)
+
+
+def point_figures(text, points=(0,), taus=(1e-6,), energy_tau=1e-6):
+    return sizing.point_figures(sizing.sections(text, "run"), list(points), list(taus), energy_tau, "run")
 
 
 # LIMITS
@@ -88,9 +131,9 @@ def test_figures_take_worst_tau(order):
     values = [(1.15, 0.9), (0.95, 1.1), (0.9, 0.8)]
     if order:
         values.reverse()
-    results = {(0, tau): sizing.parse(result_line(0, tau, low, drop))[(0, tau)]
-               for tau, (low, drop) in zip(TAUS, values)}
-    figures = sizing.figures(results, 0, TAUS, 1e-6)
+    text = "".join(swing_text(0, tau, low, drop) for tau, (low, drop) in zip(TAUS, values))
+    text += energy_text(0, 1e-6, energy=200.0, switched=500.0)
+    figures = sizing.figures(point_figures(text, taus=TAUS), 0, TAUS, 1e-6)
     assert figures["min"]["low_v"] == 1.15
     assert figures["min"]["high_drop_v"] == 1.1
     assert figures["min"]["gain"] == pytest.approx(0.4)
@@ -137,33 +180,90 @@ def test_closest(order):
 
 
 # OUTPUT
-def test_parse():
-    text = "noise\n" + result_line(3, 2e-6, 1.05, 0.98) + "\n"
-    results = sizing.parse(text, expected=[(3, 2e-6)])
-    assert results[(3, 2e-6)]["mat_drop"] == 0.98
+def test_point_figures():
+    text = swing_text(3, 2e-6, 1.05, 0.98, mat=(1.07, 0.97)) + energy_text(3, 2e-6, energy=180.0, switched=450.0)
+    results = point_figures("noise\n" + text, points=[3], taus=[2e-6], energy_tau=2e-6)
+    assert results[(3, 2e-6)]["min_drop"] == 0.98
+    assert results[(3, 2e-6)]["mat_low"] == 1.07
+    assert results[(3, 2e-6)]["e_mat"] == pytest.approx(180e-15)
+    assert results[(3, 2e-6)]["e_min_sw"] == pytest.approx(450e-15)
+    assert results[(3, 2e-6)]["e_static"] == pytest.approx(600e-15)
 
 
-def test_parse_missing_point():
-    with pytest.raises(sizing.SizingError, match="no result"):
-        sizing.parse(result_line(0, 1e-6), expected=[(0, 1e-6), (1, 1e-6)])
+def test_energy_only_at_its_tau():
+    results = point_figures(sweep_text(taus=TAUS), taus=TAUS)
+    assert "e_min" in results[(0, 1e-6)]
+    assert "e_min" not in results[(0, 2e-6)]
 
 
-def test_parse_no_output():
-    with pytest.raises(sizing.SizingError, match="no result line"):
-        sizing.parse("ngspice stopped\n")
+def test_point_missing():
+    with pytest.raises(sizing.SizingError, match="no swing result for point 1"):
+        point_figures(sweep_text(points=[0]), points=[0, 1])
 
 
-@pytest.mark.parametrize("line", [
-    "result 0 1e-06 1.0 1.0 1.0 1.0 2e-13 2e-13 5e-13 5e-13",
-    "result 0 1e-06 1.0 1.0 1.0 1.0 2e-13 2e-13 5e-13 5e-13 6e-13 7",
-    "result 0 1e-06 1.0 nan 1.0 1.0 2e-13 2e-13 5e-13 5e-13 6e-13",
-    "result 0 1e-06 1.0 1,0 1.0 1.0 2e-13 2e-13 5e-13 5e-13 6e-13",
-    "result 0 1e-06 -10 -5 -10 -5 2e-13 2e-13 5e-13 5e-13 6e-13",
-    "result 0 1e-06 1.0 1.0 1.0 1.0 0 2e-13 5e-13 5e-13 6e-13",
+def test_energy_missing():
+    with pytest.raises(sizing.SizingError, match="no energy result for point 0"):
+        point_figures(swing_text(0, 1e-6))
+
+
+def test_no_output():
+    with pytest.raises(sizing.SizingError, match="no swing result"):
+        point_figures("ngspice stopped\n")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("high_drop_v = 1.0\ncase mat", "case mat"),                   # a figure missing
+    ("case mat\n", "case other\n"),                                # a case missing
+    ("low_v = 1.0\n", "low_v = nan\n"),
+    ("low_v = 1.0\n", "low_v = 1,0\n"),
+    ("low_v = 1.0\nhigh_drop_v = 1.0", "low_v = -10\nhigh_drop_v = -5"),   # no sample in the windows
+    ("high_drop_v = 1.0\ncase mat", "high_drop_v = -5\ncase mat"),
+    ("e_fj = 200.0", "e_fj = 0"),                                   # a failed integral
+    ("e_sw_fj = 500.0", "e_sw_fj = 0"),
+    ("e_static_fj = 600.0", "e_static_fj = 0"),
+    ("sizing swing point 0", "sizing swing point x"),
+    ("sizing swing point 0 tau 1e-06", "sizing swing point 0 tau 1e-0x"),
+    ("sizing energy", "sizing power"),
+    ("Circuit: ovphi sizing sweep", "e_fj = 3"),                    # a figure before any marker
 ])
-def test_parse_garbled(line):
+def test_output_garbled(old, new):
+    text = sweep_text()
+    assert old in text
     with pytest.raises(sizing.SizingError):
-        sizing.parse(line)
+        point_figures(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("value, kept", [(-2.001, False), (-1.999, True)])
+def test_no_sample_edge(value, kept):
+    if kept:
+        assert sizing.held(value, "low_v", "run") == value
+    else:
+        with pytest.raises(sizing.SizingError, match="no measurement"):
+            sizing.held(value, "low_v", "run")
+
+
+@pytest.mark.parametrize("text", [
+    sweep_text() + swing_text(0, 1e-6),                             # a marker twice
+    sweep_text().replace("case mat\n", "case min\n", 1),            # a case twice in one section
+    sweep_text().replace("high_drop_v = 1.0\n", "high_drop_v = 1.0\nhigh_drop_v = 1.1\n", 1),
+])
+def test_output_duplicated(text):
+    with pytest.raises(sizing.SizingError, match="twice"):
+        point_figures(text)
+
+
+def test_points_kept_apart():
+    text = swing_text(0, 1e-6, 1.1, 0.9) + energy_text(0, 1e-6) + swing_text(1, 1e-6, 0.9, 1.1)
+    text += energy_text(1, 1e-6)
+    results = point_figures(text, points=[0, 1])
+    assert (results[(0, 1e-6)]["min_low"], results[(0, 1e-6)]["min_drop"]) == (1.1, 0.9)
+    assert (results[(1, 1e-6)]["min_low"], results[(1, 1e-6)]["min_drop"]) == (0.9, 1.1)
+
+
+def test_ngspice_error_line_fails():
+    text = sweep_text().replace("case mat\n", "Error: no such vector y_mat\ncase mat\n")
+    with pytest.raises(sizing.SizingError, match="ngspice says"):
+        point_figures(text)
 
 
 @pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 4.4995e-06",
@@ -177,9 +277,46 @@ def test_ngspice_clean_output():
     sizing.check("Circuit: sweep\nNo. of Data Rows : 8761\n", "build/sizing")
 
 
-def test_parse_twice():
-    with pytest.raises(sizing.SizingError, match="twice"):
-        sizing.parse(result_line(0, 1e-6) + "\n" + result_line(0, 1e-6))
+# CASCADE
+LEVELS = [(1.15, 0.9), (1.0, 0.95), (0.95, 1.0), (0.9, 1.12)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_chain_takes_worst_level(order):
+    """Worst low first and worst drop last, then the other way round."""
+    levels = LEVELS[::-1] if order else LEVELS
+    found = sizing.sections(cascade_text(0, 1e-6, minimum=levels), "run")
+    assert sizing.chain_worst(found[sizing.section("cascade", 0, 1e-6)], "min", "run") == (1.15, 1.12)
+    assert sizing.chain_worst(found[sizing.section("cascade", 0, 1e-6)], "mat", "run") == (1.0, 1.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cascade_takes_worst_tau(order):
+    chains = [{"min": (1.1, 0.9), "mat": (1.0, 1.0)}, {"min": (0.9, 1.1), "mat": (1.05, 0.95)}]
+    if order:
+        chains.reverse()
+    assert sizing.cascade_worst(chains) == {"min": (1.1, 1.1), "mat": (1.05, 1.0)}
+
+
+def test_cascade_results():
+    text = cascade_text(2, 1e-6, matched=LEVELS) + cascade_text(2, 2e-6) + cascade_text(5, 1e-6, minimum=LEVELS)
+    text += cascade_text(5, 2e-6)
+    levels = sizing.cascade_results(sizing.sections(text, "run"), [2, 5], [1e-6, 2e-6], "run")
+    assert levels[(2, 1e-6)] == {"min": (1.0, 1.0), "mat": (1.15, 1.12)}
+    assert levels[(5, 1e-6)] == {"min": (1.15, 1.12), "mat": (1.0, 1.0)}
+
+
+@pytest.mark.parametrize("text", [
+    cascade_text(2, 1e-6, matched=LEVELS[:3]),                                       # a level missing
+    cascade_text(2, 1e-6).replace("low_v = 1.0\n", "low_v = -10\n", 1),              # no sample
+    cascade_text(2, 1e-6).replace("high_drop_v = 1.0\n", "", 1),                     # a figure missing
+    cascade_text(2, 1e-6).replace("chain min level 2", "chain min level 1"),          # a level twice
+    cascade_text(2, 1e-6) + cascade_text(2, 1e-6),                                   # a point twice
+    cascade_text(1, 1e-6),                                                           # a point missing
+])
+def test_cascade_output_fails(text):
+    with pytest.raises(sizing.SizingError):
+        sizing.cascade_results(sizing.sections(text, "run"), [2], [1e-6], "run")
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -239,6 +376,133 @@ def test_bench_missing(tmp_path):
         sizing.netlist_lines(tmp_path / "none.sp")
 
 
+@pytest.fixture
+def no_kit(monkeypatch):
+    monkeypatch.setattr(sizing, "header", lambda corner: [".param vdd=5"])
+    monkeypatch.setattr(sizing, "schematic_cells", lambda names, folder=None: "")
+
+
+def echoed(deck):
+    """Stand-in output for every marker that a deck echoes, in its order."""
+    output = ""
+    for measure, point, tau in re.findall(r'(?m)^echo "sizing (\w+) point (\S+) tau (\S+)"$', deck):
+        make = {"swing": swing_text, "energy": energy_text, "drop": drop_text, "cascade": cascade_text}[measure]
+        output += make(int(point), float(tau))
+    return output
+
+
+def included(deck):
+    return re.findall(r"(?m)^\.include (\S+)$", deck)
+
+
+def test_sweep_deck_gives_every_point(no_kit):
+    deck = sizing.sweep_deck({}, sizing.points()[:2], TAUS, 1e-6)
+    results = point_figures(echoed(deck), points=[0, 1], taus=TAUS)
+    assert len(results) == 2 * len(TAUS)
+    assert sorted(included(deck)) == [str(sizing.MEASURE / "energy.inc")] * 2 + [str(sizing.MEASURE / "swing.inc")] * 6
+
+
+def test_reference_deck_gives_hand_figures(no_kit):
+    deck = sizing.reference_deck({}, TAUS, 1e-6)
+    found = sizing.sections(echoed(deck), "run")
+    assert set(sizing.point_figures(found, [-1], TAUS, 1e-6, "run")) == {(-1, tau) for tau in TAUS}
+    assert sizing.hand_figures(found, 1e-6, "run")["drop_rise"] == pytest.approx(91.0 / 70)
+
+
+def test_idle_deck_gives_hand_figures(no_kit):
+    deck = sizing.reference_deck({}, TAUS, 1e-6, idle=True)
+    assert sizing.hand_figures(sizing.sections(echoed(deck), "run"), 1e-6, "run")["e_min"] == pytest.approx(200e-15)
+    assert included(deck) == [str(sizing.MEASURE / "energy.inc")]
+
+
+def test_cascade_deck_gives_every_point(no_kit):
+    picks = list(enumerate(sizing.points()[:2]))
+    deck = sizing.cascade_deck({}, picks, TAUS)
+    levels = sizing.cascade_results(sizing.sections(echoed(deck), "run"), [0, 1], TAUS, "run")
+    assert len(levels) == 2 * len(TAUS)
+    assert set(included(deck)) == {str(sizing.MEASURE / "cascade.inc")}
+
+
+@pytest.mark.parametrize("deck", ["sweep", "reference", "cascade"])
+def test_decks_hold_no_bench_measurement(no_kit, deck):
+    text = {"sweep": lambda: sizing.sweep_deck({}, sizing.points()[:1], TAUS, 1e-6),
+            "reference": lambda: sizing.reference_deck({}, TAUS, 1e-6),
+            "cascade": lambda: sizing.cascade_deck({}, list(enumerate(sizing.points()[:1])), TAUS)}[deck]()
+    for line in ("vecmax", "vecmin", "integ p ", "high_drop_v", "e_static"):
+        assert line not in text
+
+
+@pytest.mark.parametrize("bench, name", [("swing.sp", "swing"), ("energy.sp", "energy"), ("cascade.sp", "cascade"),
+                                         ("sizing/energy.sp", "energy"), ("sizing/cascade.sp", "cascade")])
+def test_benches_and_study_include_one_file(bench, name):
+    path = ROOT / "benches" / bench
+    [relative] = re.findall(r"(?m)^\.include (\S+)$", path.read_text())
+    assert (path.parent / relative).resolve() == sizing.MEASURE / f"{name}.inc"
+    assert sizing.include(name) == f".include {sizing.MEASURE / f'{name}.inc'}"
+
+
+def test_include_missing(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "MEASURE", tmp_path)
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.include("swing")
+
+
+def test_energy_circuit_fits_shared_measurement():
+    body = "\n".join(sizing.netlist_lines(sizing.ENERGY_BENCH))
+    for case in sizing.VARIANTS:
+        for source, node in (("VPHI", "vphi"), ("VPWR", "vpwr"), ("VPHI_SW", "vphi_sw"), ("VPWR_SW", "vpwr_sw")):
+            assert re.search(rf"(?m)^{source}_{case.upper()} {node}_{case} 0 ", body)
+        assert re.search(rf"(?m)^xdut_{case} \S+ vphi_{case} y_{case} vpwr_{case} ", body)
+        assert re.search(rf"(?m)^xdut_{case}_sw \S+ vphi_sw_{case} \S+ vpwr_sw_{case} ", body)
+    assert re.search(r"(?m)^VPWR_ST vpwr_st 0 ", body)
+
+
+def test_cascade_circuit_fits_shared_measurement():
+    body = "\n".join(sizing.netlist_lines(sizing.CASCADE_BENCH))
+    for chain in sizing.VARIANTS:
+        for level in range(4):
+            assert re.search(rf"(?m)^x{chain}{level} \S+ vphi {chain}{level} vpwr 0 ", body)
+
+
+# STAND-IN WAVEFORMS through the shared measurements
+def test_study_reads_shared_swing_measurement(tmp_path):
+    sense = lambda m: (m + 1) % 2 == 0
+    waves = {"y_min": standin.with_bumps(standin.gate(3, 21, sense), [(10.5, 1.6)]),
+             "y_mat": standin.with_bumps(standin.gate(3, 21, sense), [(13.5, 3.4)])}
+    sources = [f"V_{node} {node} 0 {standin.pwl(points)}" for node, points in waves.items()]
+    deck = standin.deck("study stand-in", sources, 21, sizing.swing_lines(0, standin.TAU))
+    found = sizing.sections(sizing.run(deck, tmp_path), tmp_path)
+    levels = sizing.swing_levels(found[sizing.section("swing", 0, standin.TAU)], tmp_path)
+    assert levels == pytest.approx({"min_low": 1.6, "min_drop": standin.VI - standin.HIGH,
+                                    "mat_low": standin.LOW, "mat_drop": standin.VI - 3.4}, abs=1e-6)
+
+
+def held_bumps(level, low, high):
+    """A low and a high bump in the first held windows of a chain level after start-up."""
+    first_low = next(m for m in range(1, 4) if (m + level) % 2 == 1)
+    first_high = next(m for m in range(1, 4) if (m + level) % 2 == 0)
+    return [(3.5 + level + 3 * first_low, low), (3.5 + level + 3 * first_high, high)]
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+def test_study_reads_shared_cascade_measurement(tmp_path, worst):
+    lows, highs = [1.1, 1.2, 1.3], [3.8, 3.7, 3.6]
+    chains = {"min": (worst, 1.6, 3.3), "mat": (3 - worst, 1.5, 3.4)}
+    sources = []
+    for chain, (level_of_worst, low, high) in chains.items():
+        levels = list(zip(lows, highs))
+        levels.insert(level_of_worst, (low, high))
+        for level, (level_low, level_high) in enumerate(levels):
+            points = standin.gate(2 + level, 24, lambda m, j=level: (m + j) % 2 == 0)
+            points = standin.with_bumps(points, held_bumps(level, level_low, level_high))
+            sources.append(f"V_{chain}{level} {chain}{level} 0 {standin.pwl(points)}")
+    deck = standin.deck("study stand-in", sources, 24, sizing.cascade_lines(0, standin.TAU))
+    levels = sizing.cascade_results(sizing.sections(sizing.run(deck, tmp_path), tmp_path), [0], [standin.TAU],
+                                    tmp_path)
+    assert levels[(0, standin.TAU)]["min"] == pytest.approx((1.6, standin.VI - 3.3), abs=1e-6)
+    assert levels[(0, standin.TAU)]["mat"] == pytest.approx((1.5, standin.VI - 3.4), abs=1e-6)
+
+
 def test_energy_bench_tau():
     assert sizing.bench_tau(sizing.ENERGY_BENCH) == pytest.approx(1e-6)
 
@@ -268,6 +532,37 @@ def test_hand_estimate():
     assert estimate["adcl"] == pytest.approx(112e-15 + 12e-15)
     assert estimate["adcl_ratio"] == pytest.approx(187 / 124)
     assert estimate["ramp"] == pytest.approx(70e-15 * 2.5 + 12e-15)
+
+
+def hand_text(tau=1e-6):
+    return energy_text(-1, tau) + drop_text(-1, tau)
+
+
+def test_hand_figures():
+    hand = sizing.hand_figures(sizing.sections(hand_text(), "run"), 1e-6, "run")
+    assert hand["q_rise"] == pytest.approx(70e-15)
+    assert hand["q_fall"] == pytest.approx(-37e-15)
+    assert (hand["vd1"], hand["vd2"]) == (0.88, 0.72)
+    assert hand["e_min"] == pytest.approx(200e-15)
+    assert hand["hold5"] == pytest.approx(16e-15)
+    assert hand["e_static"] == pytest.approx(600e-15)
+    assert hand["q_static"] == pytest.approx(110e-15)
+    assert hand["drop_rise"] == pytest.approx(91.0 / 70)
+    assert hand["drop_fall"] == pytest.approx(44.4 / 37)
+
+
+@pytest.mark.parametrize("text", [
+    energy_text(-1, 1e-6),                                                    # no drop section
+    drop_text(-1, 1e-6),                                                      # no energy section
+    hand_text().replace("lost_fall_fj = 44.4\n", ""),
+    hand_text().replace("q_rise_fc = 70\n", "q_rise_fc = 0\n", 1),
+    hand_text().replace("hold4_fj = -3\n", "", 1),
+    hand_text().replace("q_static_fc = 110\n", ""),
+    hand_text(2e-6),                                                          # another tau
+])
+def test_hand_figures_fail(text):
+    with pytest.raises(sizing.SizingError):
+        sizing.hand_figures(sizing.sections(text, "run"), 1e-6, "run")
 
 
 def test_static_estimate():

@@ -46,22 +46,7 @@ xfan_mat3 mat3 vphi vpwr 0 load3_matched
 
 .control
 run
-let tau = tau_value[0]
-let vi = v(vpwr)[0]
-let half = floor(time / tau + 1e-6)
-* Level j is held in the two halves after each change. The first operation is start-up.
-foreach chain min mat
-  foreach level 0 1 2 3
-    let shifted = half - 2 - $level
-    let operation = floor(shifted / 3)
-    let held = ((shifted - 3 * operation) gt 0.5) * (operation ge 1)
-    let sense = operation + $level
-    let high = held * ((sense - 2 * floor(sense / 2)) lt 0.5)
-    let low = held - high
-    let low_v = vecmax(v($chain$level) * low - 10 * (1 - low))
-    let high_drop_v = vi - vecmin(v($chain$level) * high + 10 * (1 - high))
-    print low_v high_drop_v
-  end
-end
+set chains = ( min mat )
+.include ../measure/cascade.inc
 .endc
 .end

@@ -10,12 +10,13 @@ import subprocess
 import sys
 import tomllib
 
-from ovphi import template
+from ovphi import benchlog, template
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ovphi.limits.toml"
 ENERGY_BENCH = ROOT / "benches" / "sizing" / "energy.sp"
 CASCADE_BENCH = ROOT / "benches" / "sizing" / "cascade.sp"
+MEASURE = ROOT / "benches" / "measure"
 SCHEMATIC = ROOT / "build" / "schematic"
 REPORT = ROOT / "doc" / "results" / "adcl_sizing.md"
 RUNS = ROOT / "build" / "sizing"
@@ -33,11 +34,6 @@ EDGE = 0.15                 # half the diffusion spacing to the cell edge
 
 CELLS = ("ovphi__adcl_inv_1", "ovphi__adcl_inv_1_matched")
 VARIANTS = {"min": "ovphi__adcl_inv_1", "mat": "ovphi__adcl_inv_1_matched"}
-FIELDS = ("point", "tau", "min_low", "min_drop", "mat_low", "mat_drop",
-          "e_min", "e_mat", "e_min_sw", "e_mat_sw", "e_static")
-CASCADE_FIELDS = ("point", "tau", "min_low", "min_drop", "mat_low", "mat_drop")
-HAND_FIELDS = ("q_rise", "q_fall", "vd1", "vd2", "e_min", "hold1", "hold2", "hold4", "hold5",
-               "q_static", "e_static", "drop_rise", "drop_fall")
 
 
 class SizingError(Exception):
@@ -202,80 +198,47 @@ def header(corner):
             f".param vdd={corner['vdd']}", ".option seed=1"]
 
 
-SWING_MEASURE = """let tau_s = tau_value[0]
-let vi = v(vpwr)[0]
-let half = floor(time / tau_s + 1e-6)
-let phase = half - 3 * floor(half / 3)
-let held = (phase gt 0.5) * (half ge 9.5)
-let low = held * ((floor(half / 3) - 2 * floor(half / 6)) gt 0.5)
-let high = held - low
-let min_low = vecmax(v(y_min) * low - 10 * (1 - low))
-let min_drop = vi - vecmin(v(y_min) * high + 10 * (1 - high))
-let mat_low = vecmax(v(y_mat) * low - 10 * (1 - low))
-let mat_drop = vi - vecmin(v(y_mat) * high + 10 * (1 - high))"""
+# Current-weighted drop from VPHI to Y of the drawn adcl_inv_1 while its charge flows. No bench
+# measures it, so the study keeps it here; the charge that it is divided by comes from energy.inc.
+DROP_MEASURE = """let drop_ramp = tau_value[0]
+let drop_current = -i(VPHI_MIN)
+let drop_power = (v(vphi_min) - v(y_min)) * drop_current
+let rise_start = 12 * drop_ramp
+let rise_stop = 13 * drop_ramp
+let fall_start = 15 * drop_ramp
+let fall_stop = 16 * drop_ramp
+meas tran lost_rise integ drop_power from=$&rise_start to=$&rise_stop
+meas tran lost_fall integ drop_power from=$&fall_start to=$&fall_stop
+let lost_rise_fj = lost_rise * 1e15
+let lost_fall_fj = lost_fall * 1e15
+print lost_rise_fj lost_fall_fj"""
 
-ENERGY_MEASURE = """let t12 = 12 * tau_s
-let t13 = 13 * tau_s
-let t14 = 14 * tau_s
-let t15 = 15 * tau_s
-let t16 = 16 * tau_s
-let t17 = 17 * tau_s
-let t18 = 18 * tau_s
-let p_min = -v(vphi_min) * i(VPHI_MIN) - v(vpwr_min) * i(VPWR_MIN)
-let p_mat = -v(vphi_mat) * i(VPHI_MAT) - v(vpwr_mat) * i(VPWR_MAT)
-let p_min_sw = -v(vphi_min_sw) * i(VPHI_MIN_SW) - v(vpwr_min_sw) * i(VPWR_MIN_SW)
-let p_mat_sw = -v(vphi_mat_sw) * i(VPHI_MAT_SW) - v(vpwr_mat_sw) * i(VPWR_MAT_SW)
-let p_st = -v(vpwr_st) * i(VPWR_ST)
-meas tran e_min integ p_min from=$&t12 to=$&t18
-meas tran e_mat integ p_mat from=$&t12 to=$&t18
-meas tran e_min_sw integ p_min_sw from=$&t12 to=$&t18
-meas tran e_mat_sw integ p_mat_sw from=$&t12 to=$&t18
-meas tran e_static integ p_st from=$&t12 to=$&t18"""
 
-HAND_MEASURE = """let i_min = -i(VPHI_MIN)
-let i_st = -i(VPWR_ST)
-meas tran q_rise integ i_min from=$&t12 to=$&t13
-meas tran q_fall integ i_min from=$&t15 to=$&t16
-meas tran q_static integ i_st from=$&t12 to=$&t18
-meas tran high_min find v(y_min) at=$&t13
-meas tran low_min find v(y_min) at=$&t16
-let vd1 = vi - high_min
-let vd2 = low_min
-meas tran hold1 integ p_min from=$&t13 to=$&t14
-meas tran hold2 integ p_min from=$&t14 to=$&t15
-meas tran hold4 integ p_min from=$&t16 to=$&t17
-meas tran hold5 integ p_min from=$&t17 to=$&t18
-let lost = (v(vphi_min) - v(y_min)) * i_min
-meas tran lost_rise integ lost from=$&t12 to=$&t13
-meas tran lost_fall integ lost from=$&t15 to=$&t16
-let drop_rise = lost_rise / q_rise
-let drop_fall = -lost_fall / q_fall"""
+def include(name):
+    path = MEASURE / f"{name}.inc"
+    if not path.is_file():
+        raise SizingError(f"sizing: {path} is missing")
+    return f".include {path}"
 
-CASCADE_MEASURE = """let tau_s = tau_value[0]
-let vi = v(vpwr)[0]
-let half = floor(time / tau_s + 1e-6)
-foreach chain min mat
-  let worst_low = -10
-  let worst_drop = -10
-  foreach level 0 1 2 3
-    let shifted = half - 2 - $level
-    let operation = floor(shifted / 3)
-    let held = ((shifted - 3 * operation) gt 0.5) * (operation ge 1)
-    let sense = operation + $level
-    let high = held * ((sense - 2 * floor(sense / 2)) lt 0.5)
-    let low = held - high
-    let level_low = vecmax(v($chain$level) * low - 10 * (1 - low))
-    let level_drop = vi - vecmin(v($chain$level) * high + 10 * (1 - high))
-    if level_low gt worst_low
-      let worst_low = level_low
-    end
-    if level_drop gt worst_drop
-      let worst_drop = level_drop
-    end
-  end
-  let low_$chain = worst_low
-  let drop_$chain = worst_drop
-end"""
+
+def marker(measure, index, tau):
+    return f'echo "sizing {measure} point {index} tau {tau:g}"'
+
+
+def swing_lines(index, tau):
+    return [marker("swing", index, tau), "set cases = ( min mat )", include("swing")]
+
+
+def energy_lines(index, tau):
+    return [marker("energy", index, tau), "set cases = ( min mat )", "set static_case = min", include("energy")]
+
+
+def drop_lines(index, tau):
+    return [marker("drop", index, tau), DROP_MEASURE]
+
+
+def cascade_lines(index, tau):
+    return [marker("cascade", index, tau), "set chains = ( min mat )", include("cascade")]
 
 
 def parameters(point):
@@ -300,12 +263,11 @@ def sweep_deck(corner, sweep, taus, energy_tau, bench=ENERGY_BENCH):
         for tau in taus:
             for name, value in parameters(point).items():
                 lines.append(f"alterparam {name} = {value:g}")
-            lines += [f"alterparam tau = {tau:g}", "reset",
-                      f"tran {step(tau, tau == energy_tau):g} {21 * tau:g}",
-                      SWING_MEASURE, ENERGY_MEASURE,
-                      f"echo result {index} {tau:g} $&min_low $&min_drop $&mat_low $&mat_drop "
-                      "$&e_min $&e_mat $&e_min_sw $&e_mat_sw $&e_static",
-                      "destroy all"]
+            lines += [f"alterparam tau = {tau:g}", "reset", f"tran {step(tau, tau == energy_tau):g} {21 * tau:g}"]
+            lines += swing_lines(index, tau)
+            if tau == energy_tau:
+                lines += energy_lines(index, tau)
+            lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -331,15 +293,11 @@ def reference_deck(corner, taus, energy_tau, bench=ENERGY_BENCH, idle=False):
     lines += body
     lines += [".control", "set noaskquit"]
     for tau in taus:
-        lines += [f"alterparam tau = {tau:g}", "reset",
-                  f"tran {step(tau, tau == energy_tau):g} {21 * tau:g}",
-                  SWING_MEASURE, ENERGY_MEASURE,
-                  f"echo result -1 {tau:g} $&min_low $&min_drop $&mat_low $&mat_drop "
-                  "$&e_min $&e_mat $&e_min_sw $&e_mat_sw $&e_static"]
+        lines += [f"alterparam tau = {tau:g}", "reset", f"tran {step(tau, tau == energy_tau):g} {21 * tau:g}"]
+        if not idle:
+            lines += swing_lines(-1, tau)
         if tau == energy_tau:
-            lines += [HAND_MEASURE,
-                      "echo hand $&q_rise $&q_fall $&vd1 $&vd2 $&e_min $&hold1 $&hold2 $&hold4 $&hold5 "
-                      "$&q_static $&e_static $&drop_rise $&drop_fall"]
+            lines += energy_lines(-1, tau) + drop_lines(-1, tau)
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -358,15 +316,17 @@ def cascade_deck(corner, picks, taus, bench=CASCADE_BENCH):
         for tau in taus:
             for name, value in parameters(point).items():
                 lines.append(f"alterparam {name} = {value:g}")
-            lines += [f"alterparam tau = {tau:g}", "reset", f"tran {step(tau, False):g} {24 * tau:g}",
-                      CASCADE_MEASURE,
-                      f"echo result {index} {tau:g} $&low_min $&drop_min $&low_mat $&drop_mat",
-                      "destroy all"]
+            lines += [f"alterparam tau = {tau:g}", "reset", f"tran {step(tau, False):g} {24 * tau:g}"]
+            lines += cascade_lines(index, tau) + ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # OUTPUT
+MARKER = re.compile(r"sizing (swing|energy|drop|cascade) point (-?\d+) tau (\S+)")
+MARKER_LINE = re.compile(r"^[ \t]*(sizing \S+ point \S+ tau \S+)[ \t]*$", re.M)
+
+
 def number(text, line):
     try:
         value = float(text)
@@ -377,30 +337,132 @@ def number(text, line):
     return value
 
 
-def parse(text, fields=FIELDS, expected=None, tag="result"):
-    results = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        if len(words) != len(fields) + 1:
-            raise SizingError(f"sizing: {len(words) - 1} fields, not {len(fields)}, in: {line}")
-        values = dict(zip(fields, (number(word, line) for word in words[1:])))
-        for name, value in values.items():
-            # -10 and V_I - 10 stand for a window with no sample, zero for a failed integral
-            if (name.endswith(("_low", "_drop")) and value < -2) or (name.startswith("e_") and value == 0):
-                raise SizingError(f"sizing: {name} = {value:g} is no measurement in: {line}")
-        key = (int(values["point"]), values["tau"]) if "point" in fields else tag
-        if key in results:
-            raise SizingError(f"sizing: {key} printed twice")
-        results[key] = values
-    if expected is not None:
-        missing = [key for key in expected if key not in results]
-        if missing:
-            raise SizingError(f"sizing: no result for point and tau {missing[0]} (and {len(missing) - 1} more)")
-    if not results:
-        raise SizingError(f"sizing: the output has no {tag} line")
-    return results
+def blocks(text, where):
+    try:
+        return benchlog.blocks(text, where)
+    except benchlog.LogError as error:
+        raise SizingError(f"sizing: {error}") from None
+
+
+def need(found, header, names, where):
+    try:
+        return benchlog.need(found, header, names, where)
+    except benchlog.LogError as error:
+        raise SizingError(f"sizing: {error}") from None
+
+
+def section(measure, index, tau):
+    return (measure, index, f"{tau:g}")
+
+
+def sections(text, where):
+    """Benchlog blocks under each of the study's markers, keyed by (measure, point, tau as printed)."""
+    if found := benchlog.errors(text):
+        raise SizingError(f"sizing: {where}: ngspice says {found[0].strip()!r}")
+    parts = MARKER_LINE.split(text)
+    if any(blocks(parts[0], where).values()):
+        raise SizingError(f"sizing: {where}: figures printed before the first marker")
+    found = {}
+    for line, body in zip(parts[1::2], parts[2::2]):
+        match = MARKER.fullmatch(line)
+        if not match:
+            raise SizingError(f"sizing: {where}: garbled marker {line!r}")
+        number(match[3], line)
+        marked = (match[1], int(match[2]), match[3])
+        if marked in found:
+            raise SizingError(f"sizing: {where}: {line} printed twice")
+        found[marked] = blocks(body, f"{where}, {line}")
+    return found
+
+
+def present(found, wanted, where):
+    missing = [marked for marked in wanted if marked not in found]
+    if missing:
+        measure, index, tau = missing[0]
+        raise SizingError(f"sizing: {where} has no {measure} result for point {index} tau {tau}"
+                          f" (and {len(missing) - 1} more)")
+
+
+def held(value, name, where):
+    # -10 and V_I - 10 stand for a window with no sample
+    if value < -2:
+        raise SizingError(f"sizing: {where}: {name} = {value:g} is no measurement")
+    return value
+
+
+def integrated(values, where):
+    # zero stands for a failed integral
+    for name, value in values.items():
+        if name.startswith(("e_", "q_")) and value == 0:
+            raise SizingError(f"sizing: {where}: {name} = 0 is no measurement")
+    return values
+
+
+def swing_levels(found, where):
+    levels = {}
+    for variant in VARIANTS:
+        case = need(found, f"case {variant}", ("low_v", "high_drop_v"), where)
+        levels[f"{variant}_low"] = held(case["low_v"], f"{variant} low_v", where)
+        levels[f"{variant}_drop"] = held(case["high_drop_v"], f"{variant} high_drop_v", where)
+    return levels
+
+
+def energies(found, where):
+    values = {"e_static": need(found, "static reference", ("e_static_fj",), where)["e_static_fj"] * 1e-15}
+    for variant in VARIANTS:
+        case = need(found, f"case {variant}", ("e_fj", "e_sw_fj"), where)
+        values[f"e_{variant}"] = case["e_fj"] * 1e-15
+        values[f"e_{variant}_sw"] = case["e_sw_fj"] * 1e-15
+    return integrated(values, where)
+
+
+def point_figures(found, indices, taus, energy_tau, where):
+    """Swing levels at every tau and energies at energy_tau, keyed by (point, tau)."""
+    wanted = [section("swing", index, tau) for index in indices for tau in taus]
+    wanted += [section("energy", index, energy_tau) for index in indices]
+    present(found, wanted, where)
+    table = {}
+    for index in indices:
+        for tau in taus:
+            entry = swing_levels(found[section("swing", index, tau)], f"{where}, point {index} tau {tau:g}")
+            if tau == energy_tau:
+                entry.update(energies(found[section("energy", index, tau)], f"{where}, point {index} tau {tau:g}"))
+            table[(index, tau)] = entry
+    return table
+
+
+def hand_figures(found, tau, where):
+    """The drawn adcl_inv_1's figures for the hand estimate, in coulombs, joules and volts."""
+    present(found, [section("energy", -1, tau), section("drop", -1, tau)], where)
+    energy = found[section("energy", -1, tau)]
+    case = need(energy, "case min", ("e_fj", "q_rise_fc", "q_fall_fc", "vd1_v", "vd2_v",
+                                     "hold1_fj", "hold2_fj", "hold4_fj", "hold5_fj"), where)
+    static = need(energy, "static reference", ("e_static_fj", "q_static_fc"), where)
+    lost = need(found[section("drop", -1, tau)], "", ("lost_rise_fj", "lost_fall_fj"), where)
+    hand = integrated({
+        "q_rise": case["q_rise_fc"] * 1e-15, "q_fall": case["q_fall_fc"] * 1e-15,
+        "vd1": case["vd1_v"], "vd2": case["vd2_v"], "e_min": case["e_fj"] * 1e-15,
+        "hold1": case["hold1_fj"] * 1e-15, "hold2": case["hold2_fj"] * 1e-15,
+        "hold4": case["hold4_fj"] * 1e-15, "hold5": case["hold5_fj"] * 1e-15,
+        "q_static": static["q_static_fc"] * 1e-15, "e_static": static["e_static_fj"] * 1e-15}, where)
+    hand["drop_rise"] = lost["lost_rise_fj"] / case["q_rise_fc"]
+    hand["drop_fall"] = -lost["lost_fall_fj"] / case["q_fall_fc"]
+    return hand
+
+
+def chain_worst(found, chain, where):
+    """Highest low and highest high drop over the four levels of a chain."""
+    levels = [need(found, f"chain {chain} level {level}", ("low_v", "high_drop_v"), where) for level in range(4)]
+    low = max(held(entry["low_v"], f"chain {chain} low_v", where) for entry in levels)
+    drop = max(held(entry["high_drop_v"], f"chain {chain} high_drop_v", where) for entry in levels)
+    return low, drop
+
+
+def cascade_results(found, indices, taus, where):
+    present(found, [section("cascade", index, tau) for index in indices for tau in taus], where)
+    return {(index, tau): {variant: chain_worst(found[section("cascade", index, tau)], variant,
+                                                f"{where}, point {index} tau {tau:g}") for variant in VARIANTS}
+            for index in indices for tau in taus}
 
 
 def run(deck, folder):
@@ -436,6 +498,12 @@ def figures(results, index, taus, energy_tau):
             "static_ratio": energy[f"e_{variant}"] / energy["e_static"],
         }
     return rows
+
+
+def cascade_worst(per_tau):
+    """Highest low and highest high drop of each chain over tau."""
+    return {variant: (max(entry[variant][0] for entry in per_tau), max(entry[variant][1] for entry in per_tau))
+            for variant in VARIANTS}
 
 
 def misses(row, bounds):
@@ -518,7 +586,9 @@ def render(study, command, revision):
         "included, takes the point's logic widths and C0, and the loads keep minimum diodes, so both variants "
         "are measured under the same loads. The low and the high drop are taken over the settling half and the "
         "two halves that hold it, at every tau of the swing rows, and the worst over tau and corners is given. "
-        "Energy is the cell's own VPHI plus VPWR energy per output cycle at tau 1 us.",
+        "Energy is the cell's own VPHI plus VPWR energy per output cycle at tau 1 us. The levels, energies and "
+        "cascade levels are taken by the benches' own measurements in benches/measure/, which the study's decks "
+        "include.",
         "",
         f"Run: `{command}` at {revision}, one ngspice session per corner and circuit. "
         "Widths in sites are estimated from the strips of the layout generator (contacts, gates, diffusion "
@@ -725,17 +795,20 @@ def main(argv=None):
                                                    RUNS / name / "idle")
             done = {key: job.result() for key, job in jobs.items()}
 
-        expected = [(index, tau) for index in range(len(sweep)) for tau in taus]
-        outputs = {name: parse(done[(name, "sweep")], expected=expected) for name in corners}
+        outputs = {}
         reference = {}
         hand = {}
         idle = {}
         for name in corners:
-            text = done[(name, "reference")]
-            results = parse(text, expected=[(-1, tau) for tau in taus])
-            reference[name] = figures(results, -1, taus, energy_tau)
-            hand[name] = parse(text, fields=HAND_FIELDS, tag="hand")["hand"]
-            idle[name] = parse(done[(name, "idle")], fields=HAND_FIELDS, tag="hand")["hand"]
+            where = RUNS / name / "sweep"
+            outputs[name] = point_figures(sections(done[(name, "sweep")], where), range(len(sweep)), taus,
+                                          energy_tau, where)
+            where = RUNS / name / "reference"
+            found = sections(done[(name, "reference")], where)
+            reference[name] = figures(point_figures(found, [-1], taus, energy_tau, where), -1, taus, energy_tau)
+            hand[name] = hand_figures(found, energy_tau, where)
+            where = RUNS / name / "idle"
+            idle[name] = hand_figures(sections(done[(name, "idle")], where), energy_tau, where)
 
         candidates = collect(sweep, outputs, taus, energy_tau, zone_heights, corners)
         bounds = limit["max"]
@@ -751,13 +824,11 @@ def main(argv=None):
                 checks = {name: pool.submit(run, cascade_deck(corner, chosen, taus), RUNS / name / "cascade")
                           for name, corner in corners.items()}
                 for name, job in checks.items():
-                    results = parse(job.result(), fields=CASCADE_FIELDS,
-                                    expected=[(index, tau) for index, _ in chosen for tau in taus])
+                    where = RUNS / name / "cascade"
+                    levels = cascade_results(sections(job.result(), where), [index for index, _ in chosen], taus,
+                                             where)
                     for index, _ in chosen:
-                        per_tau = [results[(index, tau)] for tau in taus]
-                        cascade[(index, name)] = {
-                            variant: (max(entry[f"{variant}_low"] for entry in per_tau),
-                                      max(entry[f"{variant}_drop"] for entry in per_tau)) for variant in VARIANTS}
+                        cascade[(index, name)] = cascade_worst([levels[(index, tau)] for tau in taus])
 
         study = {"limits": limit, "corners": corners, "candidates": candidates, "picks": picks,
                  "cascade": cascade, "reference": reference, "hand": hand, "idle": idle,
