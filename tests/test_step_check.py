@@ -52,7 +52,7 @@ def write_log(folder, text):
 
 def test_figures_read_from_every_point(tmp_path):
     write_log(tmp_path / "tt_025C_5v00_tau_1u_steps_400", "case inv\nlow_v = 1.0\n")
-    write_log(tmp_path / "tt_025C_5v00_tau_2u_steps_400", "case inv\nlow_v = 0.9\n")
+    write_log(tmp_path / "tt_025C_5v00_tau_2u_steps_400.0", "case inv\nlow_v = 0.9\n")
     found = step_check.figures(tmp_path)
     assert found == {key("tt_025C_5v00_tau_1u", "low_v"): 1.0, key("tt_025C_5v00_tau_2u", "low_v"): 0.9}
 
@@ -82,3 +82,16 @@ def test_step_count_read_once(tmp_path, text, message):
 def test_step_count_of_each_bench():
     for bench in step_check.BENCHES:
         assert step_check.steps_of(bench) >= 100
+
+
+def test_half_period_energy_taken_against_its_cycle():
+    coarse = {key("tt", "hold1_fj"): 15.8, key("tt", "e_fj"): 400.0}
+    fine = {key("tt", "hold1_fj"): 15.6, key("tt", "e_fj"): 400.0}
+    largest, where = step_check.compare(coarse, fine)
+    assert largest == pytest.approx(0.2 / 400.0)
+    assert where == key("tt", "hold1_fj")
+
+
+def test_half_period_energy_without_its_cycle_fails():
+    with pytest.raises(step_check.StepError, match="no e_fj"):
+        step_check.compare({key("tt", "hold1_fj"): 15.8}, {key("tt", "hold1_fj"): 15.6})

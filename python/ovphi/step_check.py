@@ -16,6 +16,8 @@ BENCHES = ("swing", "cascade", "energy")
 CORNERS = ("tt_025C_5v00", "ss_125C_4v50")
 LIMIT = 0.005               # largest change of any figure, relative to the finer run's
 FLOOR = {"_v": 1e-3, "_fj": 1.0, "_fc": 0.1}   # below these a figure is read as zero, by unit suffix
+# Energy of one half period means something only as part of its case's cycle, e_fj.
+HALVES = ("rise_fj", "hold1_fj", "hold2_fj", "fall_fj", "hold4_fj", "hold5_fj")
 STEPS = re.compile(r"^\.param\s+steps\s*=\s*(\d+)\s*$", re.M)
 
 
@@ -52,7 +54,7 @@ def figures(folder):
         raise StepError(f"step_check: no run.log under {folder}")
     result = {}
     for log in logs:
-        point = re.sub(r"_steps_\d+$", "", log.parent.name)
+        point = re.sub(r"_steps_[0-9.]+$", "", log.parent.name)
         for header, values in benchlog.blocks(log.read_text(errors="replace"), log).items():
             for name, value in values.items():
                 result[(point, header, name)] = value
@@ -67,9 +69,10 @@ def floor(name):
     return 0.0
 
 
-def change(coarse, fine, name):
-    """Relative change of a figure, with its unit's floor under the finer value."""
-    scale = max(abs(fine), floor(name))
+def change(coarse, fine, name, whole=0.0):
+    """Relative change of a figure, with its unit's floor under the finer value; whole is the value
+    that a part (a half period's energy) is taken against."""
+    scale = max(abs(fine), floor(name), abs(whole))
     if scale == 0.0:
         return 0.0 if coarse == fine else float("inf")
     return abs(coarse - fine) / scale
@@ -82,8 +85,16 @@ def compare(coarse, fine):
         raise StepError(f"step_check: the two runs print different figures, for example {missing[0]}")
     if not fine:
         raise StepError("step_check: the runs printed no figure")
-    worst_key = max(fine, key=lambda key: change(coarse[key], fine[key], key[2]))
-    return change(coarse[worst_key], fine[worst_key], worst_key[2]), worst_key
+    def whole(key):
+        if key[2] not in HALVES:
+            return 0.0
+        cycle = (key[0], key[1], "e_fj")
+        if cycle not in fine:
+            raise StepError(f"step_check: {key[1]} at {key[0]} prints {key[2]} but no e_fj")
+        return fine[cycle]
+
+    worst_key = max(fine, key=lambda key: change(coarse[key], fine[key], key[2], whole(key)))
+    return change(coarse[worst_key], fine[worst_key], worst_key[2], whole(worst_key)), worst_key
 
 
 def verdict(largest, limit=LIMIT):

@@ -13,7 +13,21 @@ Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3
 
 `signoff run signoff/ovphi.toml` judges the built views. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure, cell, bench and fault not met or not built yet.
 
-`make views` copies the rebuilt LEF files into lef/, `make readme` renews the cell and template tables below, `make results` writes doc/results/first_cells.md from the last signoff run, `PYTHONPATH=python python3 -m ovphi.access` lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it), `make sizing` runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel), and `python -m ovphi.diode_size` (in `make results`) writes study 4, doc/results/diode_size.md, from the last signoff run. `make test` runs study 4 after signoff into build/results/. Each of these reports names the signoff run it quotes, by the commit and command that `make signoff` records in build/signoff/ovphi/run.json, and refuses to write from a run of another tree.
+Other commands, from the project's root (the Python modules with `PYTHONPATH=python`):
+
+| command | does |
+|---|---|
+| `make views` | copies the rebuilt LEF files into lef/ |
+| `make readme` | renews the cell and template tables below |
+| `make signoff` | runs `signoff run` and records its commit and tree in build/signoff/ovphi/run.json |
+| `make results` | writes doc/results/first_cells.md, study 4 (doc/results/diode_size.md) and the energy checks in doc/results/adcl_inv.md from the last `make signoff` run |
+| `make sizing` | runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel) |
+| `python3 -m ovphi.access` | lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it) |
+| `python3 -m ovphi.settle` | times each extracted ADCL cell to its swing level after a VPHI step, which sets the logic check's `step_ns` (needs `signoff extract`) |
+| `python3 -m ovphi.step_check` | runs each bench at its step count and at twice it and writes doc/results/step_check.md |
+| `python3 -m ovphi.edge_grid` | writes benches/edge_grid.inc, the time points of the energy bench's 1 ns edges |
+
+`make test` writes the same reports into build/results/ after signoff. Each report names the signoff run it quotes, by the commit and command in run.json, and refuses to write from a run of another tree or of an uncommitted one.
 
 ## Benches
 
