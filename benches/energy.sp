@@ -20,6 +20,7 @@ VPHI vphi 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
 VDATA data 0 PULSE({vdd} 0 {2*tau - tau/50} {tau/50} {tau/50} {3*tau - tau/50} {6*tau})
 VSTEP step 0 PULSE({vdd} 0 {2*tau - tedge} {tedge} {tedge} {3*tau - tedge} {6*tau})
 VTAU tau_value 0 {tau}
+VTEDGE tedge_value 0 {tedge}
 
 .subckt load4 a vphi vpwr vgnd
 x1 a vphi z1 vpwr vgnd ovphi__adcl_inv_1

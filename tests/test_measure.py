@@ -149,7 +149,7 @@ Y_LOW = 0.8                 # output at the trough that ends half 15
 ENERGY_STOP = 19
 
 
-def energy_case(case, r_phi=R_PHI, extra=(), switched=True):
+def energy_case(case, r_phi=R_PHI, extra=(), switched=True, switched_vpwr=True):
     triangle = "PWL(0 0 {tau} {vi} {2*tau} 0) r=0".replace("{tau}", f"{TAU:g}").replace("{2*tau}", f"{2 * TAU:g}")
     triangle = triangle.replace("{vi}", f"{VI:g}")
     lines = [f"VPHI_{case} vphi_{case} 0 {triangle}", f"R_PHI_{case} vphi_{case} 0 {r_phi:g}",
@@ -158,8 +158,9 @@ def energy_case(case, r_phi=R_PHI, extra=(), switched=True):
     if switched:
         lines += [f"VPHI_SW_{case} vphi_sw_{case} 0 PULSE(0 {VI} {TAU / 2 - TEDGE / 2:g} {TEDGE:g} {TEDGE:g} "
                   f"{TAU - TEDGE:g} {2 * TAU:g})",
-                  f"R_SW_{case} vphi_sw_{case} 0 {R_SW:g}",
-                  f"VPWR_SW_{case} vpwr_sw_{case} 0 {VI}", f"R_PWR_SW_{case} vpwr_sw_{case} 0 {R_PWR:g}"]
+                  f"R_SW_{case} vphi_sw_{case} 0 {R_SW:g}"]
+    if switched and switched_vpwr:
+        lines += [f"VPWR_SW_{case} vpwr_sw_{case} 0 {VI}", f"R_PWR_SW_{case} vpwr_sw_{case} 0 {R_PWR:g}"]
     lines += list(extra)
     return lines
 
@@ -171,8 +172,17 @@ def pulse(node, time, name="IPULSE", charge=2e-12):
             f"{start + 2e-9:.9g} {charge / 2e-9:g} {start + 2.1e-9:.9g} 0)"]
 
 
-def energy(tmp_path, case_lines, cases, static_case):
+def short_pulse(node, time, offset, name="IPULSE", charge=2e-13):
+    """A current pulse out of a node, of the given charge over 0.2 ns, starting offset seconds after time tau."""
+    start = time * TAU + offset
+    return [f"{name} {node} 0 PWL(0 0 {start:.12g} 0 {start + 1e-11:.12g} {charge / 2e-10:g} "
+            f"{start + 2e-10:.12g} {charge / 2e-10:g} {start + 2.1e-10:.12g} 0)"]
+
+
+def energy(tmp_path, case_lines, cases, static_case, edge=True):
     sources = [f"VPWR_ST vpwr_st 0 {VI}", f"R_ST vpwr_st 0 {R_STATIC:g}", *case_lines]
+    if edge:
+        sources.insert(0, f"VTEDGE tedge_value 0 {TEDGE:g}")
     control = [f"set cases = ( {' '.join(cases)} )", f"set static_case = {static_case}",
                f".include {MEASURE / 'energy.inc'}"]
     return standin.run(standin.deck("energy stand-in", sources, ENERGY_STOP, control, step=TAU / 2000), tmp_path)
@@ -203,6 +213,10 @@ def test_energy_figures(tmp_path):
     assert figures["vd2_v"] == pytest.approx(Y_LOW, abs=1e-6)
     assert figures["static_ratio_case"] == pytest.approx(6 * triangle_half() / static, rel=1e-3)
     assert found["against static"]["static_ratio"] == pytest.approx(6 * triangle_half() / static, rel=1e-3)
+    assert figures["q_pwr_rise_fc"] == pytest.approx(VI * TAU / R_PWR * 1e15, rel=1e-3)
+    assert figures["q_pwr_fall_fc"] == pytest.approx(VI * TAU / R_PWR * 1e15, rel=1e-3)
+    assert figures["q_sw_high_fc"] == pytest.approx(3 * VI * (TAU - TEDGE) / R_SW * 1e15, rel=1e-3)
+    assert figures["q_sw_pwr_fc"] == pytest.approx(6 * VI * TAU / R_PWR * 1e15, rel=1e-3)
 
 
 # A 2 pC pulse drawn from VPWR of the case adds 10 pJ inside the cycle from 12 tau to 18 tau.
@@ -247,3 +261,68 @@ def test_energy_static_ratio_takes_its_case(tmp_path, order, static_case):
 def test_energy_missing_switched_case_fails(tmp_path):
     with pytest.raises(benchlog.LogError, match="ngspice says"):
         energy(tmp_path, energy_case("one", switched=False), ["one"], "one")
+
+
+# The switched VPHI sits at V_I from 12.5 tau + 0.5 ns to 13.5 tau - 0.5 ns, and likewise from 14.5 and
+# 16.5 tau. A 0.2 pC pulse drawn from it counts in q_sw_high while it sits there, never on an edge or low.
+@pytest.mark.parametrize("time, offset, counted", [
+    (12.5, 0.2e-9, False), (12.5, 0.55e-9, True), (13.5, -0.75e-9, True), (13.5, -0.45e-9, False),
+    (13.9, 0.0, False), (14.5, 0.55e-9, True), (17.5, -0.75e-9, True), (17.5, -0.45e-9, False),
+    (11.6, 0.0, False), (18.6, 0.0, False)])
+def test_energy_switched_high_charge_edges(tmp_path, time, offset, counted):
+    found = energy(tmp_path, energy_case("one", extra=short_pulse("vphi_sw_one", time, offset)), ["one"], "one")
+    expected = 3 * VI * (TAU - TEDGE) / R_SW + (2e-13 if counted else 0)
+    assert found["case one"]["q_sw_high_fc"] == pytest.approx(expected * 1e15, rel=1e-4)
+
+
+@pytest.mark.parametrize("time, counted", [(11.99, False), (12.01, True), (17.99, True), (18.01, False)])
+def test_energy_switched_vpwr_charge_window_edges(tmp_path, time, counted):
+    found = energy(tmp_path, energy_case("one", extra=pulse("vpwr_sw_one", time)), ["one"], "one")
+    expected = 6 * VI * TAU / R_PWR + (2e-12 if counted else 0)
+    assert found["case one"]["q_sw_pwr_fc"] == pytest.approx(expected * 1e15, rel=1e-3)
+    assert found["case one"]["q_sw_high_fc"] == pytest.approx(3 * VI * (TAU - TEDGE) / R_SW * 1e15, rel=1e-3)
+
+
+def test_energy_switched_energy_against_its_charge(tmp_path):
+    # resistors draw at V_I on the plateaus and V^2 t / (3 R) on each edge, so e_sw less V_I times the
+    # plateau and VPWR charge is the energy of the six edges
+    found = energy(tmp_path, energy_case("one"), ["one"], "one")
+    figures = found["case one"]
+    edges = 6 * VI ** 2 * TEDGE / (3 * R_SW)
+    charge = (figures["q_sw_high_fc"] + figures["q_sw_pwr_fc"]) * 1e-15
+    assert figures["e_sw_fj"] * 1e-15 - VI * charge == pytest.approx(edges, rel=1e-2)
+
+
+# VPWR charge: half 12 is the rise, half 15 the fall
+@pytest.mark.parametrize("time, half", [(11.99, None), (12.01, "rise"), (12.99, "rise"), (13.01, None),
+                                        (14.99, None), (15.01, "fall"), (15.99, "fall"), (16.01, None)])
+def test_energy_vpwr_rise_and_fall_kept_apart(tmp_path, time, half):
+    found = energy(tmp_path, energy_case("one", extra=pulse("vpwr_one", time)), ["one"], "one")
+    figures = found["case one"]
+    for name in ("rise", "fall"):
+        expected = VI * TAU / R_PWR + (2e-12 if name == half else 0)
+        assert figures[f"q_pwr_{name}_fc"] == pytest.approx(expected * 1e15, rel=1e-3), name
+
+
+def test_energy_vpwr_charge_of_each_case(tmp_path):
+    lines = energy_case("one") + energy_case("two", extra=pulse("vpwr_two", 12.5, name="IPULSE_TWO")) \
+        + energy_case("three", extra=pulse("vphi_sw_three", 13.0, name="IPULSE_THREE"))
+    found = energy(tmp_path, lines, ["one", "two", "three"], "one")
+    base = VI * TAU / R_PWR * 1e15
+    high = 3 * VI * (TAU - TEDGE) / R_SW * 1e15
+    assert found["case one"]["q_pwr_rise_fc"] == pytest.approx(base, rel=1e-3)
+    assert found["case two"]["q_pwr_rise_fc"] == pytest.approx(base + 2000, rel=1e-3)
+    assert found["case three"]["q_pwr_rise_fc"] == pytest.approx(base, rel=1e-3)
+    assert found["case one"]["q_sw_high_fc"] == pytest.approx(high, rel=1e-3)
+    assert found["case two"]["q_sw_high_fc"] == pytest.approx(high, rel=1e-3)
+    assert found["case three"]["q_sw_high_fc"] == pytest.approx(high + 2000, rel=1e-3)
+
+
+def test_energy_missing_switched_vpwr_fails(tmp_path):
+    with pytest.raises(benchlog.LogError, match="ngspice says"):
+        energy(tmp_path, energy_case("one", switched_vpwr=False), ["one"], "one")
+
+
+def test_energy_missing_edge_time_fails(tmp_path):
+    with pytest.raises(benchlog.LogError, match="ngspice says"):
+        energy(tmp_path, energy_case("one"), ["one"], "one", edge=False)
