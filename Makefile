@@ -69,10 +69,11 @@ signoff: all
 	PYTHONPATH=python $(PYTHON) -m ovphi.runrecord finish --command "make $(firstword $(MAKECMDGOALS) signoff)" || status=$$?; \
 	exit $$status
 
-# Study 4 reads the signoff run that went before it; the copy in build/ keeps the committed report.
+# Study 4 and the energy checks read the signoff run that went before it; the copies in build/ keep the committed reports.
 studies:
 	@mkdir -p build/results
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size --out build/results/diode_size.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check --out build/results/adcl_inv.md
 
 test: all unit signoff studies
 
@@ -82,6 +83,7 @@ clean:
 results:
 	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells --command "make test"
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size
+	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check
 
 sizing: schematics
 	PYTHONPATH=python $(PYTHON) -m ovphi.sizing

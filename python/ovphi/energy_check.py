@@ -1,0 +1,496 @@
+import argparse
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+from ovphi import benchlog, runrecord
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+RUN = ROOT / "build/signoff/ovphi"
+OUT = ROOT / "doc/results/adcl_inv.md"
+WORK = ROOT / "build/energy_check"
+LIMITS = ROOT / "signoff/ovphi.limits.toml"
+BENCHES = ("benches/energy.sp", "benches/measure/energy.inc")
+BEGIN = "<!-- energy checks: written by python -m ovphi.energy_check; do not edit -->"
+END = "<!-- end of energy checks -->"
+
+STATIC_FIGURES = ("e_static_fj", "q_static_fc")
+CASE_FIGURES = ("e_sw_fj", "q_sw_high_fc", "q_sw_pwr_fc", "q_pwr_rise_fc", "q_pwr_fall_fc", "vd1_v", "vd2_v")
+LOAD_CELL = "ovphi__adcl_inv_1"
+LOAD_SUBCKT = "load4"
+
+# e_sw over V_I times the charge drawn at V_I. The edges add what is drawn while VPHI climbs and take
+# off what comes back while it falls. Y charges through D1 and MP over several ns, so at most a tenth
+# of the charge moves within a 1 ns edge, and a fixed capacitance on VPHI gives back on the falling
+# edge what it took on the rising one.
+EDGE_RANGE = (0.9, 1.1)
+# The bench's static energy over the idle run plus the hand estimate of the fanout.
+STATIC_RANGE = (0.9, 1.1)
+# VPWR charge of the rise and fall halves over C0's pMOS half times the held swing. The half leaves
+# strong inversion near the top of the swing while Y's wiring and junctions to VPWR add to it.
+ROW24_RANGE = (0.8, 1.2)
+# The idle run needs no slow VPHI, so it runs with short halves and a step fine enough for 1 ns edges.
+IDLE_TAU = 50e-9
+IDLE_STEP = 10e-12
+
+# KIT: sky130 models_fet.spice, nhv_model and phv_model, tt (toxe, cgso and cgdo, cjs and cjsws)
+EPSILON_OXIDE = 3.9 * 8.854e-12
+OXIDE = {"nfet": EPSILON_OXIDE / 11.6e-9, "pfet": EPSILON_OXIDE / 11.75e-9}      # F/m2
+OVERLAP = {"nfet": 2.754679e-10, "pfet": 1.94171e-10}                               # F/m, each side
+JUNCTION = {"nfet": (8.310e-4, 8.643094e-11), "pfet": (7.408e-4, 9.960545e-11)}     # F/m2, F/m at 0 V
+
+
+class CheckError(Exception):
+    pass
+
+
+# READING
+def read(path, what="file"):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CheckError(f"energy_check: {what} {path} is missing")
+    return path.read_text(errors="replace")
+
+
+def corners(path=LIMITS):
+    try:
+        data = tomllib.loads(read(path, "limits"))
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"energy_check: {path} is not TOML ({error})") from None
+    names = [corner.get("name") for corner in data.get("corner", [])]
+    if not names or not all(isinstance(name, str) for name in names):
+        raise CheckError(f"energy_check: {path} names no corner")
+    return names
+
+
+def header_of(text, where):
+    """The kit models, corner and cells of a signoff run deck, up to its cells."""
+    match = re.search(r"^\.include\s+cells\.spice\s*$", text, re.M)
+    if not match:
+        raise CheckError(f"energy_check: {where} has no .include cells.spice line")
+    return text[:match.end()] + "\n"
+
+
+def vdd_of(text, where):
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M)
+    if len(found) != 1:
+        raise CheckError(f"energy_check: {where} sets vdd {len(found)} times, not once")
+    return benchlog.number(found[0], f"{where}, vdd")
+
+
+def cases_of(text, where):
+    found = re.findall(r"^set\s+cases\s*=\s*\(([^)]*)\)", text, re.M)
+    if len(found) != 1 or not found[0].split():
+        raise CheckError(f"energy_check: {where} sets no list of cases")
+    return found[0].split()
+
+
+def static_case_of(text, where):
+    found = re.findall(r"^set\s+static_case\s*=\s*(\w+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise CheckError(f"energy_check: {where} names no static case")
+    return found[0]
+
+
+def figures(log, cases, where):
+    try:
+        found = benchlog.blocks(log, where)
+        static = benchlog.need(found, "static reference", STATIC_FIGURES, where)
+        return static, {case: benchlog.need(found, f"case {case}", CASE_FIGURES, where) for case in cases}
+    except benchlog.LogError as error:
+        raise CheckError(f"energy_check: {error}") from None
+
+
+def subckt(text, name, where):
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise CheckError(f"energy_check: {where} has no subcircuit {name}")
+    return match.group(1).split(), match.group(2)
+
+
+def parameters(line):
+    return {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", line)}
+
+
+def devices(body, where):
+    """Transistors of a subcircuit body: drain, gate, source, kind, W and L in um."""
+    found = []
+    for line in body.splitlines():
+        words = line.split()
+        if not words or not words[0][0] in "Xx" or len(words) < 6:
+            continue
+        kind = "nfet" if "nfet" in words[5] else "pfet" if "pfet" in words[5] else None
+        if kind is None:
+            continue
+        values = parameters(line)
+        if "w" not in values or "l" not in values:
+            raise CheckError(f"energy_check: {where}: {words[0]} has no w and l")
+        try:
+            sizes = {key: benchlog.number(values.get(key, "0"), f"{where}, {words[0]} {key}")
+                     for key in ("w", "l", "ad", "pd")}
+        except benchlog.LogError as error:
+            raise CheckError(f"energy_check: {error}") from None
+        found.append({"name": words[0], "drain": words[1], "gate": words[2], "source": words[3], "kind": kind,
+                      **sizes})
+    if not found:
+        raise CheckError(f"energy_check: {where} holds no transistor")
+    return found
+
+
+def wiring(body, net, others=None, where="netlist"):
+    """Extracted capacitance in F from net to the nets others, or to every other net."""
+    total = 0.0
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Cc" and net in words[1:3] and words[1] != words[2]:
+            other = words[2] if words[1] == net else words[1]
+            if others is None or other in others:
+                try:
+                    total += benchlog.number(words[3], f"{where}, {words[0]}")
+                except benchlog.LogError as error:
+                    raise CheckError(f"energy_check: {error}") from None
+    return total
+
+
+def static_cell(text, where):
+    found = re.findall(r"^xdut_st\s.*\s(\S+)\s*$", text, re.M | re.I)
+    if len(found) != 1:
+        raise CheckError(f"energy_check: {where} has {len(found)} xdut_st lines, not one")
+    return found[0]
+
+
+def loads_of(text, where):
+    """Number of LOAD_CELL inputs that the bench's load subcircuit holds."""
+    _, body = subckt(text, LOAD_SUBCKT, where)
+    count = sum(1 for line in body.splitlines() if line.split() and line.split()[-1] == LOAD_CELL)
+    if count == 0:
+        raise CheckError(f"energy_check: {where}: {LOAD_SUBCKT} holds no {LOAD_CELL}")
+    return count
+
+
+# EDGE ENERGY
+def edge_check(case, figures, vdd, low=EDGE_RANGE[0], high=EDGE_RANGE[1]):
+    charge = figures["q_sw_high_fc"] + figures["q_sw_pwr_fc"]
+    if charge <= 0:
+        raise CheckError(f"energy_check: case {case} draws no charge at V_I ({charge:.1f} fC)")
+    held = vdd * charge
+    ratio = figures["e_sw_fj"] / held
+    if not low <= ratio <= high:
+        raise CheckError(f"energy_check: case {case}: e_sw {figures['e_sw_fj']:.1f} fJ is {ratio:.3f} times "
+                         f"V_I Q = {held:.1f} fJ, outside {low} to {high}")
+    return {"case": case, "e_sw": figures["e_sw_fj"], "q_high": figures["q_sw_high_fc"],
+            "q_pwr": figures["q_sw_pwr_fc"], "held": held, "edges": figures["e_sw_fj"] - held, "ratio": ratio}
+
+
+# STATIC REFERENCE
+def load_capacitance(cells_text, where):
+    """Capacitance in F of one load's input A: gate (oxide of every device on A), wire (extracted, A to
+    any net) and follow. follow is what moves with the load's output while its nMOS conducts, that is
+    the nMOS gate (oxide and both overlaps), the pMOS drain overlap and the wiring from A to the output
+    and to the nMOS source."""
+    _, body = subckt(cells_text, LOAD_CELL, where)
+    on_a = [device for device in devices(body, f"{where}, {LOAD_CELL}") if device["gate"] == "A"]
+    if {device["kind"] for device in on_a} != {"nfet", "pfet"}:
+        raise CheckError(f"energy_check: {where}: {LOAD_CELL} has no nMOS and pMOS on A")
+    gate = sum(OXIDE[device["kind"]] * device["w"] * device["l"] * 1e-12 for device in on_a)
+    follow = 0.0
+    followers = {"Y"}
+    for device in on_a:
+        if device["kind"] == "nfet":
+            follow += OXIDE["nfet"] * device["w"] * device["l"] * 1e-12 + 2 * OVERLAP["nfet"] * device["w"] * 1e-6
+            followers.add(device["source"])
+        else:
+            follow += OVERLAP["pfet"] * device["w"] * 1e-6
+    follow += wiring(body, "A", followers, f"{where}, {LOAD_CELL}")
+    return {"gate": gate, "follow": follow, "wire": wiring(body, "A", where=f"{where}, {LOAD_CELL}")}
+
+
+def driver_capacitance(cells_text, cell, where):
+    """Zero-bias junction capacitance in F of a static cell's drains on Y, and its extracted wiring at Y."""
+    _, body = subckt(cells_text, cell, where)
+    drains = [device for device in devices(body, f"{where}, {cell}") if device["drain"] == "Y"]
+    if not drains:
+        raise CheckError(f"energy_check: {where}: {cell} has no drain on Y")
+    junction = sum(JUNCTION[device["kind"]][0] * device["ad"] * 1e-12 + JUNCTION[device["kind"]][1] * device["pd"] * 1e-6
+                   for device in drains)
+    return {"drain": junction, "wire": wiring(body, "Y", where=f"{where}, {cell}")}
+
+
+def fanout_estimate(count, capacitance, vdd, vd1, vd2):
+    """Energy in fJ that a switching fanout adds: each load's output falls by its held swing with VPHI
+    while A is held at V_I, and what follows it is recharged from the static supply."""
+    swing = vdd - vd1 - vd2
+    if swing <= 0:
+        raise CheckError(f"energy_check: no held swing (VD1 {vd1} V, VD2 {vd2} V)")
+    return vdd * count * capacitance["follow"] * swing * 1e15
+
+
+def idle_deck(run_text, header, where, tau=IDLE_TAU, step=IDLE_STEP):
+    """The bench's static reference alone with its loads' VPHI at 0 V."""
+    lines = [header.rstrip("\n")]
+    wanted = [r"^\.param\s+tedge\b", r"^VPWR\s", r"^VSTEP\s", r"^VPWR_ST\s", r"^xdrive_st\s", r"^xdut_st\s"]
+    for pattern in wanted:
+        found = re.findall(pattern + r".*$", run_text, re.M | re.I)
+        if len(found) != 1:
+            raise CheckError(f"energy_check: {where} has {len(found)} lines like {pattern[1:]}, not one")
+        lines.append(found[0])
+    load = re.findall(r"^xload_st\s.*$", run_text, re.M | re.I)
+    if len(load) != 1 or len(load[0].split()) != 6 or load[0].split()[-1] != LOAD_SUBCKT:
+        raise CheckError(f"energy_check: {where} has no xload_st line on {LOAD_SUBCKT}")
+    words = load[0].split()
+    words[2] = "0"
+    lines.insert(1, f".param tau={tau:g}")
+    pins, body = subckt(run_text, LOAD_SUBCKT, where)
+    lines += [f".subckt {LOAD_SUBCKT} {' '.join(pins)}", body.rstrip("\n"), ".ends", " ".join(words),
+              f".tran {step:g} {{18*tau}}",
+              ".control", "run",
+              "let i_idle = -i(VPWR_ST)",
+              f"meas tran q_idle integ i_idle from={12 * tau:g} to={18 * tau:g}",
+              "let q_idle_fc = q_idle * 1e15",
+              "print q_idle_fc", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def idle_run(run_folder, corner, work=WORK):
+    """Charge in fC that the idle static reference draws over one output cycle."""
+    folder = pathlib.Path(run_folder) / "spec/energy" / corner
+    run_text = read(folder / "run.sp", "run deck")
+    header = header_of(run_text, folder / "run.sp")
+    cells_spice = folder / "cells.spice"
+    if not cells_spice.is_file():
+        raise CheckError(f"energy_check: {cells_spice} is missing")
+    target = pathlib.Path(work) / corner
+    target.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(cells_spice, target / "cells.spice")
+    deck = target / "idle.sp"
+    deck.write_text(idle_deck(run_text, header, folder / "run.sp"))
+    if shutil.which("ngspice") is None:
+        raise CheckError("energy_check: ngspice is not on PATH")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=target, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"energy_check: ngspice on {deck} ran past 600 s") from None
+    output = result.stdout + result.stderr
+    (target / "idle.log").write_text(output)
+    if result.returncode != 0 or benchlog.errors(output):
+        raise CheckError(f"energy_check: ngspice failed on {deck}; see {target / 'idle.log'}")
+    return parse_idle(output, target / "idle.log")
+
+
+def parse_idle(text, where):
+    found = re.findall(r"^q_idle_fc\s*=\s*(\S+)", text, re.M)
+    if len(found) != 1:
+        raise CheckError(f"energy_check: {where} printed q_idle_fc {len(found)} times, not once")
+    try:
+        return benchlog.number(found[0], f"{where}, q_idle_fc")
+    except benchlog.LogError as error:
+        raise CheckError(f"energy_check: {error}") from None
+
+
+def static_check(static, idle_fj, fanout_fj, low=STATIC_RANGE[0], high=STATIC_RANGE[1]):
+    expected = idle_fj + fanout_fj
+    if expected <= 0:
+        raise CheckError(f"energy_check: idle run and fanout estimate give {expected:.1f} fJ")
+    ratio = static["e_static_fj"] / expected
+    if not low <= ratio <= high:
+        raise CheckError(f"energy_check: static reference {static['e_static_fj']:.1f} fJ is {ratio:.3f} times "
+                         f"the idle run plus the fanout estimate ({idle_fj:.1f} + {fanout_fj:.1f} fJ), "
+                         f"outside {low} to {high}")
+    return ratio
+
+
+# ROW 24
+def cell_of(run_text, case, where):
+    """The cell under test of a case, from the xdut line of its NAME_case subcircuit."""
+    _, body = subckt(run_text, f"{case}_case", where)
+    found = [line.split()[-1] for line in body.splitlines() if line.split() and line.split()[0].lower() == "xdut"]
+    if len(found) != 1:
+        raise CheckError(f"energy_check: {where}: {case}_case has {len(found)} xdut lines, not one")
+    return found[0]
+
+
+def row24_check(case, figures, half, vdd, low=ROW24_RANGE[0], high=ROW24_RANGE[1]):
+    hand = half * (vdd - figures["vd1_v"] - figures["vd2_v"]) * 1e15
+    if hand <= 0:
+        raise CheckError(f"energy_check: case {case} holds no swing")
+    # VPWR takes the charge back while Y rises and gives it while Y falls
+    ratios = {"rise": -figures["q_pwr_rise_fc"] / hand, "fall": figures["q_pwr_fall_fc"] / hand}
+    for half_name, ratio in ratios.items():
+        if not low <= ratio <= high:
+            raise CheckError(f"energy_check: case {case}: VPWR charge of the {half_name} half is {ratio:.3f} times "
+                             f"C0's pMOS half times the held swing ({hand:.1f} fC), outside {low} to {high}")
+    return {"case": case, "rise": figures["q_pwr_rise_fc"], "fall": figures["q_pwr_fall_fc"], "half": half * 1e15,
+            "hand": hand, "rise_ratio": ratios["rise"], "fall_ratio": ratios["fall"]}
+
+
+def pmos_half(cells_text, cell, where):
+    """Oxide capacitance in F of a cell's C0 pMOS half (gate Y, drain and source on VPWR)."""
+    _, body = subckt(cells_text, cell, where)
+    halves = [device for device in devices(body, f"{where}, {cell}")
+              if device["kind"] == "pfet" and device["gate"] == "Y" and device["drain"] == device["source"] == "VPWR"]
+    if len(halves) != 1:
+        raise CheckError(f"energy_check: {where}: {cell} has {len(halves)} C0 pMOS halves, not one")
+    return OXIDE["pfet"] * halves[0]["w"] * halves[0]["l"] * 1e-12
+
+
+# CHECKS
+def check_corner(run_folder, corner, work=WORK, simulate=True):
+    """Figures and ratios of one corner. A ratio out of its range is listed under failures, so that every
+    failed check of a run is reported at once; a missing or garbled input raises."""
+    folder = pathlib.Path(run_folder) / "spec/energy" / corner
+    run_text = read(folder / "run.sp", "run deck")
+    vdd = vdd_of(header_of(run_text, folder / "run.sp"), folder / "run.sp")
+    cases = cases_of(run_text, folder / "run.sp")
+    compared = static_case_of(run_text, folder / "run.sp")
+    if compared not in cases:
+        raise CheckError(f"energy_check: {folder / 'run.sp'} compares case {compared}, which it does not run")
+    static, found = figures(read(folder / "run.log", "run log"), cases, folder / "run.log")
+    cells_text = read(folder / "cells.spice", "netlist")
+    failures = []
+
+    def attempt(check, *arguments):
+        try:
+            return check(*arguments)
+        except CheckError as error:
+            failures.append(f"{corner}: {error}")
+            return None
+
+    # edges
+    result = {"corner": corner, "vdd": vdd, "static": static, "failures": failures,
+              "edges": [attempt(edge_check, case, found[case], vdd) for case in cases]}
+
+    # static reference
+    capacitance = load_capacitance(cells_text, folder / "cells.spice")
+    driver = driver_capacitance(cells_text, static_cell(run_text, folder / "run.sp"), folder / "cells.spice")
+    count = loads_of(run_text, folder / "run.sp")
+    reference = found[compared]
+    result["fanout_fj"] = fanout_estimate(count, capacitance, vdd, reference["vd1_v"], reference["vd2_v"])
+    result["parts_fj"] = {"gate": count * capacitance["gate"] * vdd ** 2 * 1e15,
+                          "load_wire": count * capacitance["wire"] * vdd ** 2 * 1e15,
+                          "drain": driver["drain"] * vdd ** 2 * 1e15,
+                          "driver_wire": driver["wire"] * vdd ** 2 * 1e15}
+    if simulate:
+        result["idle_fj"] = vdd * idle_run(run_folder, corner, work)
+        result["static_ratio"] = attempt(static_check, static, result["idle_fj"], result["fanout_fj"])
+
+    # row 24
+    result["row24"] = [attempt(row24_check, case, found[case],
+                               pmos_half(cells_text, cell_of(run_text, case, folder / "run.sp"), folder / "cells.spice"),
+                               vdd) for case in cases]
+    return result
+
+
+# REPORT
+def render(results, command, commit):
+    lines = [
+        "## Energy checks",
+        "",
+        f"Run: `{command}` at {commit[:7]}, then `python -m ovphi.energy_check`, which reads the energy bench's",
+        "run.log, run.sp and cells.spice at each corner (spec/energy/CORNER/) and runs the idle static circuit on the",
+        "same cells, models and corner (build/energy_check/CORNER/idle.sp).",
+        "",
+        "### 1 ns edges",
+        "",
+        "e_sw is V_I times the charge drawn from VPHI_SW while it sits at V_I, plus V_I times the net VPWR_SW",
+        "charge, plus the energy taken during the six 1 ns edges themselves. The last part is what is drawn",
+        "while VPHI climbs, less what comes back while it falls. Y charges through D1 and MP over several ns,",
+        "so at most a tenth of the charge moves within an edge, and e_sw must lie within "
+        f"{EDGE_RANGE[0]} to {EDGE_RANGE[1]} times V_I Q.",
+        "",
+        "| corner | case | e_sw (fJ) | Q at V_I (fC) | net VPWR (fC) | V_I Q (fJ) | edges (fJ) | e_sw over V_I Q |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        for row in result["edges"]:
+            lines.append(f"| {result['corner']} | {row['case']} | {row['e_sw']:.1f} | {row['q_high']:.1f} "
+                         f"| {row['q_pwr']:.2f} | {row['held']:.1f} | {row['edges']:+.1f} | {row['ratio']:.3f} |")
+    lines += [
+        "",
+        "### Static reference",
+        "",
+        "The idle run is the bench's static reference with its loads' VPHI at 0 V, so that no load switches,",
+        f"run with halves of {IDLE_TAU * 1e9:.0f} ns and a {IDLE_STEP * 1e12:.0f} ps step because nothing in it moves",
+        "slowly. With its fanout switching, each load's output falls by the held swing with VPHI while the",
+        "static output holds A at V_I, so the charge of the load's nMOS gate, its overlaps, the pMOS drain",
+        "overlap and the extracted wiring from A to the output is drawn again from VPWR_ST. The bench's",
+        f"static energy must lie within {STATIC_RANGE[0]} to {STATIC_RANGE[1]} times the idle run plus that estimate.",
+        "",
+        "The first four columns are C V_I^2 of the four loads' gates (drawn W L and the kit's oxide), of the",
+        "extracted wiring at the loads' inputs, of the static cell's drain junctions at 0 V (AD and PD with the",
+        "kit's tt junction capacitance) and of its extracted wiring at Y.",
+        "",
+        "| corner | loads' gates (fJ) | loads' wiring (fJ) | drains (fJ) | Y wiring (fJ) | idle run (fJ) "
+        "| fanout estimate (fJ) | bench (fJ) | bench over idle plus fanout |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        parts = result["parts_fj"]
+        lines.append(f"| {result['corner']} | {parts['gate']:.1f} | {parts['load_wire']:.1f} | {parts['drain']:.1f} "
+                     f"| {parts['driver_wire']:.1f} | {result['idle_fj']:.1f} | {result['fanout_fj']:.1f} "
+                     f"| {result['static']['e_static_fj']:.1f} | {result['static_ratio']:.3f} |")
+    lines += [
+        "",
+        "### VPWR charge of C0's pMOS half",
+        "",
+        "Charge drawn from VPWR_case in the rise half (12) and the fall half (15) of the triangle cases, against",
+        "the oxide capacitance of the cell's C0 pMOS half times the held swing (V_I - VD1 - VD2). VPWR takes the",
+        "charge back while Y rises and gives it while Y falls, so the rise is negative. Each half must lie within",
+        f"{ROW24_RANGE[0]} to {ROW24_RANGE[1]} times the hand figure.",
+        "",
+        "| corner | case | rise (fC) | fall (fC) | pMOS half (fF) | times held swing (fC) | rise over hand | fall over hand |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        for row in result["row24"]:
+            lines.append(f"| {result['corner']} | {row['case']} | {row['rise']:.1f} | {row['fall']:.1f} "
+                         f"| {row['half']:.2f} | {row['hand']:.1f} | {row['rise_ratio']:.3f} "
+                         f"| {row['fall_ratio']:.3f} |")
+    return "\n".join(lines)
+
+
+def replace_section(text, section, where):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise CheckError(f"energy_check: {where} needs one {BEGIN} line followed by one {END} line")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{section}\n{END}{tail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ovphi.energy_check", description="second checks of the energy bench")
+    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
+    parser.add_argument("--source", default=str(OUT), help="document whose section is renewed")
+    parser.add_argument("--out", default=None, help="where to write it (default: the source)")
+    parser.add_argument("--work", default=str(WORK))
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--root", default=str(ROOT), help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+    try:
+        source = pathlib.Path(args.source)
+        root = pathlib.Path(args.root).resolve()
+        reads = [root / bench for bench in BENCHES] + [pathlib.Path(args.limits).resolve(), source.resolve()]
+        outside = [str(path) for path in reads if not path.is_relative_to(root)]
+        if outside:
+            raise CheckError(f"energy_check: {', '.join(outside)} is not in the tree at {root}")
+        record = runrecord.check(reads, args.run, root)
+        document = read(source, "document")
+        results = [check_corner(args.run, corner, args.work) for corner in corners(args.limits)]
+        failures = [failure for result in results for failure in result["failures"]]
+        if failures:
+            raise CheckError("\n".join(failures))
+        text = replace_section(document, render(results, record["command"], record["commit"]), source)
+        pathlib.Path(args.out or source).write_text(text)
+    except (CheckError, runrecord.RecordError) as error:
+        print(error, file=sys.stderr)
+        return 2
+    print(f"wrote {args.out or source}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
