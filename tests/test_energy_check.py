@@ -461,3 +461,18 @@ def test_every_failed_check_is_reported(tree, no_idle_run, capsys):
     assert len(error) == 2
     assert error[0].startswith("ss_125C_4v50: energy_check: case inv: e_sw")
     assert error[1].startswith("ss_125C_4v50: energy_check: case nand_a: VPWR charge of the fall half")
+
+
+def test_garbled_vdd_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "spec/energy" / CORNERS[0] / "run.sp").write_text(RUN_SP.replace(".param vdd=5.0\n.include", ".param vdd=5.0x\n.include", 1))
+    with pytest.raises(energy_check.CheckError, match="not a number"):
+        energy_check.check_corner(run, CORNERS[0], simulate=False)
+
+
+def test_source_outside_the_tree_is_refused(tree, no_idle_run, tmp_path, capsys):
+    run = recorded_run(tree)
+    outside = tmp_path / "adcl_inv.md"
+    outside.write_text((tree / "doc/results/adcl_inv.md").read_text())
+    assert energy_check.main([*arguments(tree, run)[:-4], "--source", str(outside)]) == 2
+    assert "is not in the tree" in capsys.readouterr().err

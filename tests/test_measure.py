@@ -326,3 +326,9 @@ def test_energy_missing_switched_vpwr_fails(tmp_path):
 def test_energy_missing_edge_time_fails(tmp_path):
     with pytest.raises(benchlog.LogError, match="ngspice says"):
         energy(tmp_path, energy_case("one"), ["one"], "one", edge=False)
+
+
+def test_energy_missing_triangle_vpwr_fails(tmp_path):
+    lines = [line for line in energy_case("one") if not line.startswith(("VPWR_one", "R_PWR_one"))]
+    with pytest.raises(benchlog.LogError, match="ngspice says"):
+        energy(tmp_path, lines, ["one"], "one")

@@ -37,7 +37,7 @@ ROW24_RANGE = (0.8, 1.2)
 IDLE_TAU = 50e-9
 IDLE_STEP = 10e-12
 
-# KIT: sky130 models_fet.spice, nhv_model and phv_model, tt (toxe, cgso and cgdo, cjs and cjsws)
+# KIT, sky130 models_fet.spice (nhv_model and phv_model at tt: toxe, cgso and cgdo, cjs and cjsws)
 EPSILON_OXIDE = 3.9 * 8.854e-12
 OXIDE = {"nfet": EPSILON_OXIDE / 11.6e-9, "pfet": EPSILON_OXIDE / 11.75e-9}      # F/m2
 OVERLAP = {"nfet": 2.754679e-10, "pfet": 1.94171e-10}                               # F/m, each side
@@ -79,7 +79,10 @@ def vdd_of(text, where):
     found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M)
     if len(found) != 1:
         raise CheckError(f"energy_check: {where} sets vdd {len(found)} times, not once")
-    return benchlog.number(found[0], f"{where}, vdd")
+    try:
+        return benchlog.number(found[0], f"{where}, vdd")
+    except benchlog.LogError as error:
+        raise CheckError(f"energy_check: {error}") from None
 
 
 def cases_of(text, where):
@@ -121,7 +124,7 @@ def devices(body, where):
     found = []
     for line in body.splitlines():
         words = line.split()
-        if not words or not words[0][0] in "Xx" or len(words) < 6:
+        if len(words) < 6 or words[0][0] not in "Xx":
             continue
         kind = "nfet" if "nfet" in words[5] else "pfet" if "pfet" in words[5] else None
         if kind is None:
@@ -241,10 +244,12 @@ def idle_deck(run_text, header, where, tau=IDLE_TAU, step=IDLE_STEP):
     load = re.findall(r"^xload_st\s.*$", run_text, re.M | re.I)
     if len(load) != 1 or len(load[0].split()) != 6 or load[0].split()[-1] != LOAD_SUBCKT:
         raise CheckError(f"energy_check: {where} has no xload_st line on {LOAD_SUBCKT}")
-    words = load[0].split()
-    words[2] = "0"
-    lines.insert(1, f".param tau={tau:g}")
     pins, body = subckt(run_text, LOAD_SUBCKT, where)
+    if "vphi" not in pins:
+        raise CheckError(f"energy_check: {where}: {LOAD_SUBCKT} has no vphi pin")
+    words = load[0].split()
+    words[1 + pins.index("vphi")] = "0"
+    lines.insert(1, f".param tau={tau:g}")
     lines += [f".subckt {LOAD_SUBCKT} {' '.join(pins)}", body.rstrip("\n"), ".ends", " ".join(words),
               f".tran {step:g} {{18*tau}}",
               ".control", "run",
@@ -415,7 +420,7 @@ def render(results, command, commit):
         "",
         "The idle run is the bench's static reference with its loads' VPHI at 0 V, so that no load switches,",
         f"run with halves of {IDLE_TAU * 1e9:.0f} ns and a {IDLE_STEP * 1e12:.0f} ps step because nothing in it moves",
-        "slowly. With its fanout switching, each load's output falls by the held swing with VPHI while the",
+        "slowly, so the leakage of the bench's 1 us halves is left out. With its fanout switching, each load's output falls by the held swing with VPHI while the",
         "static output holds A at V_I, so the charge of the load's nMOS gate, its overlaps, the pMOS drain",
         "overlap and the extracted wiring from A to the output is drawn again from VPWR_ST. The bench's",
         f"static energy must lie within {STATIC_RANGE[0]} to {STATIC_RANGE[1]} times the idle run plus that estimate.",
