@@ -75,6 +75,7 @@ studies:
 	@mkdir -p build/results
 	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells --out build/results/first_cells.md
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size --out build/results/diode_size.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check --out build/results/adcl_inv.md
 
 test: all unit signoff studies
 
@@ -85,6 +86,7 @@ clean:
 results:
 	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size
+	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check
 
 sizing: schematics
 	PYTHONPATH=python $(PYTHON) -m ovphi.sizing
