@@ -79,7 +79,8 @@ xfan_nandm1 nandm1 vphi vpwr 0 load3
 xfan_nandm2 nandm2 vphi vpwr 0 load3
 xfan_nandm3 nandm3 vphi vpwr 0 load3
 
-.param steps=400
+* tau/100 moves no figure by more than 0.5% against tau/200 (doc/results/step_check.md).
+.param steps=100
 .tran {tau/steps} {24*tau}
 
 .control

@@ -147,7 +147,8 @@ xdrive_st step a_st vpwr 0 ovphi__inv_1
 xdut_st a_st y_st vpwr_st 0 ovphi__inv_1
 xload_st y_st vphi vpwr 0 load4
 
-* The ramps need no finer step than tau/200; the 1 ns edges take their time points from edge_grid.inc.
+* The 1 ns edges take their time points from edge_grid.inc. With them, tau/200 moves no figure by
+* more than 0.5% against tau/400 (doc/results/step_check.md).
 .include edge_grid.inc
 .param steps=200
 .tran {tau/steps} {18*tau}

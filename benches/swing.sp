@@ -94,7 +94,8 @@ xdrive_pin_b data vphi a_pin_b vpwr 0 ovphi__adcl_inv_1
 xdut_pin_b a_pin_b vphi y_pin_b vpwr 0 ovphi__adcl_inv_1
 xload_pin_b y_pin_b vphi vpwr 0 nand_b
 
-.param steps=400
+* tau/100 moves no figure by more than 0.5% against tau/200 (doc/results/step_check.md).
+.param steps=100
 .tran {tau/steps} {21*tau}
 
 .control

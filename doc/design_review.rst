@@ -128,10 +128,10 @@ The table holds every case found against the plan by the first review, the secon
      - Only the diode width differs between the variants, and both are compared under the same loads.
      - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, ``benches/swing.sp`` and ``benches/energy.sp`` (both variants of each family under the same loads), and the diode-size study ``doc/results/diode_size.md``
    * - 24
-     - The pMOS half of C0 moves about 33 fC per transition through VPWR, although the rails are meant to carry only well bias and the static cells.
+     - The pMOS half of C0 moves its drawn 15.1 fF of oxide times the held swing of 3.31 V, about 51 fC at tt (45 fC at ss), through VPWR in each transition, although the rails are meant to carry only well bias and the static cells. The first version of this row gave 33 fC and named no run.
      - low
-     - This is a deliberate exception. Both rails are AC ground for C0 and carry no net charge over a cycle, and energy is integrated over whole cycles from every supply.
-     - spec rows ``adiabatic_gain`` and ``against_static`` from ``benches/energy.sp``, which integrates the cell's VPHI and VPWR energy over whole cycles, on the redrawn cells whose pMOS half is drawn
+     - This is a deliberate exception. Both rails are AC ground for C0 and carry no net charge over a cycle, and energy is integrated over whole cycles from every supply. The energy bench prints the VPWR charge of the rise and fall halves of every case (``q_pwr_rise_fc``, ``q_pwr_fall_fc``).
+     - spec rows ``adiabatic_gain`` and ``against_static`` from ``benches/energy.sp``; ``python -m ovphi.energy_check`` holds each case's VPWR charge to 0.8 to 1.2 of the hand figure, with the figures and their run in the energy checks of ``doc/results/adcl_inv.md``
    * - 25
      - At tau 0.25 us VD1 reaches 0.98 V at tt, which leaves a held high only 0.22 V to sag. With minimum logic and diodes under four minimum loads the nMOS half of C0 needed L 10 um (27 sites), against L 4.5 um (16 sites) at 1 us and L 3.4 um (14 sites) at 4 us. At 12 sites the held high falls short by 50 to 150 mV at tt at every tau.
      - high
@@ -167,3 +167,33 @@ The table holds every case found against the plan by the first review, the secon
      - medium
      - The swing bench loads every cell with four adcl_inv_1 A inputs, measured as the heaviest, and also loads adcl_inv_1 with four adcl_nand2_1 A and four B inputs, so that every sign-off run shows the ranking. A new cell's inputs join those cases when it is drawn.
      - spec rows ``swing_low`` and ``swing_high``, cases ``pin_a`` and ``pin_b`` of ``benches/swing.sp``
+   * - 32
+     - Study 4 read the swing maxima from the locked limits and printed its own "within" or "over by" beside each figure, a second judge that signoff's verdict could disagree with (a limit tightened in ``signoff/ovphi.toml`` never reached it).
+     - medium
+     - ``python/ovphi/diode_size.py`` holds no limit. It quotes each swing row's verdict, worst figure, limit and margin from the spec check of report.json, and fails when the check, an item, a figure or an item's text is missing or unreadable.
+     - ``tests/test_diode_size.py`` (missing and garbled spec items, both verdicts quoted, a negative margin, a tightened limit that does not reach the report); ``doc/results/diode_size.md``
+   * - 33
+     - The measurements inside the benches' ``.control`` blocks had no test, and the sizing study ran its own copies of them. Swapping ``gt`` for ``lt`` in the swing window traded the held low and the held high and left all 180 tests passing.
+     - high
+     - Each measurement has one source in ``benches/measure/`` (swing.inc, cascade.inc, energy.inc), which the benches and the sizing study include. Each is tested on stand-in waveforms: every window edge just inside and just outside, both senses, the worst of unequal values in both orders, cases kept apart and a missing node or source. A figure whose measure fails is unset, so it is missing rather than carried over from the case before.
+     - ``tests/test_measure.py``; the ``[[fault]]`` ``swing_window_swapped`` (``tests/faults/swing_window_swapped.patch``) in ``signoff/ovphi.toml``; ``tests/test_sizing.py`` (the study's decks include the same files)
+   * - 34
+     - The 1 ns-edge energy behind ``adiabatic_gain`` and the static inv_1 energy behind ``against_static`` were compared with nothing. Checking them showed that the static figure was a numerical error for the most part: at tau/2000 the bench put 368 fJ where a converged run gives 309 fJ (tt), because the step could not follow the 1 ns input edge.
+     - high
+     - The energy bench takes time points every 50 ps over each 1 ns edge and on a tail after each switched edge (``benches/edge_grid.inc``, written by ``python -m ovphi.edge_grid``). ``python -m ovphi.energy_check`` checks the edge energy against V_I times the charge drawn at V_I, and the static energy against a run with the loads idle plus a hand estimate of what the switching fanout adds (each load's nMOS channel, overlaps and A-to-Y coupling recharged while its output falls), each within 0.9 to 1.1. ``against_static`` rises from 1.10 to about 1.31 at tt with the corrected reference.
+     - ``tests/test_energy_check.py``, ``tests/test_edge_grid.py``, the energy checks in ``doc/results/adcl_inv.md``; pending ``project:stretch:against_static``
+   * - 35
+     - Study 4 and the first-cells report wrote "at" the commit of HEAD and checked only the benches' hashes, so a report could put today's device table beside an older run's figures.
+     - medium
+     - ``make signoff`` (and so ``make test``) records the run's commit, its command and whether the tree was clean in ``build/signoff/ovphi/run.json``, bound to that run's report.json by its hash (``python/ovphi/runrecord.py``). Every report names that commit and refuses a run made from an uncommitted tree, a later signoff run, or a run whose commit differs from the tree in any file the report reads.
+     - ``tests/test_runrecord.py``, ``tests/test_diode_size.py``, ``tests/test_first_cells.py``, ``tests/test_energy_check.py``; ``doc/results/first_cells.md`` and ``doc/results/diode_size.md`` renewed from one recorded run
+   * - 36
+     - Code and words disagreed. The swing window starts at half 10 while the bench's comment said half 4 and the README said "from the second operation on". ``doc/results/adcl_inv.md`` named swing_high the tightest row at 22 mV while its own table held cascade_high at 21 mV. Row 24 said 33 fC and named no run.
+     - low
+     - The window stays at half 10, since the first two operations start up from the operating point, and the words now say so (``benches/measure/swing.inc``, the README's bench table). The tightest row is cascade_high. Row 24 gives the drawn figure and points at the run.
+     - ``tests/test_measure.py::test_swing_low_window_edges`` and ``::test_swing_high_window_edges`` (half 8, which holds the second operation's high, is not counted; half 10 is)
+   * - 37
+     - ``.ci/run`` took 810 s on two cores at 7593c98, of which the spec check took 793 s, the energy bench 7 minutes a corner at tau/2000 and the logic check 100 ns a vector. That left little room in the 60-minute budget for Liberty arcs, the routed block, the NED benches and the block bench.
+     - medium
+     - The logic check gives each vector twice the longest settling time after a VPHI step at ss, rounded up to 5 ns (45 ns, ``python -m ovphi.settle``). The energy bench runs at tau/200 with the edge grid (it was tau/2000 without), and swing and cascade at tau/100 (they were at tau/400); each count is set by a step-halving run that moves no figure by more than 0.5% (``python -m ovphi.step_check``). No case, corner or tau was dropped.
+     - ``doc/results/ci_time.md``, ``doc/results/step_check.md``, ``tests/test_settle.py``, ``tests/test_step_check.py``

@@ -29,6 +29,7 @@ def make_root(folder, sites=None):
     (folder / "signoff").mkdir()
     shutil.copyfile(ROOT / diode_size.LIMITS_FILE, folder / diode_size.LIMITS_FILE)
     shutil.copytree(ROOT / "benches/measure", folder / "benches/measure")
+    shutil.copyfile(ROOT / "benches/edge_grid.inc", folder / "benches/edge_grid.inc")
     for bench in diode_size.BENCHES:
         shutil.copyfile(ROOT / bench, folder / bench)
     return folder
@@ -367,10 +368,11 @@ def test_vdd_set_twice_fails():
 def test_reads_hold_every_file_of_the_tree_the_study_opens():
     files = diode_size.reads(ROOT)
     for name in ("benches/swing.sp", "benches/energy.sp", "benches/measure/swing.inc", "benches/measure/energy.inc",
+                 "benches/edge_grid.inc",
                  "signoff/ovphi.limits.toml", "lef/ovphi_site.lef", "lef/ovphi__adcl_nand2_1_matched.lef",
                  "cells/ovphi__adcl_inv_1/ovphi__adcl_inv_1.sch"):
         assert name in files
-    assert len(files) == len(set(files)) == 2 + 8 + 4
+    assert len(files) == len(set(files)) == 2 + 8 + 5
 
 
 def test_reads_without_a_bench_fail(tmp_path):

@@ -436,7 +436,7 @@ def test_decks_hold_no_bench_measurement(no_kit, deck):
                                          ("sizing/energy.sp", "energy"), ("sizing/cascade.sp", "cascade")])
 def test_benches_and_study_include_one_file(bench, name):
     path = ROOT / "benches" / bench
-    [relative] = re.findall(r"(?m)^\.include (\S+)$", path.read_text())
+    [relative] = re.findall(r"(?m)^\.include (\S*measure/\S+)$", path.read_text())
     assert (path.parent / relative).resolve() == sizing.MEASURE / f"{name}.inc"
     assert sizing.include(name) == f".include {sizing.MEASURE / f'{name}.inc'}"
 

@@ -95,3 +95,10 @@ def test_half_period_energy_taken_against_its_cycle():
 def test_half_period_energy_without_its_cycle_fails():
     with pytest.raises(step_check.StepError, match="no e_fj"):
         step_check.compare({key("tt", "hold1_fj"): 15.8}, {key("tt", "hold1_fj"): 15.6})
+
+
+def test_net_supply_charge_taken_against_the_charge_at_v_i():
+    coarse = {key("tt", "q_sw_pwr_fc"): 0.038, key("tt", "q_sw_high_fc"): 170.0}
+    fine = {key("tt", "q_sw_pwr_fc"): 0.044, key("tt", "q_sw_high_fc"): 170.0}
+    largest, _ = step_check.compare(coarse, fine)
+    assert largest == pytest.approx(0.006 / 170.0)

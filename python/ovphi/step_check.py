@@ -16,8 +16,11 @@ BENCHES = ("swing", "cascade", "energy")
 CORNERS = ("tt_025C_5v00", "ss_125C_4v50")
 LIMIT = 0.005               # largest change of any figure, relative to the finer run's
 FLOOR = {"_v": 1e-3, "_fj": 1.0, "_fc": 0.1}   # below these a figure is read as zero, by unit suffix
-# Energy of one half period means something only as part of its case's cycle, e_fj.
-HALVES = ("rise_fj", "hold1_fj", "hold2_fj", "fall_fj", "hold4_fj", "hold5_fj")
+# A figure that means something only as part of another is taken against that one: the energy of a
+# half period against its case's cycle, the net VPWR charge of a switched case against the charge
+# drawn at V_I, to which the edge check adds it.
+WHOLE = {**{half: "e_fj" for half in ("rise_fj", "hold1_fj", "hold2_fj", "fall_fj", "hold4_fj", "hold5_fj")},
+         "q_sw_pwr_fc": "q_sw_high_fc"}
 STEPS = re.compile(r"^\.param\s+steps\s*=\s*(\d+)\s*$", re.M)
 
 
@@ -86,12 +89,12 @@ def compare(coarse, fine):
     if not fine:
         raise StepError("step_check: the runs printed no figure")
     def whole(key):
-        if key[2] not in HALVES:
+        if key[2] not in WHOLE:
             return 0.0
-        cycle = (key[0], key[1], "e_fj")
-        if cycle not in fine:
-            raise StepError(f"step_check: {key[1]} at {key[0]} prints {key[2]} but no e_fj")
-        return fine[cycle]
+        other = (key[0], key[1], WHOLE[key[2]])
+        if other not in fine:
+            raise StepError(f"step_check: {key[1]} at {key[0]} prints {key[2]} but no {WHOLE[key[2]]}")
+        return fine[other]
 
     worst_key = max(fine, key=lambda key: change(coarse[key], fine[key], key[2], whole(key)))
     return change(coarse[worst_key], fine[worst_key], worst_key[2], whole(worst_key)), worst_key
