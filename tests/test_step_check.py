@@ -51,7 +51,7 @@ def write_log(folder, text):
 
 
 def test_figures_read_from_every_point(tmp_path):
-    write_log(tmp_path / "tt_025C_5v00_tau_1u_steps_400", "case inv\nlow_v = 1.0\n")
+    write_log(tmp_path / "tt_025C_5v00_steps_400.0_tau_1u", "case inv\nlow_v = 1.0\n")
     write_log(tmp_path / "tt_025C_5v00_tau_2u_steps_400.0", "case inv\nlow_v = 0.9\n")
     found = step_check.figures(tmp_path)
     assert found == {key("tt_025C_5v00_tau_1u", "low_v"): 1.0, key("tt_025C_5v00_tau_2u", "low_v"): 0.9}

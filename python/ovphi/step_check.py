@@ -57,7 +57,7 @@ def figures(folder):
         raise StepError(f"step_check: no run.log under {folder}")
     result = {}
     for log in logs:
-        point = re.sub(r"_steps_[0-9.]+$", "", log.parent.name)
+        point = re.sub(r"_steps_[0-9.]+", "", log.parent.name)
         for header, values in benchlog.blocks(log.read_text(errors="replace"), log).items():
             for name, value in values.items():
                 result[(point, header, name)] = value

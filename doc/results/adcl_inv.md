@@ -52,7 +52,7 @@ Energy is the cell's own VPHI plus VPWR energy over halves 12 to 17 at tau 1 us,
 | ss_125C_4v50 | adcl_inv_1 | 336.7 | 730.4 | 0.461 | 285.7 | 1.179 |
 | ss_125C_4v50 | adcl_inv_1_matched | 336.2 | 734.4 | 0.458 | 285.7 | 1.177 |
 
-The first drawing took 186.8 fJ at tt (doc/results/adcl_benches.md). C0 grew from 3.2 to 12.1 um2 of gate, the charge per transition from 69.6 to 144.0 fC, and the energy with it, so the stretch row against_static (at most 0.6) is missed and stands on signoff/pending. Note that the pMOS half moves charge through VPWR in each half, which is why the fall now shows energy drawn rather than returned. Over a whole cycle no net charge flows through VPWR.
+The inv_1 column and the ratio against static were read at tau/2000 with no time points at the 1 ns edges, which put the static energy about 19% high (368.3 against about 309 fJ at tt) and the 1 ns-edge energy about 0.6% high. The energy checks at the end of this note hold the figures of a later run with the edge grid. The first drawing took 186.8 fJ at tt (doc/results/adcl_benches.md). C0 grew from 3.2 to 12.1 um2 of gate, the charge per transition from 69.6 to 144.0 fC, and the energy with it, so the stretch row against_static (at most 0.6) is missed and stands on signoff/pending. Note that the pMOS half moves charge through VPWR in each half, which is why the fall now shows energy drawn rather than returned. Over a whole cycle no net charge flows through VPWR.
 
 ## What the minimum diodes cost
 
