@@ -1,6 +1,7 @@
 """Step-halving check of the benches' time steps: every figure at the bench's step count against the
 same run at twice the count."""
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import subprocess
@@ -130,7 +131,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ovphi.step_check", description=__doc__.splitlines()[0])
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--corner", action="append", choices=CORNERS)
-    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--cores", type=int, default=2, help="simulations at once, one core each")
     parser.add_argument("--out", default=str(REPORT))
     args = parser.parse_args(argv)
     try:
@@ -138,13 +139,16 @@ def main(argv=None):
         if state["changed"]:
             raise StepError(f"step_check: the tree has uncommitted changes ({', '.join(state['changed'][:3])}); "
                             "commit first so that the report can name its run")
+        # every run at once, the energy bench first since each of its runs is the longest
+        jobs = [(bench, corner, count) for bench in sorted(args.bench or BENCHES, key=lambda name: name != "energy")
+                for corner in args.corner or CORNERS for count in (steps_of(bench), 2 * steps_of(bench))]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), args.cores)) as pool:
+            done = dict(zip(jobs, pool.map(lambda job: simulate(*job, cores=1), jobs)))
         rows = []
         for bench in args.bench or BENCHES:
             steps = steps_of(bench)
             for corner in args.corner or CORNERS:
-                coarse = simulate(bench, corner, steps, cores=args.cores)
-                fine = simulate(bench, corner, 2 * steps, cores=args.cores)
-                largest, where = compare(coarse, fine)
+                largest, where = compare(done[(bench, corner, steps)], done[(bench, corner, 2 * steps)])
                 rows.append({"bench": bench, "corner": corner, "steps": steps, "largest": largest, "where": where})
                 print(f"{bench} {corner}: {100 * largest:.3f}% at {where}", flush=True)
         command = "python -m ovphi.step_check" + "".join(f" --bench {name}" for name in args.bench or []) \
