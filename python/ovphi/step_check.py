@@ -114,8 +114,11 @@ def render(rows, state, command):
         f"Each bench runs with `.tran {{tau/steps}}`. `{command}` at {state['commit'][:7]} ran every bench on the "
         "extracted cells at both corners and every tau of its rows, once at the bench's step count and once at "
         f"twice it (`signoff sim ... --at steps=N`), and compared every printed figure. A step count stands when "
-        f"no figure moves by more than {100 * LIMIT:g}% of the finer run's value; figures under "
-        f"{FLOOR['_v'] * 1000:g} mV, {FLOOR['_fj']:g} fJ or {FLOOR['_fc']:g} fC are compared against that floor.",
+        f"no figure moves by more than {100 * LIMIT:g}% of the finer run's value. Figures under "
+        f"{FLOOR['_v'] * 1000:g} mV, {FLOOR['_fj']:g} fJ or {FLOOR['_fc']:g} fC are compared against that floor. "
+        "The energy of a half period is compared against its case's cycle energy (e_fj), and the net VPWR charge "
+        "of a switched case against the charge drawn at V_I (q_sw_high_fc), since each means something only as "
+        "part of that figure.",
         "",
         "| bench | corner | steps per tau | largest change (%) | where | result |",
         "|---|---|---|---|---|---|",
