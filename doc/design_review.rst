@@ -153,7 +153,7 @@ The table holds every case found against the plan by the first review, the secon
      - Static cells drive ADCL inputs whose windows last a quarter of tau or more. Their delays and slews are characterised on the drawn cells.
      - pending ``project:characterisation``
    * - 29
-     - With the C0 that holds the swing rows (12.1 um2 of gate against 3.2) the inverter takes 405 fJ a cycle at tt against 368 fJ for inv_1 driven by inv_1, so ``against_static`` (at most 0.6) is missed at 1.10 (tt) and 1.18 (ss). The charge Q = 144 fC passes the diodes every cycle.
+     - With the C0 that holds the swing rows (12.1 um2 of gate against 3.2) the inverter takes 405 fJ a cycle at tt against 309 fJ for inv_1 driven by inv_1, so ``against_static`` (at most 0.6) is missed at 1.31 (tt) and 1.40 (ss) in the run at c2faf95. The charge Q = 144 fC passes the diodes every cycle. The first figures of this row (368 fJ, 1.10 and 1.18) came from a static reference that the step could not resolve (row 34).
      - medium
      - The swing rows are binding and ``against_static`` is a stretch row. Less C0 lowers the energy but breaks the held high. The diode-size study reports energy against area for both variants.
      - spec row ``against_static`` from ``benches/energy.sp``; pending ``project:stretch:against_static``; energy and area of both variants in ``doc/results/diode_size.md``
@@ -178,15 +178,15 @@ The table holds every case found against the plan by the first review, the secon
      - Each measurement has one source in ``benches/measure/`` (swing.inc, cascade.inc, energy.inc), which the benches and the sizing study include. Each is tested on stand-in waveforms: every window edge just inside and just outside, both senses, the worst of unequal values in both orders, cases kept apart and a missing node or source. A figure whose measure fails is unset, so it is missing rather than carried over from the case before.
      - ``tests/test_measure.py``; the ``[[fault]]`` ``swing_window_swapped`` (``tests/faults/swing_window_swapped.patch``) in ``signoff/ovphi.toml``; ``tests/test_sizing.py`` (the study's decks include the same files)
    * - 34
-     - The 1 ns-edge energy behind ``adiabatic_gain`` and the static inv_1 energy behind ``against_static`` were compared with nothing. Checking them showed that the static figure was a numerical error for the most part: at tau/2000 the bench put 368 fJ where a converged run gives 309 fJ (tt), because the step could not follow the 1 ns input edge.
+     - The 1 ns-edge energy behind ``adiabatic_gain`` and the static inv_1 energy behind ``against_static`` were compared with nothing. Checking them showed that a fifth of the static figure was numerical error: at tau/2000 the bench put 368 fJ at tt where runs at 50 ps and finer give about 309 fJ, because the step could not follow the 1 ns input edge.
      - high
-     - The energy bench takes time points every 50 ps over each 1 ns edge and on a tail after each switched edge (``benches/edge_grid.inc``, written by ``python -m ovphi.edge_grid``). ``python -m ovphi.energy_check`` checks the edge energy against V_I times the charge drawn at V_I, and the static energy against a run with the loads idle plus a hand estimate of what the switching fanout adds (each load's nMOS channel, overlaps and A-to-Y coupling recharged while its output falls), each within 0.9 to 1.1. ``against_static`` rises from 1.10 to about 1.31 at tt with the corrected reference.
+     - The energy bench takes time points every 50 ps over each 1 ns edge and on a tail after each switched edge (``benches/edge_grid.inc``, written by ``python -m ovphi.edge_grid``). ``python -m ovphi.energy_check`` checks the edge energy against V_I times the charge drawn at V_I, and the static energy against a run with the loads idle plus a hand estimate of what the switching fanout adds (each load's nMOS channel, overlaps and A-to-Y coupling recharged while its output falls), each within 0.9 to 1.1. ``against_static`` rises from 1.10 to 1.31 at tt and from 1.18 to 1.40 at ss with the corrected reference (``make test`` at c2faf95), where the edge energy is 1.008 to 1.020 times V_I Q and the static energy 0.968 (tt) and 0.973 (ss) times the idle run plus the fanout estimate.
      - ``tests/test_energy_check.py``, ``tests/test_edge_grid.py``, the energy checks in ``doc/results/adcl_inv.md``; pending ``project:stretch:against_static``
    * - 35
      - Study 4 and the first-cells report wrote "at" the commit of HEAD and checked only the benches' hashes, so a report could put today's device table beside an older run's figures.
      - medium
      - ``make signoff`` (and so ``make test``) records the run's commit, its command and whether the tree was clean in ``build/signoff/ovphi/run.json``, bound to that run's report.json by its hash (``python/ovphi/runrecord.py``). Every report names that commit and refuses a run made from an uncommitted tree, a later signoff run, or a run whose commit differs from the tree in any file the report reads.
-     - ``tests/test_runrecord.py``, ``tests/test_diode_size.py``, ``tests/test_first_cells.py``, ``tests/test_energy_check.py``; ``doc/results/first_cells.md`` and ``doc/results/diode_size.md`` renewed from one recorded run
+     - ``tests/test_runrecord.py``, ``tests/test_diode_size.py``, ``tests/test_first_cells.py``, ``tests/test_energy_check.py``; ``doc/results/first_cells.md`` and ``doc/results/diode_size.md`` renewed from the recorded run of ``make test`` at c2faf95
    * - 36
      - Code and words disagreed. The swing window starts at half 10 while the bench's comment said half 4 and the README said "from the second operation on". ``doc/results/adcl_inv.md`` named swing_high the tightest row at 22 mV while its own table held cascade_high at 21 mV. Row 24 said 33 fC and named no run.
      - low

@@ -95,9 +95,9 @@ The implant bands and the thick-oxide marker are drawn as Magic mask hints over 
 | `cells/CELL/` | xschem schematic and symbol, Magic Tcl layout script |
 | `cells/adcl_gate.tcl` | generator of the ADCL cells, called with named sizes by their layout scripts |
 | `tech/` | template (rules, row, tracks), shared drawing layer `draw.tcl` (strips, gates, pads, VPHI access), site LEF writer, netlist and layout build scripts |
-| `python/ovphi/` | template and cell list readers, pin access figures, sizing and diode-size studies, report writers |
+| `python/ovphi/` | template and cell list readers, pin access figures, sizing and diode-size studies, energy checks, run record, settling and step-halving runs, bench log reader, report writers |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits, pending list |
-| `benches/` | ngspice decks of the specification's rows; benches/sizing/ keeps the circuits that the sizing study ran on |
+| `benches/` | ngspice decks of the specification's rows; benches/measure/ holds their measurements, edge_grid.inc the energy bench's time points at its 1 ns edges, and benches/sizing/ the circuits that the sizing study runs on |
 | `tests/` | pytest tests; `tests/cases/` holds inputs that we wrote |
 | `doc/` | design review and results |

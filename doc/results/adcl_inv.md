@@ -65,5 +65,79 @@ The minimum variant saves no area. At tt it holds its high 11 mV lower than the 
 - Energy: Q (VD1 + VD2) = 144.0 fC x (0.920 + 0.766) V = 242.7 fJ at tt, against 404.8 fJ simulated (ratio 1.67). The sizing study found the same ratio on the schematic, where the drop from VPHI to Y while the charge flows is larger than the drop left at the extreme.
 
 <!-- energy checks: written by python -m ovphi.energy_check; do not edit -->
-The energy checks are written here by `make results` from a recorded signoff run.
+## Energy checks
+
+Run: `make test` at c2faf95, then `python -m ovphi.energy_check`, which reads the energy bench's
+run.log, run.sp and cells.spice at each corner (spec/energy/CORNER/) and runs the idle static circuit on the
+same cells, models and corner (build/energy_check/CORNER/idle.sp).
+
+### 1 ns edges
+
+e_sw is V_I times the charge drawn from VPHI_SW while it sits at V_I, plus V_I times the net VPWR_SW
+charge, plus the energy taken during the six 1 ns edges themselves. The last part is what is drawn
+while VPHI climbs, less what comes back while it falls. Y charges through D1 and MP over several ns,
+so at most a tenth of the charge moves within an edge, and e_sw must lie within 0.9 to 1.1 times V_I Q.
+
+| corner | case | e_sw (fJ) | Q at V_I (fC) | net VPWR (fC) | V_I Q (fJ) | edges (fJ) | e_sw over V_I Q |
+|---|---|---|---|---|---|---|---|
+| tt_025C_5v00 | inv | 864.4 | 171.1 | 0.02 | 855.4 | +9.0 | 1.010 |
+| tt_025C_5v00 | inv_mat | 866.0 | 171.0 | 0.02 | 855.0 | +11.0 | 1.013 |
+| tt_025C_5v00 | nand_a | 875.0 | 172.8 | 0.05 | 864.1 | +11.0 | 1.013 |
+| tt_025C_5v00 | nand_b | 884.9 | 174.8 | 0.05 | 874.2 | +10.7 | 1.012 |
+| tt_025C_5v00 | nand_ab | 884.7 | 174.0 | 0.04 | 870.4 | +14.3 | 1.016 |
+| tt_025C_5v00 | nand_mat_a | 876.4 | 172.6 | 0.04 | 863.3 | +13.1 | 1.015 |
+| tt_025C_5v00 | nand_mat_b | 886.3 | 174.7 | 0.04 | 873.5 | +12.8 | 1.015 |
+| tt_025C_5v00 | nand_mat_ab | 886.2 | 173.7 | 0.04 | 868.9 | +17.3 | 1.020 |
+| ss_125C_4v50 | inv | 726.4 | 160.2 | 0.04 | 720.9 | +5.5 | 1.008 |
+| ss_125C_4v50 | inv_mat | 730.1 | 160.7 | 0.03 | 723.3 | +6.8 | 1.009 |
+| ss_125C_4v50 | nand_a | 735.4 | 161.9 | 0.06 | 728.7 | +6.8 | 1.009 |
+| ss_125C_4v50 | nand_b | 742.5 | 163.5 | 0.05 | 735.8 | +6.7 | 1.009 |
+| ss_125C_4v50 | nand_ab | 739.7 | 162.5 | 0.06 | 731.3 | +8.4 | 1.012 |
+| ss_125C_4v50 | nand_mat_a | 739.0 | 162.4 | 0.05 | 731.0 | +8.1 | 1.011 |
+| ss_125C_4v50 | nand_mat_b | 746.1 | 164.0 | 0.05 | 738.1 | +8.0 | 1.011 |
+| ss_125C_4v50 | nand_mat_ab | 743.4 | 162.9 | 0.05 | 733.1 | +10.3 | 1.014 |
+
+### Static reference
+
+The idle run is the bench's static reference with its loads' VPHI at 0 V, so that no load switches,
+run with halves of 50 ns and a 10 ps step because nothing in it moves
+slowly, so the leakage of the bench's 1 us halves is left out. With its fanout switching, each load's output falls by the held swing with VPHI while the
+static output holds A at V_I, so the charge of the load's nMOS gate, its overlaps, the pMOS drain
+overlap and the extracted wiring from A to the output is drawn again from VPWR_ST. The bench's
+static energy must lie within 0.9 to 1.1 times the idle run plus that estimate.
+
+The first four columns are C V_I^2 of the four loads' gates (drawn W L and the kit's oxide), of the
+extracted wiring at the loads' inputs, of the static cell's drain junctions at 0 V (AD and PD with the
+kit's tt junction capacitance) and of its extracted wiring at Y.
+
+| corner | loads' gates (fJ) | loads' wiring (fJ) | drains (fJ) | Y wiring (fJ) | idle run (fJ) | fanout estimate (fJ) | bench (fJ) | bench over idle plus fanout |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_5v00 | 143.3 | 58.7 | 20.3 | 10.1 | 246.7 | 72.7 | 309.1 | 0.968 |
+| ss_125C_4v50 | 116.1 | 47.5 | 16.5 | 8.1 | 188.8 | 58.3 | 240.4 | 0.973 |
+
+### VPWR charge of C0's pMOS half
+
+Charge drawn from VPWR_case in the rise half (12) and the fall half (15) of the triangle cases, against
+the oxide capacitance of the cell's C0 pMOS half times the held swing (V_I - VD1 - VD2). VPWR takes the
+charge back while Y rises and gives it while Y falls, so the rise is negative. Each half must lie within
+0.8 to 1.2 times the hand figure.
+
+| corner | case | rise (fC) | fall (fC) | pMOS half (fF) | times held swing (fC) | rise over hand | fall over hand |
+|---|---|---|---|---|---|---|---|
+| tt_025C_5v00 | inv | -50.8 | 51.2 | 15.11 | 50.1 | 1.015 | 1.022 |
+| tt_025C_5v00 | inv_mat | -51.3 | 51.6 | 15.11 | 50.3 | 1.019 | 1.025 |
+| tt_025C_5v00 | nand_a | -51.1 | 50.6 | 15.11 | 50.0 | 1.022 | 1.011 |
+| tt_025C_5v00 | nand_b | -51.1 | 51.1 | 15.11 | 50.0 | 1.022 | 1.023 |
+| tt_025C_5v00 | nand_ab | -52.4 | 51.9 | 15.11 | 50.0 | 1.047 | 1.037 |
+| tt_025C_5v00 | nand_mat_a | -51.5 | 51.0 | 15.11 | 50.3 | 1.026 | 1.014 |
+| tt_025C_5v00 | nand_mat_b | -51.6 | 51.6 | 15.11 | 50.3 | 1.026 | 1.026 |
+| tt_025C_5v00 | nand_mat_ab | -52.7 | 52.3 | 15.11 | 50.3 | 1.048 | 1.040 |
+| ss_125C_4v50 | inv | -45.0 | 45.2 | 15.11 | 44.6 | 1.008 | 1.012 |
+| ss_125C_4v50 | inv_mat | -45.5 | 45.7 | 15.11 | 45.1 | 1.010 | 1.015 |
+| ss_125C_4v50 | nand_a | -45.2 | 44.6 | 15.11 | 44.5 | 1.015 | 1.001 |
+| ss_125C_4v50 | nand_b | -45.2 | 45.2 | 15.11 | 44.5 | 1.015 | 1.014 |
+| ss_125C_4v50 | nand_ab | -46.3 | 45.8 | 15.11 | 44.6 | 1.040 | 1.027 |
+| ss_125C_4v50 | nand_mat_a | -45.8 | 45.2 | 15.11 | 45.0 | 1.017 | 1.004 |
+| ss_125C_4v50 | nand_mat_b | -45.8 | 45.7 | 15.11 | 45.0 | 1.018 | 1.016 |
+| ss_125C_4v50 | nand_mat_ab | -47.0 | 46.3 | 15.11 | 45.0 | 1.044 | 1.029 |
 <!-- end of energy checks -->
