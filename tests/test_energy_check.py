@@ -1,10 +1,10 @@
 import json
 import shutil
-import subprocess
 
 import pytest
 
-from ovphi import energy_check, runrecord
+import gittree
+from ovphi import energy_check
 
 CORNERS = ["tt_025C_5v00", "ss_125C_4v50"]
 CASES = ["inv", "inv_mat", "nand_a"]
@@ -360,38 +360,28 @@ def test_section_without_one_pair_of_markers_fails(text):
 
 
 # RUN RECORD
-def git(root, *arguments):
-    subprocess.run(["git", *arguments], cwd=root, check=True, capture_output=True)
-
-
 @pytest.fixture
 def tree(tmp_path):
     root = tmp_path / "project"
     (root / "benches/measure").mkdir(parents=True)
     (root / "doc/results").mkdir(parents=True)
     (root / "signoff").mkdir()
-    git(root, "init", "-q")
-    git(root, "config", "user.email", "test@localhost")
-    git(root, "config", "user.name", "test")
-    (root / ".gitignore").write_text("build/\n")
     (root / "benches/energy.sp").write_text("energy bench\n")
     (root / "benches/measure/energy.inc").write_text("energy measure\n")
     (root / "signoff/ovphi.limits.toml").write_text(
         "".join(f'[[corner]]\nname = "{corner}"\n' for corner in CORNERS))
     (root / "doc/results/adcl_inv.md").write_text(
         f"# ADCL inverters\n\nKept.\n\n{energy_check.BEGIN}\nplaceholder\n{energy_check.END}\n\nAlso kept.\n")
-    git(root, "add", "-A")
-    git(root, "commit", "-qm", "first")
+    gittree.commit_all(root)
     return root
 
 
 def recorded_run(root):
-    start = root / "build/runrecord/start.json"
-    runrecord.start(start, root)
-    run = make_run(root / "build/signoff/ovphi")
-    (run / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
-    runrecord.finish("make test", run, start, root)
-    return run
+    def run_with_report(folder):
+        run = make_run(folder)
+        (run / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+        return run
+    return gittree.recorded(root, run_with_report)
 
 
 def arguments(root, run):
@@ -409,7 +399,7 @@ def test_recorded_run_writes_the_section(tree, no_idle_run):
     run = recorded_run(tree)
     assert energy_check.main(arguments(tree, run)) == 0
     text = (tree / "doc/results/adcl_inv.md").read_text()
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=tree, capture_output=True, text=True).stdout
+    commit = gittree.git(tree, "rev-parse", "HEAD")
     assert f"Run: `make test` at {commit[:7]}" in text
     assert text.startswith("# ADCL inverters\n\nKept.\n\n")
     assert text.endswith(f"{energy_check.END}\n\nAlso kept.\n")

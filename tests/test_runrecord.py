@@ -1,27 +1,18 @@
 import json
-import subprocess
 
 import pytest
 
+from gittree import commit_all, git
 from ovphi import runrecord
-
-
-def git(root, *arguments):
-    subprocess.run(["git", *arguments], cwd=root, check=True, capture_output=True)
 
 
 @pytest.fixture
 def tree(tmp_path):
     root = tmp_path / "project"
     root.mkdir()
-    git(root, "init", "-q")
-    git(root, "config", "user.email", "test@localhost")
-    git(root, "config", "user.name", "test")
-    (root / ".gitignore").write_text("build/\n")
     (root / "bench.sp").write_text("first\n")
     (root / "cell.lef").write_text("SIZE 1 BY 2 ;\n")
-    git(root, "add", "-A")
-    git(root, "commit", "-qm", "first")
+    commit_all(root)
     return root
 
 
@@ -45,7 +36,7 @@ def test_clean_run_is_accepted(tree):
     record = runrecord.check(["bench.sp", "cell.lef"], run, tree)
     assert record["clean"] is True
     assert record["command"] == "make test"
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=tree, capture_output=True, text=True).stdout.strip()
+    head = git(tree, "rev-parse", "HEAD")
     assert record["commit"] == head
 
 

@@ -75,14 +75,18 @@ def header_of(text, where):
     return text[:match.end()] + "\n"
 
 
-def vdd_of(text, where):
-    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M)
+def one_value(text, pattern, name, where, verb):
+    found = re.findall(pattern, text, re.M)
     if len(found) != 1:
-        raise CheckError(f"energy_check: {where} sets vdd {len(found)} times, not once")
+        raise CheckError(f"energy_check: {where} {verb} {name} {len(found)} times, not once")
     try:
-        return benchlog.number(found[0], f"{where}, vdd")
+        return benchlog.number(found[0], f"{where}, {name}")
     except benchlog.LogError as error:
         raise CheckError(f"energy_check: {error}") from None
+
+
+def vdd_of(text, where):
+    return one_value(text, r"^\.param\s+vdd\s*=\s*(\S+)", "vdd", where, "sets")
 
 
 def cases_of(text, where):
@@ -288,13 +292,7 @@ def idle_run(run_folder, corner, work=WORK):
 
 
 def parse_idle(text, where):
-    found = re.findall(r"^q_idle_fc\s*=\s*(\S+)", text, re.M)
-    if len(found) != 1:
-        raise CheckError(f"energy_check: {where} printed q_idle_fc {len(found)} times, not once")
-    try:
-        return benchlog.number(found[0], f"{where}, q_idle_fc")
-    except benchlog.LogError as error:
-        raise CheckError(f"energy_check: {error}") from None
+    return one_value(text, r"^q_idle_fc\s*=\s*(\S+)", "q_idle_fc", where, "printed")
 
 
 def static_check(static, idle_fj, fanout_fj, low=STATIC_RANGE[0], high=STATIC_RANGE[1]):
@@ -418,10 +416,11 @@ def render(results, command, commit):
         "",
         "### Static reference",
         "",
-        "The idle run is the bench's static reference with its loads' VPHI at 0 V, so that no load switches,",
-        f"run with halves of {IDLE_TAU * 1e9:.0f} ns and a {IDLE_STEP * 1e12:.0f} ps step because nothing in it moves",
-        "slowly, so the leakage of the bench's 1 us halves is left out. With its fanout switching, each load's output falls by the held swing with VPHI while the",
-        "static output holds A at V_I, so the charge of the load's nMOS gate, its overlaps, the pMOS drain",
+        "The idle run is the bench's static reference with its loads' VPHI at 0 V, so that no load switches.",
+        f"It runs with halves of {IDLE_TAU * 1e9:.0f} ns and a {IDLE_STEP * 1e12:.0f} ps step, because nothing in it moves",
+        "slowly, and so leaves out the leakage of the bench's 1 us halves. With its fanout switching, each load's",
+        "output falls by the held swing with VPHI while the static output holds A at V_I, so the charge of the",
+        "load's nMOS gate, its overlaps, the pMOS drain
         "overlap and the extracted wiring from A to the output is drawn again from VPWR_ST. The bench's",
         f"static energy must lie within {STATIC_RANGE[0]} to {STATIC_RANGE[1]} times the idle run plus that estimate.",
         "",
