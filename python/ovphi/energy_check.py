@@ -420,7 +420,7 @@ def render(results, command, commit):
         f"It runs with halves of {IDLE_TAU * 1e9:.0f} ns and a {IDLE_STEP * 1e12:.0f} ps step, because nothing in it moves",
         "slowly, and so leaves out the leakage of the bench's 1 us halves. With its fanout switching, each load's",
         "output falls by the held swing with VPHI while the static output holds A at V_I, so the charge of the",
-        "load's nMOS gate, its overlaps, the pMOS drain
+        "load's nMOS gate, its overlaps, the pMOS drain",
         "overlap and the extracted wiring from A to the output is drawn again from VPWR_ST. The bench's",
         f"static energy must lie within {STATIC_RANGE[0]} to {STATIC_RANGE[1]} times the idle run plus that estimate.",
         "",
