@@ -368,6 +368,7 @@ def tree(tmp_path):
     (root / "signoff").mkdir()
     (root / "benches/energy.sp").write_text("energy bench\n")
     (root / "benches/measure/energy.inc").write_text("energy measure\n")
+    (root / "benches/edge_grid.inc").write_text("edge grid\n")
     (root / "signoff/ovphi.limits.toml").write_text(
         "".join(f'[[corner]]\nname = "{corner}"\n' for corner in CORNERS))
     (root / "doc/results/adcl_inv.md").write_text(
@@ -428,6 +429,24 @@ def test_bench_changed_after_the_run_is_refused(tree, no_idle_run, capsys):
     assert energy_check.main(arguments(tree, run)) == 2
     assert "energy.inc changed since the run" in capsys.readouterr().err
     assert "placeholder" in (tree / "doc/results/adcl_inv.md").read_text()
+
+
+def test_edge_grid_changed_after_the_run_is_refused(tree, no_idle_run, capsys):
+    run = recorded_run(tree)
+    (tree / "benches/edge_grid.inc").write_text("edge grid, changed\n")
+    assert energy_check.main(arguments(tree, run)) == 2
+    assert "edge_grid.inc changed since the run" in capsys.readouterr().err
+
+
+def test_section_renewed_after_the_document_changed(tree, no_idle_run):
+    # the document only receives the section, so a later edit of its other text is no other tree
+    run = recorded_run(tree)
+    document = tree / "doc/results/adcl_inv.md"
+    document.write_text(document.read_text().replace("Also kept.", "Also kept, edited."))
+    gittree.commit_all(tree, "edit")
+    assert energy_check.main(arguments(tree, run)) == 0
+    assert "Also kept, edited." in document.read_text()
+    assert "## Energy checks" in document.read_text()
 
 
 def test_failed_check_writes_nothing(tree, monkeypatch, capsys):

@@ -14,7 +14,7 @@ RUN = ROOT / "build/signoff/ovphi"
 OUT = ROOT / "doc/results/adcl_inv.md"
 WORK = ROOT / "build/energy_check"
 LIMITS = ROOT / "signoff/ovphi.limits.toml"
-BENCHES = ("benches/energy.sp", "benches/measure/energy.inc")
+BENCHES = ("benches/energy.sp", "benches/measure/energy.inc", "benches/edge_grid.inc")
 BEGIN = "<!-- energy checks: written by python -m ovphi.energy_check; do not edit -->"
 END = "<!-- end of energy checks -->"
 
@@ -477,8 +477,9 @@ def main(argv=None):
     try:
         source = pathlib.Path(args.source)
         root = pathlib.Path(args.root).resolve()
-        reads = [root / bench for bench in BENCHES] + [pathlib.Path(args.limits).resolve(), source.resolve()]
-        outside = [str(path) for path in reads if not path.is_relative_to(root)]
+        # the document only takes the section, so it may have changed since the run
+        reads = [root / bench for bench in BENCHES] + [pathlib.Path(args.limits).resolve()]
+        outside = [str(path) for path in [*reads, source.resolve()] if not path.is_relative_to(root)]
         if outside:
             raise CheckError(f"energy_check: {', '.join(outside)} is not in the tree at {root}")
         record = runrecord.check(reads, args.run, root)
