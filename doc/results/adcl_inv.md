@@ -99,10 +99,11 @@ so at most a tenth of the charge moves within an edge, and e_sw must lie within 
 
 ### Static reference
 
-The idle run is the bench's static reference with its loads' VPHI at 0 V, so that no load switches,
-run with halves of 50 ns and a 10 ps step because nothing in it moves
-slowly, so the leakage of the bench's 1 us halves is left out. With its fanout switching, each load's output falls by the held swing with VPHI while the
-static output holds A at V_I, so the charge of the load's nMOS gate, its overlaps, the pMOS drain
+The idle run is the bench's static reference with its loads' VPHI at 0 V, so that no load switches.
+It runs with halves of 50 ns and a 10 ps step, because nothing in it moves
+slowly, and so leaves out the leakage of the bench's 1 us halves. With its fanout switching, each load's
+output falls by the held swing with VPHI while the static output holds A at V_I, so the charge of the
+load's nMOS gate, its overlaps, the pMOS drain
 overlap and the extracted wiring from A to the output is drawn again from VPWR_ST. The bench's
 static energy must lie within 0.9 to 1.1 times the idle run plus that estimate.
 
