@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -484,7 +485,10 @@ def main(argv=None):
             raise CheckError(f"energy_check: {', '.join(outside)} is not in the tree at {root}")
         record = runrecord.check(reads, args.run, root)
         document = read(source, "document")
-        results = [check_corner(args.run, corner, args.work) for corner in corners(args.limits)]
+        # one idle run a corner, side by side
+        names = corners(args.limits)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+            results = list(pool.map(lambda corner: check_corner(args.run, corner, args.work), names))
         failures = [failure for result in results for failure in result["failures"]]
         if failures:
             raise CheckError("\n".join(failures))
