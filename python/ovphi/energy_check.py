@@ -1,5 +1,4 @@
 import argparse
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -485,10 +484,8 @@ def main(argv=None):
             raise CheckError(f"energy_check: {', '.join(outside)} is not in the tree at {root}")
         record = runrecord.check(reads, args.run, root)
         document = read(source, "document")
-        # one idle run a corner, side by side
-        names = corners(args.limits)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
-            results = list(pool.map(lambda corner: check_corner(args.run, corner, args.work), names))
+        # The idle runs go one after the other: two side by side on the two cores of CI ran ten times slower.
+        results = [check_corner(args.run, corner, args.work) for corner in corners(args.limits)]
         failures = [failure for result in results for failure in result["failures"]]
         if failures:
             raise CheckError("\n".join(failures))

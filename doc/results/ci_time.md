@@ -1,6 +1,6 @@
 # CI step times
 
-The whole `.ci/run` on a clean clone of c2faf95 with an empty HOME, pinned to two cores by `taskset -c 0,1` with nothing else running on the machine, took 640 s and ended green: 469 unit tests passed and sign-off ended SIGNOFF OPEN (routed, liberty, arcs). Each line of its output was stamped with the seconds since the start, and the steps below are read from those stamps, in the order that .ci/run takes them. A second run in the same way on a clean clone of ae3abfc, which changed only reports and the energy checks' module, took 667 s (logic check 181 s, spec check 529 s, faults check 47 s), so two runs of the same benches differ by about 4%. After it the energy checks run their two idle corners side by side and the fault's tests are narrowed to the swing measurement's (`-k swing`), which that run did not yet have.
+The whole `.ci/run` on a clean clone of c2faf95 with an empty HOME, pinned to two cores by `taskset -c 0,1` with nothing else running on the machine, took 640 s and ended green: 469 unit tests passed and sign-off ended SIGNOFF OPEN (routed, liberty, arcs). Each line of its output was stamped with the seconds since the start, and the steps below are read from those stamps, in the order that .ci/run takes them. A second run in the same way on a clean clone of ae3abfc, which changed only reports and the energy checks' module, took 667 s (logic check 181 s, spec check 529 s, faults check 47 s), so two runs of the same benches differ by about 4%. After it the fault's tests were narrowed to the swing measurement's (`-k swing`), which took the faults check from 47 s to 8 s at 350b527. Running the energy checks' two idle runs side by side was tried at 350b527 and dropped: on the two pinned cores each ran for over six minutes against about 30 s alone, so they run one after the other.
 
 | step | command | time (s, 2 cores) | budget (min) |
 |---|---|---|---|
