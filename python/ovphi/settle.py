@@ -92,16 +92,15 @@ def deck(corner, case_list, netlists):
                 nodes.append(f"{port.lower()}_{name}")
         lines.append(f"X_{name} {' '.join(nodes)} {cell}")
         lines.append(f"C_{name} y_{name} 0 {LOAD:g}")
-    lines += [f".tran {EDGE / 4:.4g} {5 * HOLD:g}", ".control", "run",
+    lines += [f".tran {EDGE / 4:.4g} {5 * HOLD:g}", ".control", "run", f"let vi_high = v(vpwr)[0] - {LEVEL}",
               f"let rise_start = {2 * HOLD:g}", f"let fall_start = {4 * HOLD:g}"]
     for name, *_ in case_list:
-        lines += [f"unlet rise_at fall_at rise_ns fall_ns",
+        lines += ["unlet rise_at fall_at rise_ns fall_ns",
                   f"meas tran rise_at when v(y_{name})=$&vi_high rise=1 from=$&rise_start",
                   f"meas tran fall_at when v(y_{name})={LEVEL} fall=1 from=$&fall_start",
                   "let rise_ns = (rise_at - rise_start) * 1e9",
                   "let fall_ns = (fall_at - fall_start) * 1e9",
                   f"echo \"case {name}\"", "print rise_ns fall_ns"]
-    lines[lines.index("run") + 1:lines.index("run") + 1] = [f"let vi_high = v(vpwr)[0] - {LEVEL}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
