@@ -14,11 +14,15 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ovphi_site.lef
 
-.PHONY: all tools schematics layouts lefs views readme results sizing studies test unit signoff clean
+BLOCK := ovphi_keyadd_sr
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+FLOW_THREADS ?= 2
+
+.PHONY: all tools schematics layouts lefs block views readme results sizing studies test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: tools schematics layouts lefs
+all: tools schematics layouts lefs block
 
 tools:
 	@for tool in $(TOOLS); do \
@@ -50,10 +54,27 @@ build/lef/ovphi_site.lef: tech/site_lef.tcl tech/template.tcl
 	@mkdir -p $(@D)
 	tclsh tech/site_lef.tcl $@
 
+# BLOCK: the netlist from its mapping, then the OpenROAD flow in flow/ and the GDS from KLayout
+block: build/block/$(BLOCK).v build/block/final.gds
+
+build/block/$(BLOCK).v: tests/cases/keyadd/mapping.toml python/ovphi/keyadd.py
+	@mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m ovphi.keyadd --mapping $< --out $@
+
+build/block/final.odb: block/$(BLOCK).v block/config.tcl $(wildcard flow/*.tcl) tech/template.tcl $(wildcard lef/*.lef)
+	@mkdir -p $(@D)
+	BLOCK_CONFIG=block/config.tcl RUN_DIR=$(@D) FLOW_THREADS=$(FLOW_THREADS) FLOW_CORES=$$(nproc) \
+	  openroad -exit -no_init -no_splash flow/run.tcl >$(@D)/flow.log 2>&1 || { tail -5 $(@D)/flow.log >&2; echo "make: the flow of $(BLOCK) failed" >&2; exit 1; }
+
+build/block/final.gds: build/block/final.odb flow/gds.py flow/sky130.map $(LAYOUTS)
+	klayout -zz -r flow/gds.py -rd def_file=build/block/final.def -rd gds_dir=build/layout \
+	  -rd tech_lef=$(TECH_LEF) -rd layer_map=flow/sky130.map -rd out=$@
+
 # Committed views are renewed only on request; signoff's rebuilt check compares them.
-views: lefs
+views: lefs build/block/$(BLOCK).v
 	@mkdir -p lef
 	cp $(LEFS) lef/
+	cp build/block/$(BLOCK).v block/
 
 readme:
 	PYTHONPATH=python $(PYTHON) -m ovphi.template --readme README.md
@@ -76,6 +97,7 @@ studies:
 	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells --out build/results/first_cells.md
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size --out build/results/diode_size.md
 	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check --out build/results/adcl_inv.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.keyadd_report --out build/results/keyadd_sr.md
 
 test: all unit signoff studies
 
@@ -87,6 +109,7 @@ results:
 	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size
 	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check
+	PYTHONPATH=python $(PYTHON) -m ovphi.keyadd_report
 
 sizing: schematics
 	PYTHONPATH=python $(PYTHON) -m ovphi.sizing

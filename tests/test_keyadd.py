@@ -12,29 +12,7 @@ from ovphi import cells, keyadd
 GOOD = ROOT / "tests/cases/keyadd/mapping.toml"
 INSTANCE = re.compile(r"^  (ovphi__\w+) (\w+) \((.*)\);$", re.M)
 CONNECTIONS = re.compile(r"\.\w+\([\w\[\]]*\)(, \.\w+\([\w\[\]]*\))*")
-BENCH = """
-module keyadd_tb;
-  reg [3:0] d, k;
-  reg VPHI;
-  wire [3:0] y;
-  integer vector, cycle;
-
-  ovphi_keyadd_sr block (.d(d), .k(k), .VPHI(VPHI), .y(y));
-
-  initial begin
-    VPHI = 1'b0;
-    for (vector = 0; vector < 256; vector = vector + 1) begin
-      {d, k} = vector;
-      for (cycle = 0; cycle < 6; cycle = cycle + 1) begin
-        #1 VPHI = 1'b1;
-        #1 VPHI = 1'b0;
-      end
-      #1 $display("%0d %0d %0d", d, k, y);
-    end
-    $finish;
-  end
-endmodule
-"""
+BENCH = ROOT / "tests/cases/keyadd/keyadd_tb.v"
 
 
 def sections():
@@ -153,17 +131,12 @@ def test_netlist(tmp_path):
     assert "VPWR" not in text and "VGND" not in text
 
 
-def test_committed_netlist_is_current(tmp_path):
-    assert (ROOT / "block/ovphi_keyadd_sr.v").read_text() == netlist(tmp_path).read_text()
-
-
 def test_netlist_simulates_to_the_reference(tmp_path):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    bench, binary = tmp_path / "keyadd_tb.v", tmp_path / "keyadd_tb.vvp"
-    bench.write_text(BENCH)
+    binary = tmp_path / "keyadd_tb.vvp"
     models = [str(ROOT / "verilog" / f"{name}.v") for name in keyadd.CELLS]
-    build = subprocess.run(["iverilog", "-o", str(binary), str(bench), str(netlist(tmp_path)), *models],
+    build = subprocess.run(["iverilog", "-o", str(binary), str(BENCH), str(netlist(tmp_path)), *models],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)

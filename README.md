@@ -6,7 +6,7 @@ ovphi is a standard-cell library for the SKY130 thick-oxide devices (sky130_fd_p
 
 On a fresh machine, from the project's root:
 
-    make         # netlists, layouts and LEF of every cell, from source
+    make         # netlists, layouts and LEF of every cell, then the routed block, from source
     make test    # unit tests, then the whole signoff run on what was just built
 
 Tools on PATH: magic, netgen, xschem, ngspice, klayout, openroad, tclsh, python3 (with pytest) and `signoff`, the project's sign-off command. PDK_ROOT must hold sky130A. `make` stops with a message naming a missing tool.
@@ -17,10 +17,12 @@ Other commands, from the project's root (the Python modules with `PYTHONPATH=pyt
 
 | command | does |
 |---|---|
-| `make views` | copies the rebuilt LEF files into lef/ |
+| `make views` | copies the rebuilt LEF files into lef/ and the generated block netlist into block/ |
+| `make block` | places and routes ovphi_keyadd_sr with the flow in flow/ into build/block/ (final.odb, final.def, final.gds, final.json) |
+| `python3 -m ovphi.keyadd` | writes the block netlist from tests/cases/keyadd/mapping.toml, after checking its levels and its logic against the reference model |
 | `make readme` | renews the cell and template tables below |
 | `make signoff` | runs `signoff run` and records its commit and tree in build/signoff/ovphi/run.json |
-| `make results` | writes doc/results/first_cells.md, study 4 (doc/results/diode_size.md) and the energy checks in doc/results/adcl_inv.md from the last `make signoff` run |
+| `make results` | writes doc/results/first_cells.md, study 4 (doc/results/diode_size.md), the energy checks in doc/results/adcl_inv.md and the block report doc/results/keyadd_sr.md with its picture from the last `make signoff` run |
 | `make sizing` | runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel) |
 | `python3 -m ovphi.access` | lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it) |
 | `python3 -m ovphi.settle` | times each extracted ADCL cell to its swing level after a VPHI step, which sets the logic check's `step_ns` (needs `signoff extract`) |
@@ -40,6 +42,12 @@ The specification's ADCL rows are ngspice decks in benches/, which `signoff run`
 | benches/energy.sp | the swing circuit with the cell on its own VPHI and VPWR sources, for each inverter and for each NAND with A, B and both moving; the same with VPHI switched by 1 ns edges at the triangle's 50% points; inv_1 driven by inv_1 with the same load | for each case, energy per output cycle, `adiabatic_gain`, energy of each half period, charge and diode drops; `static_ratio` of adcl_inv_1 | adiabatic_gain, against_static (stretch) at tau 1 us |
 
 Each bench's `.control` block includes its measurement from benches/measure/ (swing.inc, cascade.inc, energy.inc), which the sizing study includes too. tests/test_measure.py runs each of them on stand-in waveforms (PWL sources and resistors, no cells): window edges, both senses, the worst of unequal values in both orders and a missing node.
+
+## Block
+
+ovphi_keyadd_sr (y = d ^ k on four bits, single rail) proves that the row cells place, route and pass DRC and LVS together, which is signoff's routed check. Its netlist is generated from tests/cases/keyadd/mapping.toml, with every path through the same number of ADCL levels, and committed as block/ovphi_keyadd_sr.v. The flow in flow/ runs in OpenROAD on the kit's sky130_fd_sc_hd technology LEF, our LEF files and our site and tracks, one Tcl file a step, with the library's cells named by role in flow/cells.tcl and the block's floorplan in block/config.tcl. Every row ends in a tap_1, because a row cell relies on its neighbour's n-well over its edge p-diffusion.
+
+VPHI never reaches the router. flow/vphi.tcl draws it after placement as special wiring: a met3 stripe over each row on the track nearest the row's middle, a via2 onto the met2 strap of every ADCL cell and a met4 trunk to the VPHI port at the top edge. VPWR and VGND are met1 followpin rails with met4 straps, and signal routing stays on met1 to met3. KLayout writes the GDS from the DEF with the cells' own layouts (flow/gds.py). doc/results/keyadd_sr.md gives the block's figures and a picture.
 
 ## Cells
 
@@ -95,7 +103,9 @@ The implant bands and the thick-oxide marker are drawn as Magic mask hints over 
 | `cells/CELL/` | xschem schematic and symbol, Magic Tcl layout script |
 | `cells/adcl_gate.tcl` | generator of the ADCL cells, called with named sizes by their layout scripts |
 | `tech/` | template (rules, row, tracks), shared drawing layer `draw.tcl` (strips, gates, pads, VPHI access), site LEF writer, netlist and layout build scripts |
-| `python/ovphi/` | template and cell list readers, pin access figures, sizing and diode-size studies, energy checks, run record, settling and step-halving runs, bench log reader, report writers |
+| `flow/` | OpenROAD flow, one Tcl file a step (floorplan, tapcell, pdn, place, vphi, route, final, report), cell roles, KLayout GDS writer and picture, layer map |
+| `block/` | the block's floorplan settings and its generated netlist |
+| `python/ovphi/` | template and cell list readers, pin access figures, sizing and diode-size studies, energy checks, run record, settling and step-halving runs, bench log reader, block netlist generator and reference model, report writers |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits, pending list |
 | `benches/` | ngspice decks of the specification's rows; benches/measure/ holds their measurements, edge_grid.inc the energy bench's time points at its 1 ns edges, and benches/sizing/ the circuits that the sizing study runs on |
