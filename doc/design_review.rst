@@ -197,3 +197,28 @@ The table holds every case found against the plan by the first review, the secon
      - medium
      - The logic check gives each vector twice the longest settling time after a VPHI step at ss, rounded up to 5 ns (45 ns, ``python -m ovphi.settle``). The energy bench runs at tau/200 with the edge grid (it was tau/2000 without), and swing and cascade at tau/100 (they were at tau/400); each count is set by a step-halving run that moves no figure by more than 0.5% (``python -m ovphi.step_check``). No case, corner or tau was dropped.
      - ``doc/results/ci_time.md``, ``doc/results/step_check.md``, ``tests/test_settle.py``, ``tests/test_step_check.py``
+   * - 38
+     - A row cell at either end of a row has its p-diffusion 0.27 um from its edge and relies on the neighbour's n-well for the 0.33 um overlap (diff/tap.17). The first routed block, with no cell at the row ends, gave 14 such faults in Magic's rules at the core's left edge.
+     - high
+     - Every row begins and ends in a tap_1 (``tapcell -endcap_master`` in ``flow/tapcell.tcl``), which also taps the row ends.
+     - signoff's routed check (``drc/Magic``) on ``build/block/final.gds``; ``doc/results/keyadd_sr.md``
+   * - 39
+     - ``tapcell -distance 20`` left cells of alternate rows more than 15 um from a tap of their well, 12 faults each of LU.2 and LU.3 in Magic's rules.
+     - high
+     - The tap distance is 14 um, with the checkerboard of alternate rows and a tap_1 at both row ends (``block/config.tcl``).
+     - signoff's routed check (``drc/Magic``); ``doc/results/keyadd_sr.md``
+   * - 40
+     - VPHI routed as a signal would be buffered, rerouted or joined to the rails by the router, and the met3 tracks change phase from row to row (4.07 um against a 0.74 um pitch), so no single stripe height serves every row.
+     - high
+     - ``flow/vphi.tcl`` marks VPHI special before global routing and draws it itself: a stripe on the met3 track nearest each row's middle, a via2 onto each ADCL cell's strap and a met4 trunk to the port. It stops the flow if a via would leave its strap or a cell is off a row. The report counts one strap via for each ADCL cell.
+     - signoff's routed check (``lvs``: VPHI is one net on every ADCL cell and on no rail); ``tests/test_keyadd_report.py::test_strap_vias_must_equal_adcl_cells``
+   * - 41
+     - KLayout returns 0 when a script calls ``sys.exit``, so a failed GDS writer would let ``make block`` go on with no GDS or an old one.
+     - medium
+     - ``flow/gds.py`` and ``flow/picture.py`` raise instead, which makes KLayout return 1.
+     - ``tests/test_flow.py``
+   * - 42
+     - signoff's routed check leaves out the block's antennas, and the library has no diode cell to repair one.
+     - low
+     - The route step runs ``check_antennas`` and the block report gives the count (0 at the first run).
+     - ``doc/results/keyadd_sr.md``

@@ -24,5 +24,5 @@ while not iterator.at_end():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(os.path.abspath(out), 900, 820)
+view.save_image(os.path.abspath(out), 640, 592)
 print(f"picture: {out}")
