@@ -1,0 +1,9 @@
+set block(name) vphi_orient
+set block(netlist) tests/cases/vphi/orient.v
+set block(rows) 2
+set block(sites) 60
+set block(margin_x) 4.80
+set block(margin_y) 4.07
+set block(stripe_width) 0.48
+set block(trunk_x) 22.56
+set block(trunk_width) 1.20
