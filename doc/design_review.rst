@@ -211,7 +211,7 @@ The table holds every case found against the plan by the first review, the secon
      - VPHI routed as a signal would be buffered, rerouted or joined to the rails by the router, and the met3 tracks change phase from row to row (4.07 um against a 0.74 um pitch), so no single stripe height serves every row.
      - high
      - ``flow/vphi.tcl`` marks VPHI special before global routing and draws it itself: a stripe on the met3 track nearest each row's middle, a via2 onto each ADCL cell's strap and a met4 trunk to the port. It stops the flow if a via would leave its strap or a cell is off a row. The report counts one strap via for each ADCL cell.
-     - signoff's routed check (``lvs``: VPHI is one net on every ADCL cell and on no rail); ``tests/test_keyadd_report.py::test_strap_vias_must_equal_adcl_cells``
+     - signoff's routed check (``lvs``: VPHI is one net on every ADCL cell and on no rail); ``tests/test_vphi.py`` (a via on the strap of a cell in each of the four orientations, and a cell off its row); the ``[[fault]]`` ``vphi_mirror_ignored``; ``tests/test_keyadd_report.py::test_strap_vias_must_equal_adcl_cells``
    * - 41
      - KLayout returns 0 when a script calls ``sys.exit``, so a failed GDS writer would let ``make block`` go on with no GDS or an old one.
      - medium
