@@ -3,7 +3,7 @@ source flow/cells.tcl
 source $::env(BLOCK_CONFIG)
 source flow/floorplan.tcl
 
-# PLACEMENT by hand, every orientation, in microns from the core's corner
+# PLACEMENT from the test, every orientation, in microns from the core's corner
 set db_block [ord::get_db_block]
 set rows [$db_block getRows]
 foreach {name orient x row} $::env(PLACEMENT) {
