@@ -1,5 +1,6 @@
 import math
 import pathlib
+import subprocess
 
 import pytest
 
@@ -36,6 +37,47 @@ def test_ngspice_that_ends_before_answering_fails(folder):
     with spice.Session(folder, folder / "rc.sp") as session:
         with pytest.raises(spice.SpiceError, match="ended"):
             session.send(["quit"])
+
+
+def test_a_deck_that_numparam_cannot_expand_fails_rather_than_waits(tmp_path):
+    (tmp_path / "broken.sp").write_text((CASES / "broken.sp").read_text())
+    with pytest.raises(spice.SpiceError, match="y/n"):
+        spice.Session(tmp_path, tmp_path / "broken.sp")
+
+
+def test_load_and_point_decks_run_the_bench_with_its_includes(tmp_path):
+    (tmp_path / "values.spice").write_text(".param cval=2p\n")
+    load = spice.load_deck(tmp_path / "load.sp", CASES / "bench.sp", ["values.spice"])
+    lines = load.read_text().splitlines()
+    assert lines[0].startswith("RC bench") and lines[1] == ".include values.spice" and lines[-1] == ".end"
+    commands = ["alterparam rval=500", "reset", "run", "meas tran charged find v(out) at=1n",
+                "echo \"case point\"", "print charged"]
+    deck = spice.point_deck(tmp_path / "point.sp", load, commands)
+    with spice.Session(tmp_path, load) as session:
+        answer = session.send(commands)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    # RC is 1 ns with 500 Ohm and 2 pF
+    expected = 5 * (1 - math.exp(-1))
+    assert spice.printed(answer, "session")["case point"]["charged"] == pytest.approx(expected, rel=1e-3)
+    assert spice.printed(result.stdout, "batch")["case point"]["charged"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [("* no title\n.end\n", "no title"), ("", "no title")])
+def test_load_deck_needs_a_title_line(tmp_path, text, message):
+    (tmp_path / "bench.sp").write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.load_deck(tmp_path / "load.sp", tmp_path / "bench.sp", [])
+
+
+def test_load_deck_needs_its_bench(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.load_deck(tmp_path / "load.sp", tmp_path / "nothing.sp", [])
+
+
+def test_point_deck_needs_an_end_line(tmp_path):
+    (tmp_path / "load.sp").write_text("title\nR1 a 0 1k\n")
+    with pytest.raises(spice.SpiceError, match=".end"):
+        spice.point_deck(tmp_path / "point.sp", tmp_path / "load.sp", ["run"])
 
 
 def test_garbled_print_fails(folder):

@@ -11,6 +11,7 @@ from ovphi import benchlog
 DONE = "@@ovphi done"
 KIT_BENCH = "energy"
 # Besides benchlog's Error lines, an unknown command and a failed measure
+QUESTION = re.compile(r"[^\n]*y/n \?")
 REFUSED = re.compile(r"^.*(?:no such command available.*|\sfailed!\s*)$", re.M)
 
 
@@ -68,17 +69,26 @@ def figure(text, where):
 
 
 # DECKS
-def load_deck(path, title, includes):
-    """A deck that only loads the circuit; the session sends the analyses."""
-    lines = [title] + [f".include {name}" for name in includes] + [".end"]
+def load_deck(path, bench, includes):
+    """A bench deck with the includes after its title line; the session sends the analyses."""
+    bench = pathlib.Path(bench)
+    if not bench.is_file():
+        raise SpiceError(f"spice: {bench} is missing")
+    title, _, body = bench.read_text().partition("\n")
+    if not title.strip() or title.startswith((".", "*")):
+        raise SpiceError(f"spice: {bench} has no title line")
+    lines = [title] + [f".include {name}" for name in includes] + [body.rstrip("\n")]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return pathlib.Path(path)
 
 
-def point_deck(path, title, includes, commands):
-    """The same circuit and commands as one session point, for ngspice -b."""
-    lines = [title] + [f".include {name}" for name in includes]
-    lines += [".control", "set num_threads=1", *commands, ".endc", ".end"]
+def point_deck(path, load, commands):
+    """The load deck with one session point's commands, for ngspice -b."""
+    text = pathlib.Path(load).read_text().rstrip("\n")
+    lines = text.splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SpiceError(f"spice: {load} does not end with .end")
+    lines[-1:] = [".control", "set num_threads=1", *commands, ".endc", ".end"]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return pathlib.Path(path)
 
@@ -95,30 +105,41 @@ class Session:
         self.count = 0
         self.log = open(self.folder / log, "w")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         env=dict(os.environ, OMP_NUM_THREADS="1"))
         self.send(["set noaskquit", "set num_threads=1", f"source {pathlib.Path(deck).name}"])
+
+    def write(self, text):
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SpiceError(f"spice: ngspice in {self.folder} has ended") from None
 
     def send(self, commands):
         self.count += 1
         tag = f"{DONE} {self.count}"
-        try:
-            self.process.stdin.write("\n".join([*commands, f"echo {tag}"]) + "\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, OSError):
-            raise SpiceError(f"spice: ngspice in {self.folder} has ended") from None
-        lines = []
-        for line in self.process.stdout:
-            if line.strip() == tag:
+        self.write("\n".join([*commands, f"echo {tag}"]) + "\n")
+        text = ""
+        asked = []
+        while True:
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                self.log.write(text)
+                raise SpiceError(f"spice: ngspice in {self.folder} ended before it answered"
+                                 f"{f' ({asked[0]})' if asked else ''}; see {self.log.name}")
+            text += chunk.decode(errors="replace")
+            # a deck that numparam cannot expand makes ngspice ask on stdin, and waits for the answer
+            for question in QUESTION.findall(text)[len(asked):]:
+                asked.append(" ".join(question.split()))
+                self.write("n\n")
+            if re.search(rf"^{re.escape(tag)}\s*$", text, re.M):
                 break
-            lines.append(line)
-        else:
-            self.log.write("".join(lines))
-            raise SpiceError(f"spice: ngspice in {self.folder} ended before it answered; see {self.log.name}")
-        text = "".join(lines)
+        text = text[:re.search(rf"^{re.escape(tag)}\s*$", text, re.M).start()]
         self.log.write(text)
         self.log.flush()
         found = benchlog.errors(text) + REFUSED.findall(text)
+        found = asked + found
         if found:
             raise SpiceError(f"spice: ngspice in {self.folder} says {found[0].strip()!r}")
         return text
@@ -126,7 +147,7 @@ class Session:
     def close(self):
         if self.process.poll() is None:
             try:
-                self.process.stdin.write("quit\n")
+                self.process.stdin.write(b"quit\n")
                 self.process.stdin.close()
             except (BrokenPipeError, OSError):
                 pass
