@@ -98,6 +98,13 @@ def test_ngspice_session_lands_on_the_closed_forms(tmp_path):
     assert rc_energy.energy_of(result.stdout, name, f"{name}.sp") == pytest.approx(found[(1, 0.5)], rel=1e-6)
 
 
+def test_refused_command_names_its_point(tmp_path, monkeypatch):
+    deck = rc_energy.bench(rc_energy.ROOT / rc_energy.DECK)
+    monkeypatch.setattr(rc_energy, "point_commands", lambda circuit, ratio, fraction: ["nocommand"])
+    with pytest.raises(rc_energy.StudyError, match="tau_2_phase_0.5: spice: .* says"):
+        rc_energy.simulate(deck, [(2, 0.5)], tmp_path)
+
+
 # RUN RECORD AND REPORT
 @pytest.fixture
 def tree(tmp_path):
@@ -128,7 +135,8 @@ def test_report_names_its_run(tree, tmp_path, monkeypatch):
     out = tmp_path / "rc_energy.md"
     rc_energy.write(out, run, tmp_path / "work", tree)
     text = out.read_text()
-    assert f"Run: `make test` at {gittree.git(tree, 'rev-parse', 'HEAD')[:7]}, then `python -m ovphi.rc_energy`." in text
+    head = gittree.git(tree, "rev-parse", "HEAD")
+    assert f"Run: `make test` at {head[:7]}, then `python -m ovphi.rc_energy`." in text
     assert "| 1 | 0.7358 | 0.7710 | 0.8565 | 0.9519 | 1.0000 |" in text
     assert "steps = 100" in text
 

@@ -173,7 +173,11 @@ def simulate(deck, points, work):
             name = point_name(ratio, fraction)
             commands = point_commands(deck["parameters"], ratio, fraction)
             spice.point_deck(work / f"{name}.sp", deck["title"], [CIRCUIT], commands)
-            found[(ratio, fraction)] = energy_of(session.send(commands), name, work / "session.log")
+            try:
+                text = session.send(commands)
+            except spice.SpiceError as error:
+                raise StudyError(f"rc_energy: {name}: {error}") from None
+            found[(ratio, fraction)] = energy_of(text, name, work / "session.log")
     return found
 
 
@@ -239,10 +243,16 @@ def study(deck_path, work=WORK, ratios=RATIOS, fractions=FRACTIONS):
                           SPICE_LIMIT))
     scale = step_closed(circuit)
     table = {point: value / scale for point, value in numerical.items()}
-    return {"circuit": circuit, "ratios": list(ratios), "fractions": list(fractions), "table": table, "rows": rows}
+    return {"circuit": circuit, "work": shown(work), "ratios": list(ratios), "fractions": list(fractions),
+            "table": table, "rows": rows}
 
 
 # REPORT
+def shown(path):
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def render(result, record):
     circuit = result["circuit"]
     rc = circuit["r"] * circuit["c"]
@@ -268,12 +278,14 @@ def render(result, record):
         "The numerical integration takes v_R from the study's eq. (5), (8) and (2) and integrates v_R^2 / R by "
         f"composite Simpson's rule with {INTERVALS} intervals from 0 to T, and again over {circuit['tail']:g} RC of "
         "decay after T. The kink of v_R at T falls on the boundary of the two stretches. What is left beyond the "
-        f"decay is a fraction exp(-{2 * circuit['tail']:g}) of the energy at T and is neglected. We use eq. (2) "
-        "rather than eq. (3), because eq. (3) multiplies the phase term by R along with the current terms.",
+        f"decay is a fraction exp(-{2 * circuit['tail']:g}) of the energy at T and is neglected. We square eq. (2) "
+        "rather than use eq. (3), because eq. (3) as printed multiplies its phase term, a voltage, by R along "
+        "with the current terms.",
         "",
         f"The ngspice circuit is {DECK}. One ngspice session loads it once and, for every tau/RC and phi/tau of the "
         "table, sets tau and phase with alterparam, resets, runs the transient and takes E_R with meas integ of the "
-        "resistor's power. A deck that repeats each point on its own is written beside it in build/rc_energy/. The "
+        "resistor's power. A deck that repeats each point on its own is written beside it in "
+        f"{result['work']}. The "
         f"transient lasts T + {circuit['tail']:g} RC, with a maximum step of min(tau, RC) / steps and steps = "
         f"{circuit['steps']:g}. {steps_text(result)}",
         "",
@@ -332,8 +344,7 @@ def steps_text(result):
     margin = f"{SPICE_LIMIT / worst:.0f} times inside" if worst > 0 else "well inside"
     return (f"At this count ngspice lands within {100 * worst:.2g}% of the closed forms at phi = 0 and phi = tau, "
             f"{margin} the {100 * SPICE_LIMIT:g}% limit, so the time step of ngspice does not enter the comparison "
-            "with the late ramp. The count was chosen for that margin, and the whole table still runs in one "
-            "session of a few seconds.")
+            "with the late ramp. The count was chosen for that margin.")
 
 
 def record_of(run=RUN, root=ROOT):
