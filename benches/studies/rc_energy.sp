@@ -14,8 +14,8 @@ Series RC charged by a late ramp, for the energy dissipated in R
 .param stop = {tau - phase + tail*r*c}
 .param tmax = {min(tau, r*c)/steps}
 
-* ngspice refuses two PWL points at the same time, so the step keeps its second point a millionth of tau
-* after the first, at the same level.
+* ngspice warns about PWL time points that do not increase, so the step keeps its second point a millionth
+* of tau after the first, at the same level.
 V1 in 0 PWL(0 {vi*phase/tau} {max(tau - phase, 1e-6*tau)} {vi})
 R1 in out {r}
 C1 out 0 {c}
