@@ -382,8 +382,9 @@ def render(result, record):
         "## Bench",
         "",
         "We simulate every single-rail ADCL cell of the library from its extracted netlist, with the kit models,",
-        f"corner and cells of the signoff run, at {' and '.join(corner['name'] for corner in result['corners'])}.",
-        f"The bench ({BENCH}) places the cell as the energy bench does. An adcl_inv_1 drives each moving",
+        f"corner and cells of the signoff run, at {' and '.join(corner['name'] for corner in result['corners'])}. "
+        "The bench",
+        f"({BENCH}) places the cell as the energy bench does. An adcl_inv_1 drives each moving",
         "input from the data source, an adcl_inv_1 whose input is low holds every other input high, and four",
         "adcl_inv_1 A pins load the output. Each data pin moves alone, and for a cell with several data pins all of",
         "them also move together (for a NAND: a, b, ab). One ngspice session runs each cell and corner at tau",
