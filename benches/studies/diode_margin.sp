@@ -5,7 +5,6 @@ ADCL diode drops: the cases of one cell under test on a triangle VPHI, as placed
 * python -m ovphi.diode_margin writes the cases of the cell (cases.spice) and sends the analyses.
 * Each case is an adcl_inv_1 driver on every moving input, a high cell on every held input, the cell
 * under test with output y_CASE, and load4 on that output.
-* There is no .end line because the session deck includes this file ahead of the cases.
 
 .param tau=1u
 VPWR vpwr 0 {vdd}
@@ -31,3 +30,6 @@ x1 vgnd vphi out vpwr vgnd ovphi__adcl_inv_1
 * The run ends one half after the last measure, because ngspice refuses a measure at the final time point.
 .param steps=200
 .tran {tau/steps} {17*tau}
+
+.include cases.spice
+.end

@@ -16,7 +16,6 @@ MODULE = "python/ovphi/diode_margin.py"
 SPICE = "python/ovphi/spice.py"
 LIMITS_FILE = "signoff/ovphi.limits.toml"
 CONFIG_FILE = "signoff/ovphi.toml"
-TITLE = "ADCL diode drops and margin, one cell at one corner"
 
 PREFIX = "ovphi__adcl_"
 DRIVER = "ovphi__adcl_inv_1"
@@ -135,14 +134,6 @@ def steps_of(bench):
     return int(found[0])
 
 
-def body_of(bench):
-    # ngspice reads the first line of an included file as a device, so the copy drops the title line.
-    path = pathlib.Path(bench)
-    if not path.is_file():
-        raise StudyError(f"diode_margin: {path} is missing")
-    return "".join(path.read_text().splitlines(keepends=True)[1:])
-
-
 def measure_cell(job):
     """One ngspice session on one cell at one corner, every tau in turn."""
     run, corner, cell, work, bench, taus = job
@@ -154,16 +145,17 @@ def measure_cell(job):
     except spice.SpiceError as error:
         raise StudyError(f"diode_margin: {error}") from None
     cases = cases_of(cell, pins)
-    (folder / "bench.spice").write_text(body_of(bench))
     (folder / "cases.spice").write_text(cases_text(cell, pins, cases))
-    includes = ["header.spice", "bench.spice", "cases.spice"]
-    deck = spice.load_deck(folder / "session.sp", TITLE, includes)
+    try:
+        deck = spice.load_deck(folder / "session.sp", bench, ["header.spice"])
+    except spice.SpiceError as error:
+        raise StudyError(f"diode_margin: {error}") from None
     figures = {}
     try:
         with spice.Session(folder, deck) as session:
             for tau in taus:
                 commands = point_commands(cases, tau)
-                spice.point_deck(folder / f"tau_{tau_label(tau)}.sp", TITLE, includes, commands)
+                spice.point_deck(folder / f"tau_{tau_label(tau)}.sp", deck, commands)
                 text = session.send(commands)
                 figures[tau] = read_point(text, cases, tau, f"{cell} at {corner}, tau {tau_label(tau)}")
                 session.send(["destroy all"])

@@ -13,7 +13,6 @@ WORK = ROOT / "build/rc_energy"
 OUT = ROOT / "doc/results/rc_energy.md"
 DECK = "benches/studies/rc_energy.sp"
 READS = (DECK, "python/ovphi/rc_energy.py", "python/ovphi/spice.py")
-CIRCUIT = "rc_energy.cir"
 
 RATIOS = (0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100)      # tau / RC
 FRACTIONS = (0, 0.25, 0.5, 0.75, 1)                     # phi / tau
@@ -59,7 +58,7 @@ def bench(path):
     missing = [name for name in NEEDED if name not in parameters]
     if missing:
         raise StudyError(f"rc_energy: {path} sets no {', '.join(missing)}")
-    return {"title": lines[0], "body": body, "parameters": parameters}
+    return {"path": path, "title": lines[0], "body": body, "parameters": parameters}
 
 
 # CLOSED FORMS
@@ -165,14 +164,13 @@ def simulate(deck, points, work):
     """E_R from ngspice at each (tau / RC, phi / tau), one session for all, with a deck for each point."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    (work / CIRCUIT).write_text(deck["body"])
-    load = spice.load_deck(work / "load.sp", deck["title"], [CIRCUIT])
+    load = spice.load_deck(work / "load.sp", deck["path"], [])
     found = {}
     with spice.Session(work, load) as session:
         for ratio, fraction in points:
             name = point_name(ratio, fraction)
             commands = point_commands(deck["parameters"], ratio, fraction)
-            spice.point_deck(work / f"{name}.sp", deck["title"], [CIRCUIT], commands)
+            spice.point_deck(work / f"{name}.sp", load, commands)
             try:
                 text = session.send(commands)
             except spice.SpiceError as error:
