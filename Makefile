@@ -98,6 +98,9 @@ studies:
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size --out build/results/diode_size.md
 	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check --out build/results/adcl_inv.md
 	PYTHONPATH=python $(PYTHON) -m ovphi.keyadd_report --out build/results/keyadd_sr.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.rc_energy --out build/results/rc_energy.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.diode_margin --out build/results/diode_margin.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.phase_sweep --out build/results/phase_sweep.md
 
 test: all unit signoff studies
 
@@ -110,6 +113,9 @@ results:
 	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size
 	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check
 	PYTHONPATH=python $(PYTHON) -m ovphi.keyadd_report
+	PYTHONPATH=python $(PYTHON) -m ovphi.rc_energy
+	PYTHONPATH=python $(PYTHON) -m ovphi.diode_margin
+	PYTHONPATH=python $(PYTHON) -m ovphi.phase_sweep
 
 sizing: schematics
 	PYTHONPATH=python $(PYTHON) -m ovphi.sizing

@@ -46,7 +46,7 @@ The table holds every case found against the plan by the first review, the secon
      - The window written as tau/2 less the margin changes sign between corners; early inputs cut the swing and late inputs raise the energy after only 2 ns. One input delay on the rising edge makes OpenSTA check the falling-edge hold half a period early.
      - medium
      - Two bounds about each VPHI extreme: early by the swing row, late by energy within 2%, each by bisection to 1% of tau. Liberty setup and hold are compared by 2% of tau. The SDC launches each data edge from its own VPHI edge.
-     - pending ``project:bench:window``, ``project:study:phase_sweep``, ``project:sta:window_test``
+     - study 3 for the inverters (``python -m ovphi.phase_sweep``, ``doc/results/phase_sweep.md``, ``tests/test_phase_sweep.py``); pending ``project:bench:window``, ``project:sta:window_test``
    * - 8
      - Plain dual-rail cells give NED of 29% (and2), 33% (xor2) and 46% (a21o): inner stack nodes keep charge between cycles, inputs load the two rails unequally and rising inputs couple into held rails.
      - high
@@ -66,7 +66,7 @@ The table holds every case found against the plan by the first review, the secon
      - The early window bound accepts a codeword that arrives at the start of its half with VPHI near 0. Level 1 then charges a half early, and level 2 cannot recharge its low rail because its input rises on the same ramp, so energy depends on whether the codeword repeats.
      - high
      - At the early bound the output must also hold its old level until the VPHI extreme and the energy must stay within 2% of that at zero phase, measured with static and with ADCL input edges.
-     - pending ``project:bench:window_early``
+     - study 3 for the inverters (``doc/results/phase_sweep.md``, ``tests/test_phase_sweep.py``); pending ``project:bench:window_early`` for the NAND pins and the dual-rail cells
    * - 12
      - NED leaves open whose VPHI energy counts. The whole source dilutes a cell's spread by the drivers' and loads' energy (29% reads as 4.1%); the cell's own pin misses charge drawn through its drivers.
      - high
@@ -222,3 +222,23 @@ The table holds every case found against the plan by the first review, the secon
      - low
      - The route step runs ``check_antennas`` and the block report gives the count (0 at the first run).
      - ``doc/results/keyadd_sr.md``
+   * - 43
+     - A static data edge moves the energy per cycle in a step within a few hundredths of tau of the VPHI extreme. Early, the old network turns off before the held level has settled through its diode, and the energy falls by 4.5 to 6.5%. Late, D2 keeps draining the low after the trough until VPHI catches up, and the energy sits on a plateau of 1.5 to 2.4% above zero phase from +0.05 to +0.5 tau. The static early bound is about -0.01 tau, and the static late bound falls anywhere on the plateau (0.02 to 0.53 tau in the run that doc/results/phase_sweep.md names).
+     - medium
+     - None in the cells: the effect is the diodes' conduction below their drop. The report gives both the static and the ADCL bounds and says that the static late bound is not a stable figure. ADCL edges, which every ADCL pin sees inside a block, give stable bounds (about -0.57 to -0.59 tau early, +0.10 to +0.15 tau late). Which bounds the Liberty takes is open.
+     - ``doc/results/phase_sweep.md``; pending ``project:study:static_late_bound``
+   * - 44
+     - The first ADCL-edge bench held the driver's VPHI at its extreme for two halves after the moved half, which also kept it there at zero phase. The cell under test then drew 2.6% less than in signoff's energy bench, which would have shifted every energy ratio of the sweep.
+     - medium
+     - The driver's VPHI is the shared triangle at zero phase, and the halves after the moved one take up the shift. The zero-phase ADCL cases are compared with signoff's energy and swing benches of the same run (energy within 2%, drops within 20 mV, held levels within 50 mV), and a difference beyond them stops the study.
+     - ``python/ovphi/phase_sweep.py`` (``second_check``), ``tests/test_phase_sweep.py``, ``doc/results/phase_sweep.md``
+   * - 45
+     - An ngspice deck that numparam cannot expand makes ngspice in pipe mode ask "Run Spice anyway? y/n" on its standard input and wait, so a study would hang with no error.
+     - medium
+     - The session answers each such question with no and fails the send with the question as its message.
+     - ``tests/test_spice.py::test_a_deck_that_numparam_cannot_expand_fails_rather_than_waits``
+   * - 46
+     - A bench deck included into a session deck has its title line read as an element line, which loaded a diode from a title and failed the load.
+     - low
+     - ``spice.load_deck`` keeps the bench's own title line first and puts the includes after it, so every bench stays a plain deck that ``ngspice -b`` also runs.
+     - ``tests/test_spice.py::test_load_and_point_decks_run_the_bench_with_its_includes``

@@ -22,7 +22,7 @@ Other commands, from the project's root (the Python modules with `PYTHONPATH=pyt
 | `python3 -m ovphi.keyadd` | writes the block netlist from tests/cases/keyadd/mapping.toml, after checking its levels and its logic against the reference model |
 | `make readme` | renews the cell and template tables below |
 | `make signoff` | runs `signoff run` and records its commit and tree in build/signoff/ovphi/run.json |
-| `make results` | writes doc/results/first_cells.md, study 4 (doc/results/diode_size.md), the energy checks in doc/results/adcl_inv.md and the block report doc/results/keyadd_sr.md with its picture from the last `make signoff` run |
+| `make results` | writes doc/results/first_cells.md, studies 1 to 4 (rc_energy.md, diode_margin.md, phase_sweep.md, diode_size.md), the energy checks in doc/results/adcl_inv.md and the block report doc/results/keyadd_sr.md with its picture from the last `make signoff` run |
 | `make sizing` | runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel) |
 | `python3 -m ovphi.access` | lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it) |
 | `python3 -m ovphi.settle` | times each extracted ADCL cell to its swing level after a VPHI step, which sets the logic check's `step_ns` (needs `signoff extract`) |
@@ -42,6 +42,16 @@ The specification's ADCL rows are ngspice decks in benches/, which `signoff run`
 | benches/energy.sp | the swing circuit with the cell on its own VPHI and VPWR sources, for each inverter and for each NAND with A, B and both moving; the same with VPHI switched by 1 ns edges at the triangle's 50% points; inv_1 driven by inv_1 with the same load | for each case, energy per output cycle, `adiabatic_gain`, energy of each half period, charge and diode drops; `static_ratio` of adcl_inv_1 | adiabatic_gain, against_static (stretch) at tau 1 us |
 
 Each bench's `.control` block includes its measurement from benches/measure/ (swing.inc, cascade.inc, energy.inc), which the sizing study includes too. tests/test_measure.py runs each of them on stand-in waveforms (PWL sources and resistors, no cells): window edges, both senses, the worst of unequal values in both orders and a missing node.
+
+## Studies
+
+Studies 1 to 3 run their own ngspice sessions, one for each cell and corner, on the extracted cells, models and corners of the last `make signoff` run (python/ovphi/spice.py drives each session through ngspice's pipe). Each point also leaves a deck under build/STUDY/ that `ngspice -b` runs alone. The sessions are spread over the usable cores.
+
+| study | command | bench | report |
+|---|---|---|---|
+| 1, RC energy of the step, ramp and late ramp | `python3 -m ovphi.rc_energy` | benches/studies/rc_energy.sp | doc/results/rc_energy.md |
+| 2, diode drops and the margin of equation (10) | `python3 -m ovphi.diode_margin` | benches/studies/diode_margin.sp | doc/results/diode_margin.md |
+| 3, phase sweep and window bounds of the inverters | `python3 -m ovphi.phase_sweep` | benches/studies/phase_sweep.sp with phase_sweep.inc | doc/results/phase_sweep.md, and build/phase_sweep/bounds.json |
 
 ## Block
 
@@ -105,9 +115,9 @@ The implant bands and the thick-oxide marker are drawn as Magic mask hints over 
 | `tech/` | template (rules, row, tracks), shared drawing layer `draw.tcl` (strips, gates, pads, VPHI access), site LEF writer, netlist and layout build scripts |
 | `flow/` | OpenROAD flow, one Tcl file a step (floorplan, tapcell, pdn, place, vphi, route, final, report), cell roles, KLayout GDS writer and picture, layer map |
 | `block/` | the block's floorplan settings and its generated netlist |
-| `python/ovphi/` | template and cell list readers, pin access figures, sizing and diode-size studies, energy checks, run record, settling and step-halving runs, bench log reader, block netlist generator and reference model, report writers |
+| `python/ovphi/` | template and cell list readers, pin access figures, ngspice sessions, studies 1 to 4 and the sizing study, energy checks, run record, settling and step-halving runs, bench log reader, block netlist generator and reference model, report writers |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits, pending list |
-| `benches/` | ngspice decks of the specification's rows; benches/measure/ holds their measurements, edge_grid.inc the energy bench's time points at its 1 ns edges, and benches/sizing/ the circuits that the sizing study runs on |
+| `benches/` | ngspice decks of the specification's rows; benches/measure/ holds their measurements, edge_grid.inc the energy bench's time points at its 1 ns edges, benches/sizing/ the circuits that the sizing study runs on and benches/studies/ those of studies 1 to 3 |
 | `tests/` | pytest tests; `tests/cases/` holds inputs that we wrote |
 | `doc/` | design review and results |
