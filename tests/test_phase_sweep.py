@@ -265,3 +265,35 @@ def test_signoff_figures_need_the_run_and_a_known_cell(tmp_path):
         phase_sweep.signoff_figures(tmp_path, "tt", "ovphi__adcl_inv_1")
     with pytest.raises(phase_sweep.StudyError, match="no case"):
         phase_sweep.signoff_figures(signoff_run(tmp_path), "tt", "ovphi__adcl_nand2_1")
+
+
+# REPORT
+def sweep_result(cell, corner, missing=()):
+    table = {}
+    for case in phase_sweep.CASES:
+        edge = phase_sweep.EDGES[case.split("_")[0]][0]
+        held, turn, reached = (1.0, 0.7, 3.8) if edge == "fall" else (3.8, 4.1, 1.0)
+        phases = [0.0, 0.25, 0.5, 0.75, 1.0] if case.endswith("_late") else [0.0, -0.25, -0.5, -0.75]
+        table[case] = {phase: {"e_fj": 400.0 * (1 + abs(phase) / 10), "held_v": held, "turn_v": turn,
+                               "reached_v": reached, "vd_v": 0.9 if edge == "fall" else 0.75} for phase in phases}
+    bounds = {case: (None if case in missing else (0.1 if case.endswith("_late") else -0.5)) for case in phase_sweep.CASES}
+    return {"cell": cell, "corner": corner, "vdd": 5.0, "table": table, "bounds": bounds, "rounds": 5, "points": 11,
+            "step_change": 0.002, "step_where": "sf_late e_fj", "limits": LIMITS,
+            "second": [{"figure": "VD1 (V)", "here": 0.9, "signoff": 0.9, "tolerance": 0.02, "passes": True}]}
+
+
+def test_render_names_the_run_and_every_bound():
+    results = [sweep_result("ovphi__adcl_inv_1", "tt_025C_5v00", missing=("sf_early",)),
+               sweep_result("ovphi__adcl_inv_1_matched", "tt_025C_5v00")]
+    text = phase_sweep.render(results, {"command": "make test", "commit": "abcdef1234"}, 12.0)
+    assert "Run: `make test` at abcdef1" in text
+    assert "| adcl_inv_1 | tt_025C_5v00 | fall | static | not found | +0.100 |" in text
+    # computed margin (0.9 + 0.75) / 5
+    assert "| adcl_inv_1_matched | tt_025C_5v00 | 0.900 | 0.750 | ±0.330 |" in text
+    assert phase_sweep.not_found(results) == ["ovphi__adcl_inv_1 tt_025C_5v00 A fall static early"]
+
+
+def test_render_refuses_when_no_adcl_edge_found_its_bounds():
+    results = [sweep_result("ovphi__adcl_inv_1", "tt_025C_5v00", missing=("af_late", "ar_late"))]
+    with pytest.raises(phase_sweep.StudyError, match="no ADCL edge"):
+        phase_sweep.render(results, {"command": "make test", "commit": "abcdef1234"}, 12.0)

@@ -461,7 +461,7 @@ def render(results, record, seconds):
         "",
         "The simulated margin is the narrower bound of the two edges on each side. The computed margin is",
         "(VD1 + VD2) / V_I tau, the phase-difference study's equation (10), with VD1 and VD2 taken at zero",
-        "phase from the static cases.",
+        "phase from the ADCL cases, which are the cell in ordinary use (study 2 takes them the same way).",
         "",
         "| cell | corner | VD1 (V) | VD2 (V) | computed margin (tau) | simulated, static edge (tau) "
         "| simulated, ADCL edge (tau) |",
@@ -484,6 +484,8 @@ def render(results, record, seconds):
     adcl = [row for result in results for row in windows(result) if row["input"] == "adcl"]
     adcl_late = [row["late"] for row in adcl if row["late"] is not None]
     adcl_leads = [row["early"] for row in adcl if row["early"] is not None]
+    if not adcl_late or not adcl_leads:
+        raise StudyError("phase_sweep: no ADCL edge found both of its bounds, so the window cannot be explained")
     lines += [
         "",
         "## Why the window differs from equation (10)",
@@ -503,8 +505,8 @@ def render(results, record, seconds):
         f"  {static_early[0]:.3f} to {static_early[1]:.3f} of E0, and from +0.05 to +0.5 tau it is "
         f"{static_late[0]:.3f} to {static_late[1]:.3f}, a plateau",
         f"  across the {ENERGY_TOLERANCE:.0%} line. The static late bound therefore falls anywhere on that plateau and is",
-        "  not a stable figure, and the static early bound is the width of the step, about a hundredth of",
-        "  tau. Both sit far inside the computed margin.",
+        "  not a stable figure. The static early bound is the width of the step, about a hundredth of tau,",
+        "  far inside the computed margin.",
         "- An ADCL edge is a ramp of its own. Late, the driver is still ramping while the cell's VPHI",
         "  turns, the energy rises smoothly, and the late bound is "
         f"{min(adcl_late):+.3f} to {max(adcl_late):+.3f} tau, inside the computed",
