@@ -26,9 +26,11 @@ x1 vgnd vphi out vpwr vgnd ovphi__adcl_inv_1
 .ends
 
 * STEP
-* tau/200 is the energy bench's step, so the comparison at tau 1 us sees the same time grid density.
+* tau/100 is the swing bench's step, at which no level of that bench moved by more than 0.14% against
+* tau/200 (doc/results/step_check.md). KLU gives the same figures as the default solver, sooner.
 * The run ends one half after the last measure, because ngspice refuses a measure at the final time point.
-.param steps=200
+.options klu
+.param steps=100
 .tran {tau/steps} {17*tau}
 
 .include cases.spice

@@ -99,5 +99,7 @@ VPWR_AR_EARLY vpwr_ar_early 0 {vdd}
 xar_early y_ar_early vphi vpwr vphi_ar_early vpwr_ar_early adcl_rise phase={phase_ar_early}
 
 * tau/100 moves no figure by more than 0.5% against tau/200 (doc/results/phase_sweep.md, time step).
+* KLU gives the same figures as the default solver, sooner.
+.options klu
 .tran {tau/steps} {18*tau}
 .end
