@@ -223,9 +223,9 @@ The table holds every case found against the plan by the first review, the secon
      - The route step runs ``check_antennas`` and the block report gives the count (0 at the first run).
      - ``doc/results/keyadd_sr.md``
    * - 43
-     - A static data edge moves the energy per cycle in a step within a few hundredths of tau of the VPHI extreme. Early, the old network turns off before the held level has settled through its diode, and the energy falls by 4.5 to 6.5%. Late, D2 keeps draining the low after the trough until VPHI catches up, and the energy sits on a plateau of 1.5 to 2.4% above zero phase from +0.05 to +0.5 tau. The static early bound is about -0.01 tau, and the static late bound falls anywhere on the plateau (0.02 to 0.53 tau in the run that doc/results/phase_sweep.md names).
+     - A static data edge moves the energy per cycle in a step within a few hundredths of tau of the VPHI extreme. Early, the old network turns off before the held level has settled through its diode, and the energy falls by 4.5 to 6.4%. Late, D2 keeps draining the low after the trough until VPHI catches up, and the energy sits on a plateau of 1.6 to 2.4% above zero phase from +0.05 to +0.5 tau. The static early bound is about -0.01 tau, and the static late bound falls anywhere on the plateau (0.02 to 0.51 tau in the run that doc/results/phase_sweep.md names, and 0.53 rather than 0.51 for one case in an earlier run whose only difference was the linear solver).
      - medium
-     - None in the cells: the effect is the diodes' conduction below their drop. The report gives both the static and the ADCL bounds and says that the static late bound is not a stable figure. ADCL edges, which every ADCL pin sees inside a block, give stable bounds (about -0.57 to -0.59 tau early, +0.10 to +0.15 tau late). Which bounds the Liberty takes is open.
+     - None in the cells: the effect is the diodes' conduction below their drop. The report gives both the static and the ADCL bounds and says that the static late bound is not a stable figure. ADCL edges, which every ADCL pin sees inside a block, give stable bounds (-0.570 to -0.594 tau early, +0.109 to +0.148 tau late). Which bounds the Liberty takes is open.
      - ``doc/results/phase_sweep.md``; pending ``project:study:static_late_bound``
    * - 44
      - The first ADCL-edge bench held the driver's VPHI at its extreme for two halves after the moved half, which also kept it there at zero phase. The cell under test then drew 2.6% less than in signoff's energy bench, which would have shifted every energy ratio of the sweep.

@@ -1,21 +1,34 @@
 # CI step times
 
-The whole `.ci/run` on a clean clone of c71eb8f with ../shared beside it and an empty HOME, pinned to two cores by `taskset -c 0,1` with nothing else running on the machine, took 647 s and ended green: 524 unit tests passed and sign-off ended SIGNOFF OPEN (liberty, arcs). Each line of its output was stamped with the seconds since the start, and the steps below are read from those stamps, in the order that .ci/run takes them. An earlier run in the same way at e5d494b, before the VPHI orientation test and its fault, took 547 s, with the spec check at 447 s against 541 s here and the logic check at 81 s against 149 s, so two runs of the same benches can differ by a fifth. After the energy checks' two idle runs were tried side by side at 350b527 (each ran for over six minutes on the two pinned cores, against about 30 s alone), they run one after the other.
+The whole `.ci/run` on a clean clone of 94a21e5 with ../shared beside it and an empty HOME, pinned to two cores by `taskset -c 0,1` with nothing else running on the machine, took 861 s and ended green: 665 unit tests passed and sign-off ended SIGNOFF OPEN (liberty, arcs). Each line of its output was stamped with the seconds since the start, and the steps below are read from those stamps, in the order that .ci/run takes them. Two clean-clone runs of the same benches earlier that day, at a29454d and 74265cf, took 674 s and 950 s, with the spec check at 364 s and 539 s of sign-off, so the machine itself moved the times by a third. The runs at c71eb8f (647 s) and e5d494b (547 s) before them had no studies 1 to 3. After the energy checks' two idle runs were tried side by side at 350b527 (each ran for over six minutes on the two pinned cores, against about 30 s alone), they run one after the other.
 
 | step | command | time (s, 2 cores) | budget (min) |
 |---|---|---|---|
-| install | `python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt` | 13 | 4, with netlists, layouts and LEF |
-| netlists, layouts, LEF | `make all` without the block | 10 | |
-| block place and route | `make block`: netlist from its mapping, OpenROAD flow (3 s), GDS from KLayout (4 s) | 7 | 5 |
-| unit tests | `make unit` | 42 | 2 |
-| sign-off | `make signoff` | 547 | 7 for drawn checks, logic and release-1 benches |
-| reports | `make studies` (first cells, study 4, energy checks, block report with its picture) | 28 | 4, with the studies |
+| install | `python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt` | 12 | 4, with netlists, layouts and LEF |
+| netlists, layouts, LEF | `make all` without the block | 9 | |
+| block place and route | `make block`: netlist from its mapping, OpenROAD flow (2 s), GDS from KLayout (4 s) | 8 | 5 |
+| unit tests | `make unit` | 39 | 2 |
+| sign-off | `make signoff` | 509 | 7 for drawn checks, logic and release-1 benches |
+| reports | `make studies`, first part: first cells, study 4, energy checks, block report with its picture | 40 | 4, with the studies |
+| studies 1 to 3 | `make studies`, second part: `python -m ovphi.rc_energy`, `diode_margin`, `phase_sweep` | 244 | 5 for studies 1 to 3 |
+
+## Studies 1 to 3
+
+Each study spreads its ngspice sessions, one for each cell and corner, over the usable cores, so on two cores two sessions run side by side.
+
+| study | sessions | time (s, 2 cores) at 94a21e5 | at a29454d | at 74265cf |
+|---|---|---|---|---|
+| 1, RC energy | 1, 50 points | 3 | 4 | 5 |
+| 2, diode drops and margin | 8 (four cells, two corners), 3 tau each | 29 | 37 | 50 |
+| 3, phase sweep | 4 (two inverters, two corners), 10 or 11 points each | 212 | 187 | 244 |
+
+A phase sweep session runs 5 sweep points, 5 bisection rounds and, for adcl_inv_1, one step check at twice the step count, each a transient of 18 tau with eight cases of the cell under test and its load. At 74265cf the benches of studies 2 and 3 used ngspice's default solver and study 2 ran at tau/200; 94a21e5 moved both to KLU, which gives the same figures, and study 2 to tau/100 (the largest difference against the energy bench stayed under 0.01 mV). A shorter phase sweep of 12 tau, whose warm-up operation starts from the operating point, was tried on a deck that was not kept and dropped, because it moved the energy at zero phase and the held low against the 18 tau bench, whose warm-up starts after 6 tau of still data.
 
 `make block` alone on a fresh clone of e5d494b, pinned to two other cores (`taskset -c 2,3`), took 11 s, which includes the cell layouts that it needs. Inside the flow, detailed routing takes 2.2 s of 2.3 s (doc/results/keyadd_sr.md).
 
 ## Inside the sign-off run
 
-signoff runs its checks and each bench's runs side by side on both cores, so a check's wall time is not its own cost. The drawn checks ended within 54 s of the sign-off step, the routed check (DRC and LVS of the block) after 76 s, the logic check after 150 s, the spec check after 543 s, and the faults check, which copies the project and runs the two faults' tests on the patched copies, took 4 s after it. The spec runs of the run at c71eb8f took, from their files' time stamps:
+signoff runs its checks and each bench's runs side by side on both cores, so a check's wall time is not its own cost. In the run at 94a21e5 the drawn checks ended within 22 s of the sign-off step, the routed check (DRC and LVS of the block) after 29 s, the logic check after 126 s, the spec check after 502 s, and the faults check, which copies the project and runs the two faults' tests on the patched copies, took 7 s after it. The spec runs of the earlier run at c71eb8f took, from their files' time stamps:
 
 | bench | runs | time per run (s) | steps |
 |---|---|---|---|
@@ -63,5 +76,8 @@ The edge grid also corrected the static reference, which tau/2000 alone put at 3
 | 7593c98 | whole `.ci/run` with the NAND cells, logic check 234 s, spec check 793 s | 810 |
 | c2faf95 | whole `.ci/run` after the step counts were set, spec check 507 s | 640 |
 | cbb8173 | whole `.ci/run` before the block, logic check 175 s, spec check 579 s | 674 |
+| c71eb8f | whole `.ci/run` with the block, spec check 541 s | 647 |
+| a29454d | whole `.ci/run` with studies 1 to 3, spec check 364 s of sign-off, studies 228 s | 674 |
+| 74265cf | the same on a slower day, sign-off 546 s, studies 299 s | 950 |
 
-Extraction with characterisation and studies 1 to 3 are not built yet, so they have no time here.
+Characterisation is not built yet, so it has no time here.
