@@ -57,9 +57,9 @@ build/lef/ovphi_site.lef: tech/site_lef.tcl tech/template.tcl
 # BLOCK: the netlist from its mapping, then the OpenROAD flow in flow/ and the GDS from KLayout
 block: build/block/$(BLOCK).v build/block/final.gds
 
-build/block/$(BLOCK).v: tests/cases/keyadd/mapping.toml python/ovphi/keyadd.py
+build/block/$(BLOCK).v: tests/cases/keyadd/mapping.toml python/ovphi/block/keyadd.py
 	@mkdir -p $(@D)
-	PYTHONPATH=python $(PYTHON) -m ovphi.keyadd --mapping $< --out $@
+	PYTHONPATH=python $(PYTHON) -m ovphi.block.keyadd --mapping $< --out $@
 
 build/block/final.odb: block/$(BLOCK).v block/config.tcl $(wildcard flow/*.tcl) tech/template.tcl $(wildcard lef/*.lef)
 	@mkdir -p $(@D)
@@ -94,13 +94,13 @@ signoff: all
 # copies in build/ keep the committed reports.
 studies:
 	@mkdir -p build/results
-	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells --out build/results/first_cells.md
-	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size --out build/results/diode_size.md
-	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check --out build/results/adcl_inv.md
-	PYTHONPATH=python $(PYTHON) -m ovphi.keyadd_report --out build/results/keyadd_sr.md
-	PYTHONPATH=python $(PYTHON) -m ovphi.rc_energy --out build/results/rc_energy.md
-	PYTHONPATH=python $(PYTHON) -m ovphi.diode_margin --out build/results/diode_margin.md
-	PYTHONPATH=python $(PYTHON) -m ovphi.phase_sweep --out build/results/phase_sweep.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.first_cells --out build/results/first_cells.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.diode_size --out build/results/diode_size.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.energy_check --out build/results/adcl_inv.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.block.keyadd_report --out build/results/keyadd_sr.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.rc_energy --out build/results/rc_energy.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.diode_margin --out build/results/diode_margin.md
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.phase_sweep --out build/results/phase_sweep.md
 
 test: all unit signoff studies
 
@@ -109,13 +109,13 @@ clean:
 
 # Each report names the recorded run it quotes (build/signoff/ovphi/run.json).
 results:
-	PYTHONPATH=python $(PYTHON) -m ovphi.first_cells
-	PYTHONPATH=python $(PYTHON) -m ovphi.diode_size
-	PYTHONPATH=python $(PYTHON) -m ovphi.energy_check
-	PYTHONPATH=python $(PYTHON) -m ovphi.keyadd_report
-	PYTHONPATH=python $(PYTHON) -m ovphi.rc_energy
-	PYTHONPATH=python $(PYTHON) -m ovphi.diode_margin
-	PYTHONPATH=python $(PYTHON) -m ovphi.phase_sweep
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.first_cells
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.diode_size
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.energy_check
+	PYTHONPATH=python $(PYTHON) -m ovphi.block.keyadd_report
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.rc_energy
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.diode_margin
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.phase_sweep
 
 sizing: schematics
-	PYTHONPATH=python $(PYTHON) -m ovphi.sizing
+	PYTHONPATH=python $(PYTHON) -m ovphi.studies.sizing

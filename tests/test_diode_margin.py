@@ -4,7 +4,7 @@ import pytest
 
 import gittree
 from conftest import ROOT
-from ovphi import diode_margin
+from ovphi.studies import diode_margin
 
 CASES = ROOT / "tests/cases/diode_margin"
 INV = "ovphi__adcl_inv_1"

@@ -5,7 +5,7 @@ import pytest
 
 import gittree
 from conftest import ROOT
-from ovphi import diode_size
+from ovphi.studies import diode_size
 
 CASES = ROOT / "tests/cases/diode_size"
 CORNERS = ["tt_025C_5v00", "ss_125C_4v50"]

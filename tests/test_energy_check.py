@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 import gittree
-from ovphi import energy_check
+from ovphi.studies import energy_check
 
 CORNERS = ["tt_025C_5v00", "ss_125C_4v50"]
 CASES = ["inv", "inv_mat", "nand_a"]

@@ -3,7 +3,7 @@ import json
 import pytest
 
 import gittree
-from ovphi import first_cells
+from ovphi.studies import first_cells
 
 LEF = """VERSION 5.7 ;
 MACRO ovphi__fill_1

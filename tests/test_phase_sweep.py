@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from ovphi import phase_sweep
+from ovphi.studies import phase_sweep
 
 CASES = pathlib.Path(__file__).parent / "cases/phase_sweep"
 LIMITS = {"low": 1.2, "high_drop": 1.2}

@@ -5,7 +5,8 @@ import subprocess
 import pytest
 
 import gittree
-from ovphi import rc_energy, spice
+from ovphi import spice
+from ovphi.studies import rc_energy
 
 CASES = pathlib.Path(__file__).parent / "cases/rc_energy"
 CIRCUIT = {"r": 1e3, "c": 1e-12, "vi": 5.0, "tail": 40.0, "steps": 100.0}
@@ -136,7 +137,7 @@ def test_report_names_its_run(tree, tmp_path, monkeypatch):
     rc_energy.write(out, run, tmp_path / "work", tree)
     text = out.read_text()
     head = gittree.git(tree, "rev-parse", "HEAD")
-    assert f"Run: `make test` at {head[:7]}, then `python -m ovphi.rc_energy`." in text
+    assert f"Run: `make test` at {head[:7]}, then `python -m ovphi.studies.rc_energy`." in text
     assert "| 1 | 0.7358 | 0.7710 | 0.8565 | 0.9519 | 1.0000 |" in text
     assert "steps = 100" in text
 

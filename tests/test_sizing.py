@@ -5,7 +5,7 @@ import pytest
 
 import standin
 from conftest import ROOT
-from ovphi import sizing
+from ovphi.studies import sizing
 
 BOUNDS = {"swing_low": 1.2, "swing_high": 1.2, "cascade_low": 1.2, "cascade_high": 1.2, "adiabatic_gain": 0.9}
 ZONES = {"drawn": (0.99, 1.5), "rebalanced": (1.43, 1.06)}
@@ -610,7 +610,7 @@ def entry(index, point, variant, sites, **figures):
 def test_report_says_by_how_much_nothing_passes():
     point = sizing.Point(0.42, 0.42, 0.95, 3.4, 1.0, 2.0)
     entries = [entry(0, point, "min", 14, drop=1.334), entry(0, point, "mat", 14, drop=1.25)]
-    text = sizing.render(study_of(entries, {"min": None, "mat": None}), "python -m ovphi.sizing", "abc1234")
+    text = sizing.render(study_of(entries, {"min": None, "mat": None}), "python -m ovphi.studies.sizing", "abc1234")
     assert "No point passes every row for ovphi__adcl_inv_1. The closest is point 0" in text
     assert "swing_high by 134 mV" in text
     assert "swing_high by 134.0 mV" in text
@@ -624,7 +624,7 @@ def test_report_says_when_variants_coincide():
     entries = [entry(0, small, "min", 13), entry(0, small, "mat", 13),
                entry(1, wide, "min", 14), entry(1, wide, "mat", 14)]
     picks = {"min": entries[0], "mat": entries[1]}
-    text = sizing.render(study_of(entries, picks), "python -m ovphi.sizing", "abc1234")
+    text = sizing.render(study_of(entries, picks), "python -m ovphi.studies.sizing", "abc1234")
     assert "the two variants coincide" in text
     assert "MP 0.75 and MN 0.42 um (point 1, 14 sites)" in text
     assert "no narrower than the matched one" in text

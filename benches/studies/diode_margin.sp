@@ -2,7 +2,7 @@ ADCL diode drops: the cases of one cell under test on a triangle VPHI, as placed
 * The data toggles every three half periods. Half k runs from k*tau, rising for even k.
 * The output under test rises in half 12 and falls in half 15. VD1 is V_I less the output at 13 tau
 * and VD2 the output at 16 tau, the instants of the energy bench.
-* python -m ovphi.diode_margin writes the cases of the cell (cases.spice) and sends the analyses.
+* python -m ovphi.studies.diode_margin writes the cases of the cell (cases.spice) and sends the analyses.
 * Each case is an adcl_inv_1 driver on every moving input, a high cell on every held input, the cell
 * under test with output y_CASE, and load4 on that output.
 

@@ -9,13 +9,13 @@ import tomllib
 
 from ovphi import benchlog, runrecord
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
 OUT = ROOT / "doc/results/adcl_inv.md"
 WORK = ROOT / "build/energy_check"
 LIMITS = ROOT / "signoff/ovphi.limits.toml"
 BENCHES = ("benches/energy.sp", "benches/measure/energy.inc", "benches/edge_grid.inc")
-BEGIN = "<!-- energy checks: written by python -m ovphi.energy_check; do not edit -->"
+BEGIN = "<!-- energy checks: written by python -m ovphi.studies.energy_check; do not edit -->"
 END = "<!-- end of energy checks -->"
 
 STATIC_FIGURES = ("e_static_fj", "q_static_fc")
@@ -393,7 +393,7 @@ def render(results, command, commit):
     lines = [
         "## Energy checks",
         "",
-        f"Run: `{command}` at {commit[:7]}, then `python -m ovphi.energy_check`, which reads the energy bench's",
+        f"Run: `{command}` at {commit[:7]}, then `python -m ovphi.studies.energy_check`, which reads the energy bench's",
         "run.log, run.sp and cells.spice at each corner (spec/energy/CORNER/) and runs the idle static circuit on the",
         "same cells, models and corner (build/energy_check/CORNER/idle.sp).",
         "",
@@ -466,7 +466,7 @@ def replace_section(text, section, where):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.energy_check", description="second checks of the energy bench")
+    parser = argparse.ArgumentParser(prog="python -m ovphi.studies.energy_check", description="second checks of the energy bench")
     parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
     parser.add_argument("--source", default=str(OUT), help="document whose section is renewed")
     parser.add_argument("--out", default=None, help="where to write it (default: the source)")

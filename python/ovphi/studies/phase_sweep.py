@@ -11,14 +11,14 @@ import tomllib
 
 from ovphi import benchlog, runrecord, spice
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
 WORK = ROOT / "build/phase_sweep"
 OUT = ROOT / "doc/results/phase_sweep.md"
 LIMITS = "signoff/ovphi.limits.toml"
 BENCH = "benches/studies/phase_sweep.sp"
 MEASURE = "benches/studies/phase_sweep.inc"
-MODULES = ("python/ovphi/phase_sweep.py", "python/ovphi/spice.py")
+MODULES = ("python/ovphi/studies/phase_sweep.py", "python/ovphi/spice.py")
 SIGNOFF_BENCHES = ("benches/energy.sp", "benches/measure/energy.inc", "benches/edge_grid.inc", "benches/swing.sp",
                    "benches/measure/swing.inc")
 
@@ -405,7 +405,7 @@ def render(results, record, seconds):
         "four adcl_inv_1 inputs, as in the swing bench. Data toggles every three half periods, and the steps",
         "are those of the phase-difference study's Table 1 and 2, from +tau to -3/4 tau.",
         "",
-        f"Run: `{record['command']}` at {record['commit'][:7]}, then `python -m ovphi.phase_sweep` on the extracted",
+        f"Run: `{record['command']}` at {record['commit'][:7]}, then `python -m ovphi.studies.phase_sweep` on the extracted",
         f"cells of that run (benches/studies/phase_sweep.sp, tau {TAU * 1e6:g} us, {STEP_COUNT} steps a tau). "
         f"The {len(results)} ngspice sessions, one for each cell and corner, took {seconds:.0f} s side by side.",
         "",
@@ -553,7 +553,7 @@ def reads():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.phase_sweep", description="study 3, phase sweep")
+    parser = argparse.ArgumentParser(prog="python -m ovphi.studies.phase_sweep", description="study 3, phase sweep")
     parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--work", default=str(WORK))

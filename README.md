@@ -19,7 +19,7 @@ Other commands, from the project's root (the Python modules with `PYTHONPATH=pyt
 |---|---|
 | `make views` | copies the rebuilt LEF files into lef/ and the generated block netlist into block/ |
 | `make block` | places and routes ovphi_keyadd_sr with the flow in flow/ into build/block/ (final.odb, final.def, final.gds, final.json) |
-| `python3 -m ovphi.keyadd` | writes the block netlist from tests/cases/keyadd/mapping.toml, after checking its levels and its logic against the reference model |
+| `python3 -m ovphi.block.keyadd` | writes the block netlist from tests/cases/keyadd/mapping.toml, after checking its levels and its logic against the reference model |
 | `make readme` | renews the cell and template tables below |
 | `make signoff` | runs `signoff run` and records its commit and tree in build/signoff/ovphi/run.json |
 | `make results` | writes doc/results/first_cells.md, studies 1 to 4 (rc_energy.md, diode_margin.md, phase_sweep.md, diode_size.md), the energy checks in doc/results/adcl_inv.md and the block report doc/results/keyadd_sr.md with its picture from the last `make signoff` run |
@@ -49,9 +49,9 @@ Studies 1 to 3 run their own ngspice sessions, one for each cell and corner, on 
 
 | study | command | bench | report |
 |---|---|---|---|
-| 1, RC energy of the step, ramp and late ramp | `python3 -m ovphi.rc_energy` | benches/studies/rc_energy.sp | doc/results/rc_energy.md |
-| 2, diode drops and the margin of equation (10) | `python3 -m ovphi.diode_margin` | benches/studies/diode_margin.sp | doc/results/diode_margin.md |
-| 3, phase sweep and window bounds of the inverters | `python3 -m ovphi.phase_sweep` | benches/studies/phase_sweep.sp with phase_sweep.inc | doc/results/phase_sweep.md, and build/phase_sweep/bounds.json |
+| 1, RC energy of the step, ramp and late ramp | `python3 -m ovphi.studies.rc_energy` | benches/studies/rc_energy.sp | doc/results/rc_energy.md |
+| 2, diode drops and the margin of equation (10) | `python3 -m ovphi.studies.diode_margin` | benches/studies/diode_margin.sp | doc/results/diode_margin.md |
+| 3, phase sweep and window bounds of the inverters | `python3 -m ovphi.studies.phase_sweep` | benches/studies/phase_sweep.sp with phase_sweep.inc | doc/results/phase_sweep.md, and build/phase_sweep/bounds.json |
 
 ## Block
 
@@ -115,7 +115,9 @@ The implant bands and the thick-oxide marker are drawn as Magic mask hints over 
 | `tech/` | template (rules, row, tracks), shared drawing layer `draw.tcl` (strips, gates, pads, VPHI access), site LEF writer, netlist and layout build scripts |
 | `flow/` | OpenROAD flow, one Tcl file a step (floorplan, tapcell, pdn, place, vphi, route, final, report), cell roles, KLayout GDS writer and picture, layer map |
 | `block/` | the block's floorplan settings and its generated netlist |
-| `python/ovphi/` | template and cell list readers, pin access figures, ngspice sessions, studies 1 to 4 and the sizing study, energy checks, run record, settling and step-halving runs, bench log reader, block netlist generator and reference model, report writers |
+| `python/ovphi/` | library readers (template, cell list, pin access) and bench plumbing (ngspice sessions, bench log reader, run record, edge grid, settling and step-halving runs) |
+| `python/ovphi/studies/` | studies 1 to 4, the sizing study, the first-cells report and the energy checks |
+| `python/ovphi/block/` | block netlist generator with its reference model, and the block report |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits, pending list |
 | `benches/` | ngspice decks of the specification's rows; benches/measure/ holds their measurements, edge_grid.inc the energy bench's time points at its 1 ns edges, benches/sizing/ the circuits that the sizing study runs on and benches/studies/ those of studies 1 to 3 |
