@@ -131,20 +131,66 @@ def signoff_run(run):
     return run
 
 
-def test_report_names_its_run(tree, tmp_path):
+@pytest.fixture
+def built(tree):
+    """The block files as make block leaves them, before the run."""
+    block = tree / "build/block"
+    block.mkdir(parents=True, exist_ok=True)
+    (block / "final.json").write_text(json.dumps(FLOW))
+    (block / "final.def").write_text("DESIGN ovphi_keyadd_sr ;\n")
+    (block / "final.gds").write_bytes(b"gds")
+    return block
+
+
+def test_report_names_its_run(tree, built, tmp_path):
     run = gittree.recorded(tree, signoff_run)
     out = tmp_path / "keyadd_sr.md"
-    keyadd_report.write(out, run, flow_file(tmp_path, FLOW), tree, draw=False)
+    keyadd_report.write(out, run, tree, draw=False)
     text = out.read_text()
     assert f"at commit {gittree.git(tree, 'rev-parse', 'HEAD')[:7]}" in text
     assert "| lvs | pass | 202 devices match |" in text
     assert "| via2 onto straps | 3, one for each of the 3 ADCL cells |" in text
 
 
-def test_report_refuses_a_flow_file_changed_since_the_run(tree, tmp_path):
+def test_report_refuses_a_flow_file_changed_since_the_run(tree, built, tmp_path):
     run = gittree.recorded(tree, signoff_run)
     (tree / "flow/run.tcl").write_text("changed\n")
     out = tmp_path / "keyadd_sr.md"
     with pytest.raises(keyadd_report.ReportError, match="flow/run.tcl changed"):
-        keyadd_report.write(out, run, flow_file(tmp_path, FLOW), tree, draw=False)
+        keyadd_report.write(out, run, tree, draw=False)
     assert not out.exists()
+
+
+# a block made again after the run, as make block would, with the flow's figures changed
+@pytest.mark.parametrize("name", ["final.json", "final.def", "final.gds"])
+def test_report_refuses_a_block_file_that_the_run_did_not_record(tree, built, tmp_path, name):
+    run = gittree.recorded(tree, signoff_run)
+    if name == "final.json":
+        flow = copy.deepcopy(FLOW)
+        flow["core_um"] = [48.0, 40.7]
+        (built / name).write_text(json.dumps(flow))
+    else:
+        (built / name).write_bytes((built / name).read_bytes() + b"\n")
+    out = tmp_path / "keyadd_sr.md"
+    with pytest.raises(keyadd_report.ReportError, match=f"build/block/{name} is not the one that the run"):
+        keyadd_report.write(out, run, tree, draw=False)
+    assert not out.exists()
+
+
+def test_report_refuses_a_block_file_made_only_after_the_run(tree, tmp_path):
+    run = gittree.recorded(tree, signoff_run)
+    block = tree / "build/block"
+    block.mkdir(parents=True)
+    for name in ("final.json", "final.def", "final.gds"):
+        (block / name).write_text(json.dumps(FLOW) if name == "final.json" else name)
+    out = tmp_path / "keyadd_sr.md"
+    with pytest.raises(keyadd_report.ReportError, match="records no build/block/final.json"):
+        keyadd_report.write(out, run, tree, draw=False)
+    assert not out.exists()
+
+
+def test_report_refuses_a_missing_block_file(tree, built, tmp_path):
+    run = gittree.recorded(tree, signoff_run)
+    (built / "final.def").unlink()
+    with pytest.raises(keyadd_report.ReportError, match="build/block/final.def is missing"):
+        keyadd_report.write(tmp_path / "keyadd_sr.md", run, tree, draw=False)

@@ -135,3 +135,52 @@ def test_finish_without_report_fails(tree):
     runrecord.start(start, tree)
     with pytest.raises(runrecord.RecordError, match="wrote no report"):
         runrecord.finish("make test", tree / "build/signoff/ovphi", start, tree)
+
+
+# BUILT FILES
+def built_run(root, remake=None):
+    (root / "build/block").mkdir(parents=True, exist_ok=True)
+    (root / "build/block/final.json").write_text('{"rows": 10}')
+    start = root / "build/runrecord/start.json"
+    runrecord.start(start, root, built=("build/block/final.json",))
+    run = signoff(root)
+    if remake:
+        remake()
+    runrecord.finish("make test", run, start, root, built=("build/block/final.json",))
+    return run
+
+
+def test_built_file_is_recorded_and_accepted(tree):
+    run = built_run(tree)
+    record = runrecord.check(["bench.sp"], run, tree, built=["build/block/final.json"])
+    assert record["built"]["build/block/final.json"] == runrecord.digest(tree / "build/block/final.json")
+
+
+def test_built_file_changed_after_the_run_is_refused(tree):
+    run = built_run(tree)
+    (tree / "build/block/final.json").write_text('{"rows": 11}')
+    with pytest.raises(runrecord.RecordError, match="final.json is not the one that the run"):
+        runrecord.check(["bench.sp"], run, tree, built=["build/block/final.json"])
+
+
+def test_built_file_remade_during_the_run_makes_it_unclean(tree):
+    run = built_run(tree, lambda: (tree / "build/block/final.json").write_text('{"rows": 12}'))
+    with pytest.raises(runrecord.RecordError, match="remade during the run"):
+        runrecord.check(["bench.sp"], run, tree, built=["build/block/final.json"])
+
+
+def test_built_file_the_run_never_saw_is_refused(tree):
+    run = recorded_run(tree)
+    (tree / "build/block").mkdir(parents=True)
+    (tree / "build/block/final.def").write_text("DESIGN x ;\n")
+    with pytest.raises(runrecord.RecordError, match="records no build/block/final.def"):
+        runrecord.check(["bench.sp"], run, tree, built=["build/block/final.def"])
+
+
+def test_garbled_built_digests_are_refused(tree):
+    run = built_run(tree)
+    record = json.loads((run / "run.json").read_text())
+    record["built"] = ["build/block/final.json"]
+    (run / "run.json").write_text(json.dumps(record))
+    with pytest.raises(runrecord.RecordError, match="built digests that cannot be read"):
+        runrecord.check(["bench.sp"], run, tree, built=["build/block/final.json"])

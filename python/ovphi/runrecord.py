@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 RUN = ROOT / "build/signoff/ovphi"
 START = ROOT / "build/runrecord/start.json"
 RECORD = "run.json"
+# Built files outside the run folder that the reports read; each is bound to the run by its digest.
+BUILT = ("build/block/final.json", "build/block/final.def", "build/block/final.gds", "build/block/final.odb")
 
 
 class RecordError(Exception):
@@ -37,14 +39,20 @@ def digest(path):
     return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
 
 
+def built_digests(root=ROOT, built=BUILT):
+    """Digest of each built file that exists, by its path in the tree."""
+    root = pathlib.Path(root)
+    return {path: digest(root / path) for path in built if (root / path).is_file()}
+
+
 # BEFORE AND AFTER THE RUN
-def start(path=START, root=ROOT):
+def start(path=START, root=ROOT, built=BUILT):
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(state(root), indent=1) + "\n")
+    path.write_text(json.dumps({**state(root), "built": built_digests(root, built)}, indent=1) + "\n")
 
 
-def finish(command, run=RUN, start_path=START, root=ROOT):
+def finish(command, run=RUN, start_path=START, root=ROOT, built=BUILT):
     start_path = pathlib.Path(start_path)
     if not start_path.is_file():
         raise RecordError(f"runrecord: {start_path} is missing; the run was not started by make signoff")
@@ -53,7 +61,11 @@ def finish(command, run=RUN, start_path=START, root=ROOT):
     report = pathlib.Path(run) / "report.json"
     if not report.is_file():
         raise RecordError(f"runrecord: {report} is missing; signoff wrote no report")
-    changed = sorted(set(before["changed"]) | set(after["changed"]))
+    digests = built_digests(root, built)
+    # a built file remade while signoff ran belongs to neither side of the run
+    remade = [f"{path} (remade during the run)" for path in sorted(set(digests) | set(before.get("built", {})))
+              if digests.get(path) != before.get("built", {}).get(path)]
+    changed = sorted(set(before["changed"]) | set(after["changed"])) + remade
     record = {
         "commit": before["commit"],
         "clean": not changed and before["commit"] == after["commit"],
@@ -61,6 +73,7 @@ def finish(command, run=RUN, start_path=START, root=ROOT):
         "moved_to": after["commit"] if after["commit"] != before["commit"] else None,
         "command": command,
         "report_sha256": digest(report),
+        "built": digests,
     }
     (pathlib.Path(run) / RECORD).write_text(json.dumps(record, indent=1) + "\n")
     start_path.unlink()
@@ -79,9 +92,14 @@ def load(path):
 
 
 # BEFORE A REPORT
-def check(reads, run=RUN, root=ROOT):
+def in_tree(path, root):
+    path = pathlib.Path(path)
+    return str(path.resolve().relative_to(pathlib.Path(root).resolve())) if path.is_absolute() else str(path)
+
+
+def check(reads, run=RUN, root=ROOT, built=()):
     """The run's record, once it is known to belong to report.json, to a clean tree, and to the
-    files that the report reads as they are now."""
+    files that the report reads as they are now: reads from the tree, built from the build."""
     run = pathlib.Path(run)
     record_path = run / RECORD
     if not record_path.is_file():
@@ -100,14 +118,26 @@ def check(reads, run=RUN, root=ROOT):
         shown = ", ".join(record["changed"][:5]) or f"HEAD moved to {record.get('moved_to')}"
         raise RecordError(f"runrecord: the run at {record['commit'][:7]} was made from an uncommitted tree ({shown})")
     for path in reads:
-        relative = str(pathlib.Path(path).resolve().relative_to(pathlib.Path(root).resolve())) \
-            if pathlib.Path(path).is_absolute() else str(path)
+        relative = in_tree(path, root)
         if not (pathlib.Path(root) / relative).is_file():
             raise RecordError(f"runrecord: {relative} is missing")
         if git(root, "status", "--porcelain", "--untracked-files=all", "--", relative).strip() \
                 or git(root, "diff", "--name-only", record["commit"], "--", relative).strip():
             raise RecordError(f"runrecord: {relative} changed since the run at {record['commit'][:7]}; "
                               "run make signoff again")
+    digests = record.get("built", {})
+    if not isinstance(digests, dict) or not all(isinstance(value, str) for value in digests.values()):
+        raise RecordError(f"runrecord: {record_path} holds built digests that cannot be read")
+    for path in built:
+        relative = in_tree(path, root)
+        recorded = digests.get(relative)
+        if recorded is None:
+            raise RecordError(f"runrecord: {record_path} records no {relative}; the run did not see it")
+        if not (pathlib.Path(root) / relative).is_file():
+            raise RecordError(f"runrecord: {relative} is missing")
+        if digest(pathlib.Path(root) / relative) != recorded:
+            raise RecordError(f"runrecord: {relative} is not the one that the run at {record['commit'][:7]} "
+                              "recorded; run make signoff again")
     return record
 
 

@@ -1,16 +1,17 @@
-import argparse
 import json
 import os
 import pathlib
 import subprocess
 import sys
 
-from ovphi import runrecord
+from ovphi import report
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
-FLOW = ROOT / "build/block/final.json"
-GDS = ROOT / "build/block/final.gds"
+FLOW = "build/block/final.json"
+GDS = "build/block/final.gds"
+# The GDS is written from the DEF, and the picture from the GDS.
+BUILT = (FLOW, "build/block/final.def", GDS)
 OUT = ROOT / "doc/results/keyadd_sr.md"
 PICTURE = "keyadd_sr.png"
 SITE_HEIGHT = 4.07
@@ -18,7 +19,7 @@ PHYSICAL = ("ovphi__tap_1", "ovphi__fill_1", "ovphi__fill_2", "ovphi__fill_4")
 STEPS = ("floorplan", "tapcell", "pdn", "place", "vphi", "route", "final")
 
 
-class ReportError(Exception):
+class ReportError(report.ReportError):
     pass
 
 
@@ -40,7 +41,7 @@ def need(data, key, kind, where):
     return value
 
 
-def load_flow(path=FLOW):
+def load_flow(path=ROOT / FLOW):
     path = pathlib.Path(path)
     if not path.is_file():
         raise ReportError(f"keyadd_report: {path} is missing; run make block first")
@@ -125,6 +126,7 @@ def render(flow, figures, status, items, record):
         f"The figures come from the run `{record['command']}` at commit {record['commit'][:7]}, whose `make block` step",
         "placed and routed the block with the Tcl flow in flow/ and wrote build/block/final.json. The run's record",
         "shows a clean tree at that commit, and the flow, the block's files, the mapping and the LEF files are unchanged since.",
+        "It also holds the digests of build/block/final.json, final.def and final.gds, which this report read as recorded.",
         "",
         "## Size",
         "",
@@ -186,7 +188,8 @@ def render(flow, figures, status, items, record):
     return "\n".join(lines) + "\n"
 
 
-def picture(out, gds=GDS, root=ROOT):
+def picture(out, root=ROOT):
+    gds = pathlib.Path(root) / GDS
     layers = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if not pathlib.Path(gds).is_file():
         raise ReportError(f"keyadd_report: {gds} is missing; run make block first")
@@ -202,13 +205,11 @@ def picture(out, gds=GDS, root=ROOT):
         raise ReportError(f"keyadd_report: the picture failed: {result.stderr.strip()[-300:]}")
 
 
-def write(out=OUT, run=RUN, flow_path=FLOW, root=ROOT, draw=True):
-    """The report, once the run is known to be of this tree; nothing is written otherwise."""
-    try:
-        record = runrecord.check(reads(root), run, root)
-    except runrecord.RecordError as error:
-        raise ReportError(f"keyadd_report: {error}") from None
-    flow = load_flow(flow_path)
+def write(out=OUT, run=RUN, root=ROOT, draw=True):
+    """The report, once the run is known to be of this tree and of the block files that it read;
+    nothing is written otherwise."""
+    record = report.record("keyadd_report", reads(root), run, root, BUILT, ReportError)
+    flow = load_flow(pathlib.Path(root) / FLOW)
     status, items = routed_items(run)
     text = render(flow, summary(flow), status, items, record)
     if draw:
@@ -218,18 +219,7 @@ def write(out=OUT, run=RUN, flow_path=FLOW, root=ROOT, draw=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.block.keyadd_report")
-    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
-    parser.add_argument("--flow", default=str(FLOW), help="figures that the flow wrote")
-    parser.add_argument("--out", default=str(OUT))
-    args = parser.parse_args(argv)
-    try:
-        record = write(args.out, args.run, args.flow, ROOT)
-    except ReportError as error:
-        print(error, file=sys.stderr)
-        return 2
-    print(f"wrote {args.out} from the run at {record['commit'][:7]} ({record['command']})")
-    return 0
+    return report.main(__spec__.name, lambda args: write(args.out, args.run, ROOT), argv, OUT)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
-import argparse
 import math
 import pathlib
 import re
 import sys
 import tomllib
 
-from ovphi import benchlog, cells, runrecord, spice
+from ovphi import benchlog, cells, report, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
@@ -33,7 +32,7 @@ TOLERANCE = 0.020
 STUDY = {"vd1": 0.9, "vd2": 0.82, "vi": 5.0, "tau": 15e-6, "printed": 5.332e-6, "phi_1": 15.5e-6}
 
 
-class StudyError(Exception):
+class StudyError(report.ReportError):
     pass
 
 
@@ -470,10 +469,7 @@ def reads():
 
 
 def record_of(run=RUN, root=ROOT):
-    try:
-        return runrecord.check(reads(), run, root)
-    except runrecord.RecordError as error:
-        raise StudyError(f"diode_margin: {error}") from None
+    return report.record("diode_margin", reads(), run, root, error=StudyError)
 
 
 def write(out=OUT, run=RUN, root=ROOT, work=WORK, workers=None):
@@ -487,20 +483,10 @@ def write(out=OUT, run=RUN, root=ROOT, work=WORK, workers=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.studies.diode_margin",
-                                     description="Study 2: diode drops and synchronisation margin of the ADCL cells")
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
-    parser.add_argument("--work", default=str(WORK), help="session folders, one for each cell and corner")
-    parser.add_argument("--workers", type=int, help="sessions side by side (default: the usable cores)")
-    args = parser.parse_args(argv)
-    try:
-        record = write(args.out, args.run, ROOT, args.work, args.workers)
-    except StudyError as error:
-        print(error, file=sys.stderr)
-        return 2
-    print(f"wrote {args.out} from the run at {record['commit'][:7]} ({record['command']})")
-    return 0
+    options = [(("--work",), {"default": str(WORK), "help": "session folders, one for each cell and corner"}),
+               (("--workers",), {"type": int, "help": "sessions side by side (default: the usable cores)"})]
+    return report.main(__spec__.name, lambda args: write(args.out, args.run, ROOT, args.work, args.workers), argv,
+                       OUT, "Study 2: diode drops and synchronisation margin of the ADCL cells", options)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 """Study 4, diode size: area, swing and energy of the minimum and matched ADCL variants."""
-import argparse
 import json
 import math
 import os
@@ -10,7 +9,7 @@ import subprocess
 import sys
 import tomllib
 
-from ovphi import benchlog, runrecord
+from ovphi import benchlog, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
@@ -51,7 +50,7 @@ TAU = 1e-6
 AREA_TOLERANCE = 0.001
 
 
-class StudyError(Exception):
+class StudyError(report.ReportError):
     pass
 
 
@@ -247,10 +246,7 @@ def reads(root=ROOT):
 
 
 def record_of(run=RUN, root=ROOT):
-    try:
-        return runrecord.check(reads(root), run, root)
-    except runrecord.RecordError as error:
-        raise StudyError(f"diode_size: {error}") from None
+    return report.record("diode_size", reads(root), run, root, error=StudyError)
 
 
 # FIGURES
@@ -647,17 +643,8 @@ def write(out=OUT, run=RUN, root=ROOT, work=WORK, dc=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.studies.diode_size", description=__doc__.splitlines()[0])
-    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
-    parser.add_argument("--out", default=str(OUT))
-    args = parser.parse_args(argv)
-    try:
-        record = write(args.out, args.run, ROOT)
-    except StudyError as error:
-        print(error, file=sys.stderr)
-        return 2
-    print(f"wrote {args.out} from the run at {record['commit'][:7]} ({record['command']})")
-    return 0
+    return report.main(__spec__.name, lambda args: write(args.out, args.run, ROOT), argv, OUT,
+                       __doc__.splitlines()[0])
 
 
 if __name__ == "__main__":

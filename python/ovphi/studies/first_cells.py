@@ -1,10 +1,9 @@
-import argparse
 import json
 import pathlib
 import re
 import sys
 
-from ovphi import cells, runrecord
+from ovphi import cells, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
@@ -14,7 +13,7 @@ SITE_WIDTH = 0.48
 AREA_TOLERANCE = 0.01
 
 
-class ReportError(Exception):
+class ReportError(report.ReportError):
     pass
 
 
@@ -96,27 +95,14 @@ def write(out=OUT, run=RUN, root=ROOT):
     except cells.CellError as error:
         raise ReportError(f"first_cells: {error}")
     lefs = [f"lef/{cell}.lef" for cell in listed]
-    try:
-        record = runrecord.check([CONFIG, *lefs], run, root)
-    except runrecord.RecordError as error:
-        raise ReportError(f"first_cells: {error}")
+    record = report.record("first_cells", [CONFIG, *lefs], run, root, error=ReportError)
     table = rows(listed, figures_of(run), pathlib.Path(root) / "lef")
     pathlib.Path(out).write_text(render(table, record))
     return record
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.studies.first_cells")
-    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
-    parser.add_argument("--out", default=str(OUT))
-    args = parser.parse_args(argv)
-    try:
-        record = write(args.out, args.run, ROOT)
-    except ReportError as error:
-        print(error, file=sys.stderr)
-        return 2
-    print(f"wrote {args.out} from the run at {record['commit'][:7]} ({record['command']})")
-    return 0
+    return report.main(__spec__.name, lambda args: write(args.out, args.run, ROOT), argv, OUT)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import sys
 import time
 import tomllib
 
-from ovphi import benchlog, runrecord, spice
+from ovphi import benchlog, report, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
@@ -47,7 +47,7 @@ SIDES = ("late", "early")
 CASES = tuple(f"{edge}_{side}" for edge in EDGES for side in SIDES)
 
 
-class StudyError(Exception):
+class StudyError(report.ReportError):
     pass
 
 
@@ -552,46 +552,43 @@ def reads():
     return [BENCH, MEASURE, LIMITS, *MODULES, *SIGNOFF_BENCHES]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.studies.phase_sweep", description="study 3, phase sweep")
-    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--work", default=str(WORK))
-    parser.add_argument("--workers", type=int, default=None, help="sessions side by side (default: the usable cores)")
-    parser.add_argument("--root", default=str(ROOT), help=argparse.SUPPRESS)
-    args = parser.parse_args(argv)
+def write(args):
+    """The report and the bounds, once the run is known to be of this tree and every second check
+    agrees; nothing is written otherwise."""
     root = pathlib.Path(args.root)
-    try:
-        record = runrecord.check([root / path for path in reads()], args.run, root)
-        corners = swing_limits(root / LIMITS)["corners"]
-        # the matched variant shares the bench, so the first cell alone takes the step check
-        jobs = [(cell, corner, args.run, args.work, str(root), cell == CELLS[0]) for cell in CELLS for corner in corners]
-        start = time.monotonic()
-        results = spice.spread(sweep_cell, jobs, args.workers)
-        seconds = time.monotonic() - start
-        failures = [f"{result['cell']} {result['corner']}: twice the step count moves {result['step_where']} by "
-                    f"{result['step_change']:.2%}, more than {STEP_LIMIT:.1%}"
-                    for result in results if result["step_change"] is not None and result["step_change"] > STEP_LIMIT]
-        if all(result["step_change"] is None for result in results):
-            raise StudyError("phase_sweep: no session ran the step check")
-        for result in results:
-            result["second"] = second_check(result, signoff_figures(args.run, result["corner"], result["cell"]))
-            failures += [f"{result['cell']} {result['corner']}: {row['figure']} is {row['here']:.4g} here and "
-                         f"{row['signoff']:.4g} in signoff's bench, more than {row['tolerance']:.3g} apart"
-                         for row in result["second"] if not row["passes"]]
-        if failures:
-            raise StudyError("phase_sweep: " + "\nphase_sweep: ".join(failures))
-        pathlib.Path(args.out).write_text(render(results, record, seconds))
-        bounds = [{"cell": result["cell"], "corner": result["corner"], "tau": TAU, "windows": windows(result)}
-                  for result in results]
-        (pathlib.Path(args.work) / "bounds.json").write_text(json.dumps(bounds, indent=1) + "\n")
-    except (StudyError, spice.SpiceError, runrecord.RecordError) as error:
-        print(error, file=sys.stderr)
-        return 2
+    record = report.record("phase_sweep", [root / path for path in reads()], args.run, root, error=StudyError)
+    corners = swing_limits(root / LIMITS)["corners"]
+    # the matched variant shares the bench, so the first cell alone takes the step check
+    jobs = [(cell, corner, args.run, args.work, str(root), cell == CELLS[0]) for cell in CELLS for corner in corners]
+    start = time.monotonic()
+    results = spice.spread(sweep_cell, jobs, args.workers)
+    seconds = time.monotonic() - start
+    failures = [f"{result['cell']} {result['corner']}: twice the step count moves {result['step_where']} by "
+                f"{result['step_change']:.2%}, more than {STEP_LIMIT:.1%}"
+                for result in results if result["step_change"] is not None and result["step_change"] > STEP_LIMIT]
+    if all(result["step_change"] is None for result in results):
+        raise StudyError("phase_sweep: no session ran the step check")
+    for result in results:
+        result["second"] = second_check(result, signoff_figures(args.run, result["corner"], result["cell"]))
+        failures += [f"{result['cell']} {result['corner']}: {row['figure']} is {row['here']:.4g} here and "
+                     f"{row['signoff']:.4g} in signoff's bench, more than {row['tolerance']:.3g} apart"
+                     for row in result["second"] if not row["passes"]]
+    if failures:
+        raise StudyError("phase_sweep: " + "\nphase_sweep: ".join(failures))
+    pathlib.Path(args.out).write_text(render(results, record, seconds))
+    bounds = [{"cell": result["cell"], "corner": result["corner"], "tau": TAU, "windows": windows(result)}
+              for result in results]
+    (pathlib.Path(args.work) / "bounds.json").write_text(json.dumps(bounds, indent=1) + "\n")
     for missing in not_found(results):
         print(f"phase_sweep: bound not found: {missing}")
-    print(f"wrote {args.out}")
-    return 0
+    return record
+
+
+def main(argv=None):
+    options = [(("--work",), {"default": str(WORK)}),
+               (("--workers",), {"type": int, "default": None, "help": "sessions side by side (default: the usable cores)"}),
+               (("--root",), {"default": str(ROOT), "help": argparse.SUPPRESS})]
+    return report.main(__spec__.name, write, argv, OUT, "study 3, phase sweep", options, (spice.SpiceError,))
 
 
 if __name__ == "__main__":

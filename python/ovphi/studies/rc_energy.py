@@ -1,11 +1,10 @@
 """Study 1, RC energy: the energy dissipated in R of a series RC charged by a step, a ramp and a late ramp."""
-import argparse
 import math
 import pathlib
 import re
 import sys
 
-from ovphi import runrecord, spice
+from ovphi import report, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
@@ -26,7 +25,7 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?",
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-class StudyError(Exception):
+class StudyError(report.ReportError):
     pass
 
 
@@ -346,10 +345,7 @@ def steps_text(result):
 
 
 def record_of(run=RUN, root=ROOT):
-    try:
-        return runrecord.check(READS, run, root)
-    except runrecord.RecordError as error:
-        raise StudyError(f"rc_energy: {error}") from None
+    return report.record("rc_energy", READS, run, root, error=StudyError)
 
 
 def write(out=OUT, run=RUN, work=WORK, root=ROOT):
@@ -364,20 +360,14 @@ def write(out=OUT, run=RUN, work=WORK, root=ROOT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.studies.rc_energy", description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run, for the run record")
-    parser.add_argument("--work", default=str(WORK), help="folder for the ngspice session and the point decks")
-    args = parser.parse_args(argv)
-    try:
+    def written(args):
         record, result = write(args.out, args.run, args.work, ROOT)
-    except (StudyError, spice.SpiceError) as error:
-        print(error, file=sys.stderr)
-        return 2
-    for row in result["rows"]:
-        print(f"{row['case']} against {row['reference']}: {100 * row['largest']:.2e}% at {place(row['where'])}")
-    print(f"wrote {args.out} from the run at {record['commit'][:7]} ({record['command']})")
-    return 0
+        for row in result["rows"]:
+            print(f"{row['case']} against {row['reference']}: {100 * row['largest']:.2e}% at {place(row['where'])}")
+        return record
+
+    work = (("--work",), {"default": str(WORK), "help": "folder for the ngspice session and the point decks"})
+    return report.main(__spec__.name, written, argv, OUT, __doc__.splitlines()[0], [work], (spice.SpiceError,))
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ Other commands, from the project's root (the Python modules with `PYTHONPATH=pyt
 | `make block` | places and routes ovphi_keyadd_sr with the flow in flow/ into build/block/ (final.odb, final.def, final.gds, final.json) |
 | `python3 -m ovphi.block.keyadd` | writes the block netlist from tests/cases/keyadd/mapping.toml, after checking its levels and its logic against the reference model |
 | `make readme` | renews the cell and template tables below |
-| `make signoff` | runs `signoff run` and records its commit and tree in build/signoff/ovphi/run.json |
+| `make signoff` | runs `signoff run` and records its commit, its tree and the digests of the block files (build/block/final.json, .def, .gds, .odb) in build/signoff/ovphi/run.json |
 | `make results` | writes doc/results/first_cells.md, studies 1 to 4 (rc_energy.md, diode_margin.md, phase_sweep.md, diode_size.md), the energy checks in doc/results/adcl_inv.md and the block report doc/results/keyadd_sr.md with its picture from the last `make signoff` run |
 | `make sizing` | runs the ADCL sizing study into doc/results/adcl_sizing.md (43 minutes at ecd5b4c, two corners in parallel) |
 | `python3 -m ovphi.access` | lists the track crossings of every signal pin in lef/ and each cell's longest in-cell met1 (the tests run it) |
@@ -29,7 +29,7 @@ Other commands, from the project's root (the Python modules with `PYTHONPATH=pyt
 | `python3 -m ovphi.step_check` | runs each bench at its step count and at twice it and writes doc/results/step_check.md |
 | `python3 -m ovphi.edge_grid` | writes benches/edge_grid.inc, the time points of the energy bench's 1 ns edges |
 
-`make test` writes the same reports into build/results/ after signoff. Each report names the signoff run it quotes, by the commit and command in run.json, and refuses to write from a run of another tree or of an uncommitted one.
+`make test` writes the same reports into build/results/ after signoff. Each report names the signoff run it quotes, by the commit and command in run.json, and refuses to write from a run of another tree or of an uncommitted one, or from a block file that differs from the one the run recorded. Every report command takes `--run` and `--out` and is written through python/ovphi/report.py.
 
 ## Benches
 
