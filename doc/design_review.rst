@@ -21,7 +21,7 @@ The table holds every case found against the plan by the first review, the secon
      - A held output under a switching fanout of four moves far past the swing row (0.70 V to 1.81 V low, 4.13 V to 3.28 V high) because the fanout's channels couple into it, and an nMOS C0 gives about half its capacitance near 0 V.
      - high
      - C0, the logic pMOS width and the Liberty fanout limit are set together from a fanout bench that measures the held low and the held high. The redrawn inverters carry C0 halves of W 1.43 L 4.85 (nMOS) and W 1.06 L 4.85 (pMOS), 12.1 um2 of gate in all.
-     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, met at both corners in ``doc/results/adcl_inv.md``, and the sizing study ``python/ovphi/sizing.py``
+     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, met at both corners in ``doc/results/adcl_inv.md``, and the sizing study ``python/ovphi/studies/sizing.py``
    * - 3
      - The energy row compared adcl_inv_1 with an inv_1 driven by a 1 ns edge, about 70% of whose energy was crowbar current. Against an inv_1 driven by an inv_1 the ratio was 0.9 to 1.0.
      - high
@@ -46,7 +46,7 @@ The table holds every case found against the plan by the first review, the secon
      - The window written as tau/2 less the margin changes sign between corners; early inputs cut the swing and late inputs raise the energy after only 2 ns. One input delay on the rising edge makes OpenSTA check the falling-edge hold half a period early.
      - medium
      - Two bounds about each VPHI extreme: early by the swing row, late by energy within 2%, each by bisection to 1% of tau. Liberty setup and hold are compared by 2% of tau. The SDC launches each data edge from its own VPHI edge.
-     - study 3 for the inverters (``python -m ovphi.phase_sweep``, ``doc/results/phase_sweep.md``, ``tests/test_phase_sweep.py``); pending ``project:bench:window``, ``project:sta:window_test``
+     - study 3 for the inverters (``python -m ovphi.studies.phase_sweep``, ``doc/results/phase_sweep.md``, ``tests/test_phase_sweep.py``); pending ``project:bench:window``, ``project:sta:window_test``
    * - 8
      - Plain dual-rail cells give NED of 29% (and2), 33% (xor2) and 46% (a21o): inner stack nodes keep charge between cycles, inputs load the two rails unequally and rising inputs couple into held rails.
      - high
@@ -56,7 +56,7 @@ The table holds every case found against the plan by the first review, the secon
      - The nMOS zone of a 4.07 um row cannot hold a 1.5 um C0.
      - low
      - No device in the nMOS zone is wider than the zone. The template now gives it the full 1.43 um (0.675 to 2.105 um) by narrowing the pMOS zone to 1.06 um; ``ovphi::derive`` refuses a zone over 1.43 um or under 0.42 um.
-     - ``tests/test_template.py::test_nmos_zone_limit``; the diode-size study ``python/ovphi/diode_size.py`` (``doc/results/diode_size.md``)
+     - ``tests/test_template.py::test_nmos_zone_limit``; the diode-size study ``python/ovphi/studies/diode_size.py`` (``doc/results/diode_size.md``)
    * - 10
      - Block pairs are routed with no matching. 20 um more wire on one rail adds about 3 fF to a 20 fF node, so an operation that charges that rail draws about 15% more, and the block bench compares only logic values.
      - high
@@ -101,7 +101,7 @@ The table holds every case found against the plan by the first review, the secon
      - On the first extracted adcl_inv_1 (C0 one nMOS gate of W 0.95 L 3.4, logic 1.5 / 0.75) with four adcl_inv_1 loads switching at tt and tau 1 us, a held low climbs from 0.72 V to 1.80 V and a held high drops by 0.85 V. With the loads idle the node moves about 30 mV. The energy is 2.3 times Q (VD1 + VD2), and a quarter of it goes to recharging the sagged high.
      - high
      - The logic devices start at the minimum width, and C0 is split into an nMOS half and a pMOS half. The swing and cascade rows are locked at three values of tau.
-     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, met at both corners on the redrawn cells (``doc/results/adcl_inv.md``)
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/studies/sizing.py``, met at both corners on the redrawn cells (``doc/results/adcl_inv.md``)
    * - 19
      - C0 fixes the cell at 14 sites while 75 to 83% of the pMOS zone holds no diffusion, so the variant with minimum diodes is no smaller. D1 takes VPHI at the far end of the pMOS row through a met1 bar over 3.7 um that blocks two met1 tracks. A and Y have a single access point each, and with mirrored neighbours the router shorted and detoured.
      - high
@@ -111,12 +111,12 @@ The table holds every case found against the plan by the first review, the secon
      - In a schematic run at tt, a minimum cell with both C0 halves at W 0.95 L 3.4 under four minimum loads keeps its low at 1.04 V, but its high falls from 4.17 V to 3.77 V, 27 mV beyond the limit. VD1 uses 0.83 V of the 1.2 V allowance, and at a high the pMOS half sits near its threshold.
      - high
      - Each half is sized on the level it holds (the nMOS half on the held high, the pMOS half on the held low). The estimate of 10 sites is dropped and about 12 sites are expected, which row 25 shows to be too few. The template may give height to the nMOS zone.
-     - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, met at both corners on the redrawn cells (``doc/results/adcl_inv.md``)
+     - the sizing study ``python/ovphi/studies/sizing.py`` and its report ``doc/results/adcl_sizing.md``, spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, met at both corners on the redrawn cells (``doc/results/adcl_inv.md``)
    * - 21
      - At the first logic widths (1.5 / 0.75) the input of the matched variant couples more than any other in the library. Used as the swing row's load it makes every cell fail, the matched one too (1.44 V low, 3.56 V high).
      - high
      - The two variants have the same logic widths and C0, and only the diode width differs. Each input pin's Liberty fanout_load is its coupling gate area counted in units of the input of adcl_inv_1, and every output has max_fanout 4. The swing bench loads each cell with four or more units of the heaviest pin.
-     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, the sizing study ``python/ovphi/sizing.py``, met on the redrawn cells, and pending ``ovphi:liberty``
+     - spec rows ``swing_low`` and ``swing_high`` from ``benches/swing.sp``, the sizing study ``python/ovphi/studies/sizing.py``, met on the redrawn cells, and pending ``ovphi:liberty``
    * - 22
      - In the falling half of the dual-rail all-1 spacer every fanout rail discharges with its nMOS conducting, and an xor2 input drives an nMOS in both rail gates (0.42 um2 at minimum). That input couples more than the one that already failed in row 21.
      - high
@@ -126,17 +126,17 @@ The table holds every case found against the plan by the first review, the secon
      - If the variants have different logic widths, the diode-size study cannot isolate the cost of the diodes. With each cell loaded by its own kind, the minimum cell comes out better on both levels.
      - medium
      - Only the diode width differs between the variants, and both are compared under the same loads.
-     - the sizing study ``python/ovphi/sizing.py`` and its report ``doc/results/adcl_sizing.md``, ``benches/swing.sp`` and ``benches/energy.sp`` (both variants of each family under the same loads), and the diode-size study ``doc/results/diode_size.md``
+     - the sizing study ``python/ovphi/studies/sizing.py`` and its report ``doc/results/adcl_sizing.md``, ``benches/swing.sp`` and ``benches/energy.sp`` (both variants of each family under the same loads), and the diode-size study ``doc/results/diode_size.md``
    * - 24
      - The pMOS half of C0 moves its drawn 15.1 fF of oxide times the held swing of 3.31 V, about 51 fC at tt (45 fC at ss), through VPWR in each transition, although the rails are meant to carry only well bias and the static cells. The first version of this row gave 33 fC and named no run.
      - low
      - This is a deliberate exception. Both rails are AC ground for C0 and carry no net charge over a cycle, and energy is integrated over whole cycles from every supply. The energy bench prints the VPWR charge of the rise and fall halves of every case (``q_pwr_rise_fc``, ``q_pwr_fall_fc``).
-     - spec rows ``adiabatic_gain`` and ``against_static`` from ``benches/energy.sp``; ``python -m ovphi.energy_check`` holds each case's VPWR charge to 0.8 to 1.2 of the hand figure, with the figures and their run in the energy checks of ``doc/results/adcl_inv.md``
+     - spec rows ``adiabatic_gain`` and ``against_static`` from ``benches/energy.sp``; ``python -m ovphi.studies.energy_check`` holds each case's VPWR charge to 0.8 to 1.2 of the hand figure, with the figures and their run in the energy checks of ``doc/results/adcl_inv.md``
    * - 25
      - At tau 0.25 us VD1 reaches 0.98 V at tt, which leaves a held high only 0.22 V to sag. With minimum logic and diodes under four minimum loads the nMOS half of C0 needed L 10 um (27 sites), against L 4.5 um (16 sites) at 1 us and L 3.4 um (14 sites) at 4 us. At 12 sites the held high falls short by 50 to 150 mV at tt at every tau.
      - high
      - The library is offered for tau from 1 to 4 us, and the Liberty tables and the locked rows index tau at 1, 2 and 4 us. The area goal becomes whatever the swing rows allow, and the diode-size study reports that C0 sets the width rather than the diodes.
-     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/sizing.py``, met on the redrawn cells, the diode-size study ``doc/results/diode_size.md``, and pending ``ovphi:liberty``
+     - spec rows ``swing_low``, ``swing_high``, ``cascade_low`` and ``cascade_high`` at tau 1, 2 and 4 us from ``benches/swing.sp`` and ``benches/cascade.sp``, the sizing study ``python/ovphi/studies/sizing.py``, met on the redrawn cells, the diode-size study ``doc/results/diode_size.md``, and pending ``ovphi:liberty``
    * - 26
      - The first redraw passed the swing rows on the schematic (1.157 V high drop at 16 sites, tt, tau 1 us) and missed them after extraction (1.256 V at 15 sites). Each load couples A to its own Y by 0.09 to 0.17 fF and to its inner nodes by about 0.05 fF each, and the loads' outputs fall while the driver holds its high. Removing those capacitors alone from the extracted netlist of the 16-site cell moved the high drop by 44 mV.
      - high
@@ -170,7 +170,7 @@ The table holds every case found against the plan by the first review, the secon
    * - 32
      - Study 4 read the swing maxima from the locked limits and printed its own "within" or "over by" beside each figure, a second judge that signoff's verdict could disagree with (a limit tightened in ``signoff/ovphi.toml`` never reached it).
      - medium
-     - ``python/ovphi/diode_size.py`` holds no limit. It quotes each swing row's verdict, worst figure, limit and margin from the spec check of report.json, and fails when the check, an item, a figure or an item's text is missing or unreadable.
+     - ``python/ovphi/studies/diode_size.py`` holds no limit. It quotes each swing row's verdict, worst figure, limit and margin from the spec check of report.json, and fails when the check, an item, a figure or an item's text is missing or unreadable.
      - ``tests/test_diode_size.py`` (missing and garbled spec items, both verdicts quoted, a negative margin, a tightened limit that does not reach the report); ``doc/results/diode_size.md``
    * - 33
      - The measurements inside the benches' ``.control`` blocks had no test, and the sizing study ran its own copies of them. Swapping ``gt`` for ``lt`` in the swing window traded the held low and the held high and left all 180 tests passing.
@@ -180,7 +180,7 @@ The table holds every case found against the plan by the first review, the secon
    * - 34
      - The 1 ns-edge energy behind ``adiabatic_gain`` and the static inv_1 energy behind ``against_static`` were compared with nothing. Checking them showed that a fifth of the static figure was numerical error: at tau/2000 the bench put 368 fJ at tt where runs at 50 ps and finer give about 309 fJ, because the step could not follow the 1 ns input edge.
      - high
-     - The energy bench takes time points every 50 ps over each 1 ns edge and on a tail after each switched edge (``benches/edge_grid.inc``, written by ``python -m ovphi.edge_grid``). ``python -m ovphi.energy_check`` checks the edge energy against V_I times the charge drawn at V_I, and the static energy against a run with the loads idle plus a hand estimate of what the switching fanout adds (each load's nMOS channel, overlaps and A-to-Y coupling recharged while its output falls), each within 0.9 to 1.1. ``against_static`` rises from 1.10 to 1.31 at tt and from 1.18 to 1.40 at ss with the corrected reference (``make test`` at c2faf95), where the edge energy is 1.008 to 1.020 times V_I Q and the static energy 0.968 (tt) and 0.973 (ss) times the idle run plus the fanout estimate.
+     - The energy bench takes time points every 50 ps over each 1 ns edge and on a tail after each switched edge (``benches/edge_grid.inc``, written by ``python -m ovphi.edge_grid``). ``python -m ovphi.studies.energy_check`` checks the edge energy against V_I times the charge drawn at V_I, and the static energy against a run with the loads idle plus a hand estimate of what the switching fanout adds (each load's nMOS channel, overlaps and A-to-Y coupling recharged while its output falls), each within 0.9 to 1.1. ``against_static`` rises from 1.10 to 1.31 at tt and from 1.18 to 1.40 at ss with the corrected reference (``make test`` at c2faf95), where the edge energy is 1.008 to 1.020 times V_I Q and the static energy 0.968 (tt) and 0.973 (ss) times the idle run plus the fanout estimate.
      - ``tests/test_energy_check.py``, ``tests/test_edge_grid.py``, the energy checks in ``doc/results/adcl_inv.md``; pending ``project:stretch:against_static``
    * - 35
      - Study 4 and the first-cells report wrote "at" the commit of HEAD and checked only the benches' hashes, so a report could put today's device table beside an older run's figures.
@@ -231,7 +231,7 @@ The table holds every case found against the plan by the first review, the secon
      - The first ADCL-edge bench held the driver's VPHI at its extreme for two halves after the moved half, which also kept it there at zero phase. The cell under test then drew 2.6% less than in signoff's energy bench, which would have shifted every energy ratio of the sweep.
      - medium
      - The driver's VPHI is the shared triangle at zero phase, and the halves after the moved one take up the shift. The zero-phase ADCL cases are compared with signoff's energy and swing benches of the same run (energy within 2%, drops within 20 mV, held levels within 50 mV), and a difference beyond them stops the study.
-     - ``python/ovphi/phase_sweep.py`` (``second_check``), ``tests/test_phase_sweep.py``, ``doc/results/phase_sweep.md``
+     - ``python/ovphi/studies/phase_sweep.py`` (``second_check``), ``tests/test_phase_sweep.py``, ``doc/results/phase_sweep.md``
    * - 45
      - An ngspice deck that numparam cannot expand makes ngspice in pipe mode ask "Run Spice anyway? y/n" on its standard input and wait, so a study would hang with no error.
      - medium
