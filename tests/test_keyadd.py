@@ -14,6 +14,12 @@ GOOD = ROOT / "tests/cases/keyadd/mapping.toml"
 INSTANCE = re.compile(r"^  (ovphi__\w+) (\w+) \((.*)\);$", re.M)
 CONNECTIONS = re.compile(r"\.\w+\([\w\[\]]*\)(, \.\w+\([\w\[\]]*\))*")
 BENCH = ROOT / "tests/cases/keyadd/keyadd_tb.v"
+FANOUT_CASES = ROOT / "tests/cases/fanout"
+LAST = '{name = "y", cell = "ovphi__adcl_inv_1_matched", inputs = ["x_n"], output = "y[i]"},\n'
+ONE_UNIT = {name: dict.fromkeys(cell.inputs, 1) for name, cell in keyadd.CELLS.items() if cell.adcl}
+STANDIN = "ovphi__standin_xor2_1"
+STANDIN_CELLS = {**keyadd.CELLS, STANDIN: keyadd.Cell(("A", "A_N", "B", "B_N"), ("X", "X_N"), True,
+                                                      lambda a, a_n, b, b_n: {"X": a ^ b, "X_N": 1 - (a ^ b)})}
 
 
 def sections():
@@ -113,6 +119,75 @@ def test_command_refuses_a_bad_mapping(tmp_path, capsys, old, new, message):
     status = keyadd.main(["--mapping", str(edited(tmp_path, 2, old, new)), "--out", str(out)])
     assert status == 1
     assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+# FANOUT
+def loaded(tmp_path, lines):
+    """The good mapping with lines added to bit 0."""
+    return edited(tmp_path, 0, LAST, LAST + "".join(f"    {line}\n" for line in lines))
+
+
+def extra_inverters(count):
+    return [f'{{name = "extra{number}", cell = "ovphi__adcl_inv_1", inputs = ["x_n"], output = {{}}}},'
+            for number in range(1, count + 1)]
+
+
+def standin_gates(count):
+    rails = [f'{{name = "{net}", cell = "ovphi__adcl_inv_1", inputs = ["{source}"]}},'
+             for net, source in (("r", "d"), ("r_n", "d_n"), ("t", "k"), ("t_n", "k_n"))]
+    return rails + [f'{{name = "s{number}", cell = "{STANDIN}", inputs = ["r", "r_n", "t", "t_n"], output = {{}}}},'
+                    for number in range(1, count + 1)]
+
+
+def test_fanout_of_the_good_mapping():
+    counts = {net: sum(weight for _, weight in loads)
+              for net, loads in keyadd.fanouts(keyadd.load(GOOD), ONE_UNIT).items()}
+    expected = {net.format(index): 1 for index in range(4) for net in ("p{}", "q{}", "x{}", "x{}_n")}
+    expected.update({f"y[{index}]": 0 for index in range(4)})
+    assert counts == expected
+
+
+def test_four_units_accepted(tmp_path):
+    mapping = keyadd.load(loaded(tmp_path, extra_inverters(3)))
+    assert sum(weight for _, weight in keyadd.fanouts(mapping, ONE_UNIT)["x0_n"]) == 4
+    keyadd.check_fanout(mapping, ONE_UNIT)
+
+
+def test_five_units_refused(tmp_path):
+    path = loaded(tmp_path, extra_inverters(4))
+    message = (f"keyadd: {path}: x0_n carries 5 fanout units, more than 4 "
+               "(bit0_y.A 1, bit0_extra1.A 1, bit0_extra2.A 1, bit0_extra3.A 1, bit0_extra4.A 1)")
+    with pytest.raises(keyadd.MappingError, match=re.escape(message)):
+        keyadd.check_fanout(keyadd.load(path), ONE_UNIT)
+
+
+def test_standin_input_rails(tmp_path):
+    units = {**ONE_UNIT, **keyadd.pin_units({STANDIN: STANDIN_CELLS[STANDIN]}, FANOUT_CASES)}
+    assert units[STANDIN] == dict.fromkeys(("A", "A_N", "B", "B_N"), 2)
+    keyadd.check_fanout(keyadd.load(loaded(tmp_path, standin_gates(2)), STANDIN_CELLS), units)
+    with pytest.raises(keyadd.MappingError, match=re.escape("r0 carries 6 fanout units, more than 4 "
+                                                            "(bit0_s1.A 2, bit0_s2.A 2, bit0_s3.A 2)")):
+        keyadd.check_fanout(keyadd.load(loaded(tmp_path, standin_gates(3)), STANDIN_CELLS), units)
+
+
+def test_good_mapping_with_the_library_netlists():
+    units = keyadd.pin_units()
+    assert units == ONE_UNIT
+    keyadd.check_fanout(keyadd.load(GOOD), units)
+
+
+def test_command_refuses_seven_loads(tmp_path, capsys):
+    out = tmp_path / "ovphi_keyadd_sr.v"
+    assert keyadd.main(["--mapping", str(loaded(tmp_path, extra_inverters(6))), "--out", str(out)]) == 1
+    assert "x0_n carries 7 fanout units, more than 4" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_needs_the_netlists(tmp_path, capsys):
+    out = tmp_path / "ovphi_keyadd_sr.v"
+    assert keyadd.main(["--schematic", str(tmp_path), "--out", str(out)]) == 1
+    assert f"fanout: {tmp_path / 'ovphi__adcl_inv_1.spice'} is missing" in capsys.readouterr().err
     assert not out.exists()
 
 

@@ -6,6 +6,8 @@ import re
 import sys
 import tomllib
 
+from ovphi import fanout
+
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 MAPPING = ROOT / "tests/cases/keyadd/mapping.toml"
 NETLIST = ROOT / "block/ovphi_keyadd_sr.v"
@@ -15,6 +17,7 @@ INPUTS = ("d", "k")
 OUTPUT = "y"
 NAME = re.compile(r"[a-z][a-z0-9]*(_[a-z0-9]+)*")
 PORT_BIT = re.compile(r"([a-z][a-z0-9]*)\[i\]")
+MAX_FANOUT = 4
 
 
 class MappingError(Exception):
@@ -43,6 +46,7 @@ class Gate:
 class Mapping:
     path: pathlib.Path
     gates: list
+    cells: dict
 
 
 # CELLS
@@ -70,8 +74,9 @@ def reference(d, k):
 
 # READER
 class Reader:
-    def __init__(self, path):
+    def __init__(self, path, cells):
         self.path = path
+        self.cells = cells
         self.gates = []
         self.instances = set()
         self.levels = {f"{name}[{index}]": 0 for name in INPUTS for index in range(WIDTH)}
@@ -128,9 +133,9 @@ class Reader:
         if instance in self.instances:
             self.fail(f"instance {instance} is repeated")
         self.instances.add(instance)
-        if not isinstance(cell_name, str) or cell_name not in CELLS:
-            self.fail(f"{instance} has the unknown cell {cell_name!r} (known: {', '.join(CELLS)})")
-        cell = CELLS[cell_name]
+        if not isinstance(cell_name, str) or cell_name not in self.cells:
+            self.fail(f"{instance} has the unknown cell {cell_name!r} (known: {', '.join(self.cells)})")
+        cell = self.cells[cell_name]
         if not isinstance(inputs, list):
             self.fail(f"{instance} inputs is not a list")
         if len(inputs) != len(cell.inputs):
@@ -210,10 +215,10 @@ class Reader:
         clash = sorted(self.instances & set(self.drivers))
         if clash:
             self.fail(f"{clash[0]} names both a net and an instance")
-        return Mapping(self.path, self.gates)
+        return Mapping(self.path, self.gates, self.cells)
 
 
-def load(path=MAPPING):
+def load(path=MAPPING, cells=CELLS):
     path = pathlib.Path(path)
     if not path.is_file():
         raise MappingError(f"keyadd: {path} is missing")
@@ -221,7 +226,7 @@ def load(path=MAPPING):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise MappingError(f"keyadd: {path} is not TOML ({error})")
-    return Reader(path).read(data)
+    return Reader(path, cells).read(data)
 
 
 # LOGIC
@@ -231,7 +236,7 @@ def evaluate(mapping, d, k):
         value = word(name, value)
         values.update({f"{name}[{index}]": value >> index & 1 for index in range(WIDTH)})
     for gate in mapping.gates:
-        result = CELLS[gate.cell].function(*(values[net] for net in gate.inputs.values()))
+        result = mapping.cells[gate.cell].function(*(values[net] for net in gate.inputs.values()))
         values.update({net: result[pin] for pin, net in gate.outputs.items() if net})
     return sum(values[f"{OUTPUT}[{index}]"] << index for index in range(WIDTH))
 
@@ -242,6 +247,32 @@ def compare(mapping):
         if found != expected:
             raise MappingError(f"keyadd: {mapping.path}: y = {found} for d = {d}, k = {k}, "
                                f"where the reference model gives {expected}")
+
+
+# FANOUT
+def pin_units(cells=CELLS, folder=fanout.SCHEMATIC):
+    """Fanout units of every input pin of every ADCL cell, by cell and pin."""
+    return {name: fanout.loads(name, cell.inputs, folder) for name, cell in cells.items() if cell.adcl}
+
+
+def fanouts(mapping, units):
+    """The loads on every net that an ADCL cell drives, as (instance.pin, units) pairs."""
+    found = {net: [] for gate in mapping.gates if mapping.cells[gate.cell].adcl
+             for net in gate.outputs.values() if net}
+    for gate in mapping.gates:
+        for pin, net in gate.inputs.items():
+            if net in found:
+                found[net].append((f"{gate.instance}.{pin}", units[gate.cell][pin]))
+    return found
+
+
+def check_fanout(mapping, units):
+    for net, loads in fanouts(mapping, units).items():
+        count = sum(weight for _, weight in loads)
+        if count > MAX_FANOUT:
+            listed = ", ".join(f"{pin} {weight}" for pin, weight in loads)
+            raise MappingError(f"keyadd: {mapping.path}: {net} carries {count} fanout units, "
+                               f"more than {MAX_FANOUT} ({listed})")
 
 
 # VERILOG
@@ -262,7 +293,7 @@ def verilog(mapping):
         if wires:
             lines.append(f"  wire {', '.join(wires)};")
         for gate in gates:
-            supply = {"VPHI": "VPHI"} if CELLS[gate.cell].adcl else {}
+            supply = {"VPHI": "VPHI"} if mapping.cells[gate.cell].adcl else {}
             pins = {**gate.inputs, **supply, **gate.outputs}
             connections = ", ".join(f".{pin}({net or ''})" for pin, net in pins.items())
             lines.append(f"  {gate.cell} {gate.instance} ({connections});")
@@ -274,11 +305,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ovphi.block.keyadd")
     parser.add_argument("--mapping", default=str(MAPPING))
     parser.add_argument("--out", default=str(NETLIST))
+    parser.add_argument("--schematic", default=str(fanout.SCHEMATIC), help="folder of the cells' schematic netlists")
     args = parser.parse_args(argv)
     try:
         mapping = load(args.mapping)
         compare(mapping)
-    except MappingError as error:
+        check_fanout(mapping, pin_units(CELLS, args.schematic))
+    except (MappingError, fanout.FanoutError) as error:
         print(error, file=sys.stderr)
         return 1
     out = pathlib.Path(args.out)
