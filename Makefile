@@ -57,7 +57,9 @@ build/lef/ovphi_site.lef: tech/site_lef.tcl tech/template.tcl
 # BLOCK: the netlist from its mapping, then the OpenROAD flow in flow/ and the GDS from KLayout
 block: build/block/$(BLOCK).v build/block/final.gds
 
-build/block/$(BLOCK).v: tests/cases/keyadd/mapping.toml python/ovphi/block/keyadd.py
+# The generator weighs each ADCL input by its gate area in the cell's schematic netlist.
+build/block/$(BLOCK).v: tests/cases/keyadd/mapping.toml python/ovphi/block/keyadd.py python/ovphi/fanout.py \
+  $(filter build/schematic/ovphi__adcl_%,$(SCHEMATICS))
 	@mkdir -p $(@D)
 	PYTHONPATH=python $(PYTHON) -m ovphi.block.keyadd --mapping $< --out $@
 

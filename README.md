@@ -19,7 +19,7 @@ Other commands, from the project's root (the Python modules with `PYTHONPATH=pyt
 |---|---|
 | `make views` | copies the rebuilt LEF files into lef/ and the generated block netlist into block/ |
 | `make block` | places and routes ovphi_keyadd_sr with the flow in flow/ into build/block/ (final.odb, final.def, final.gds, final.json) |
-| `python3 -m ovphi.block.keyadd` | writes the block netlist from tests/cases/keyadd/mapping.toml, after checking its levels and its logic against the reference model |
+| `python3 -m ovphi.block.keyadd` | writes the block netlist from tests/cases/keyadd/mapping.toml, after checking its levels and its logic against the reference model, and refuses a net above four fanout units (gate area over adcl_inv_1 A, from build/schematic) |
 | `make readme` | renews the cell and template tables below |
 | `make signoff` | runs `signoff run` and records its commit and tree in build/signoff/ovphi/run.json |
 | `make results` | writes doc/results/first_cells.md, studies 1 to 4 (rc_energy.md, diode_margin.md, phase_sweep.md, diode_size.md), the energy checks in doc/results/adcl_inv.md and the block report doc/results/keyadd_sr.md with its picture from the last `make signoff` run |
