@@ -118,7 +118,7 @@ def test_routed_check_garbled(tmp_path, text):
 def tree(tmp_path):
     root = tmp_path / "tree"
     for path in ("flow/run.tcl", "block/config.tcl", "lef/ovphi__adcl_inv_1.lef", "tests/cases/keyadd/mapping.toml",
-                 "python/ovphi/block/keyadd.py", "tech/template.tcl", "Makefile"):
+                 "python/ovphi/block/keyadd.py", "python/ovphi/fanout.py", "tech/template.tcl", "Makefile"):
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         (root / path).write_text(f"{path}\n")
     gittree.commit_all(root)

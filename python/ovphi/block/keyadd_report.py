@@ -28,7 +28,8 @@ def reads(root=ROOT):
     found = []
     for pattern in ("flow/*", "block/*", "lef/*.lef"):
         found += sorted(str(path.relative_to(root)) for path in root.glob(pattern) if path.is_file())
-    return found + ["tests/cases/keyadd/mapping.toml", "python/ovphi/block/keyadd.py", "tech/template.tcl", "Makefile"]
+    return found + ["tests/cases/keyadd/mapping.toml", "python/ovphi/block/keyadd.py", "python/ovphi/fanout.py",
+                    "tech/template.tcl", "Makefile"]
 
 
 # FLOW FIGURES from build/block/final.json
