@@ -242,3 +242,23 @@ The table holds every case found against the plan by the first review, the secon
      - low
      - ``spice.load_deck`` keeps the bench's own title line first and puts the includes after it, so every bench stays a plain deck that ``ngspice -b`` also runs.
      - ``tests/test_spice.py::test_load_and_point_decks_run_the_bench_with_its_includes``
+   * - 48
+     - The key-add generator checked levels and logic only. Six extra adcl_inv_1 on one net gave seven ADCL loads, ``python -m ovphi.keyadd`` exited 0, and the swing bench with seven loads dropped a held high by 1.32 V at tt and tau 1 us, past the 1.2 V row.
+     - high
+     - Each ADCL input pin weighs its gate area over that of adcl_inv_1's A, rounded up (``python/ovphi/fanout.py``, from the schematic netlists), and the generator refuses a net above four units with the net, its count and its loads in the message. Block output ports add no unit. The same reader will give Liberty its ``fanout_load``.
+     - ``tests/test_keyadd.py`` (four units accepted, five refused, stand-in dual-rail input rails of two units each) and ``tests/test_fanout.py``
+   * - 49
+     - The block report read build/block/final.json and final.gds, but the run record bound only report.json to the run. Editing block/config.tcl, running ``make block`` and reverting the file made ``make results`` print the new core, wire length and picture beside the old layout's LVS and DRC verdicts.
+     - medium
+     - ``make signoff`` records the digests of build/block/final.json, .def, .gds and .odb at its start and its finish in run.json, and a file remade while signoff ran makes the run unclean. A report names the built files it reads, and the one report writer (``python/ovphi/report.py``) refuses to write when one is missing, unrecorded or different.
+     - ``tests/test_keyadd_report.py`` (a changed final.json, final.def or final.gds, a block made only after the run, a missing file) and ``tests/test_runrecord.py``
+   * - 50
+     - python/ovphi held twenty modules in one folder: library readers, bench plumbing, five studies of 400 to 900 lines and the block's generator and report, with each report's argument parser and run-record check written again in every module.
+     - low
+     - The studies moved to ``python/ovphi/studies/`` and the block's code to ``python/ovphi/block/``; characterisation and Liberty are to go in ``python/ovphi/char/``. Every report takes its command line and run check from ``python/ovphi/report.py``. The reports rebuilt after the move equal the committed ones below their run line.
+     - ``tests/test_report.py``; the clean run in ``doc/results/ci_time.md``
+   * - 51
+     - OpenROAD printed LEFPARS-2008 for every cell file, because Magic's LEF writer emits NOWIREEXTENSIONATPIN, obsolete since LEF 5.6, so a real LEF warning would be lost among eleven.
+     - low
+     - The LEF rule of the Makefile leaves that line out of every built LEF, and the committed LEF files follow.
+     - ``tests/test_flow.py`` (the flow log of ``make block`` reads every LEF file and holds no LEFPARS line)

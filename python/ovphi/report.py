@@ -26,7 +26,7 @@ def main(module, write, argv=None, out=None, description=None, options=(), error
     report and returns the run's record, which the last line names."""
     parser = argparse.ArgumentParser(prog=f"python -m {module}", description=description)
     parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
-    parser.add_argument("--out", default=str(out) if out else None)
+    parser.add_argument("--out", default=str(out) if out else None, help="report to write")
     for flags, settings in options:
         parser.add_argument(*flags, **settings)
     args = parser.parse_args(argv)

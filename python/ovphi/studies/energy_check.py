@@ -7,7 +7,7 @@ import subprocess
 import sys
 import tomllib
 
-from ovphi import benchlog, runrecord
+from ovphi import benchlog, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 RUN = ROOT / "build/signoff/ovphi"
@@ -44,7 +44,7 @@ OVERLAP = {"nfet": 2.754679e-10, "pfet": 1.94171e-10}                           
 JUNCTION = {"nfet": (8.310e-4, 8.643094e-11), "pfet": (7.408e-4, 9.960545e-11)}     # F/m2, F/m at 0 V
 
 
-class CheckError(Exception):
+class CheckError(report.ReportError):
     pass
 
 
@@ -465,37 +465,35 @@ def replace_section(text, section, where):
     return f"{head}{BEGIN}\n{section}\n{END}{tail}"
 
 
+def write(args):
+    """The renewed section, once the run is known to be of this tree and every check passes; nothing
+    is written otherwise."""
+    source = pathlib.Path(args.source)
+    root = pathlib.Path(args.root).resolve()
+    # the document only takes the section, so it may have changed since the run
+    reads = [root / bench for bench in BENCHES] + [pathlib.Path(args.limits).resolve()]
+    outside = [str(path) for path in [*reads, source.resolve()] if not path.is_relative_to(root)]
+    if outside:
+        raise CheckError(f"energy_check: {', '.join(outside)} is not in the tree at {root}")
+    record = report.record("energy_check", reads, args.run, root, error=CheckError)
+    document = read(source, "document")
+    # The idle runs go one after the other: two side by side on the two cores of CI ran ten times slower.
+    results = [check_corner(args.run, corner, args.work) for corner in corners(args.limits)]
+    failures = [failure for result in results for failure in result["failures"]]
+    if failures:
+        raise CheckError("\n".join(failures))
+    args.out = args.out or str(source)
+    pathlib.Path(args.out).write_text(replace_section(document, render(results, record["command"], record["commit"]),
+                                                      source))
+    return record
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ovphi.studies.energy_check", description="second checks of the energy bench")
-    parser.add_argument("--run", default=str(RUN), help="folder of a finished signoff run")
-    parser.add_argument("--source", default=str(OUT), help="document whose section is renewed")
-    parser.add_argument("--out", default=None, help="where to write it (default: the source)")
-    parser.add_argument("--work", default=str(WORK))
-    parser.add_argument("--limits", default=str(LIMITS))
-    parser.add_argument("--root", default=str(ROOT), help=argparse.SUPPRESS)
-    args = parser.parse_args(argv)
-    try:
-        source = pathlib.Path(args.source)
-        root = pathlib.Path(args.root).resolve()
-        # the document only takes the section, so it may have changed since the run
-        reads = [root / bench for bench in BENCHES] + [pathlib.Path(args.limits).resolve()]
-        outside = [str(path) for path in [*reads, source.resolve()] if not path.is_relative_to(root)]
-        if outside:
-            raise CheckError(f"energy_check: {', '.join(outside)} is not in the tree at {root}")
-        record = runrecord.check(reads, args.run, root)
-        document = read(source, "document")
-        # The idle runs go one after the other: two side by side on the two cores of CI ran ten times slower.
-        results = [check_corner(args.run, corner, args.work) for corner in corners(args.limits)]
-        failures = [failure for result in results for failure in result["failures"]]
-        if failures:
-            raise CheckError("\n".join(failures))
-        text = replace_section(document, render(results, record["command"], record["commit"]), source)
-        pathlib.Path(args.out or source).write_text(text)
-    except (CheckError, runrecord.RecordError) as error:
-        print(error, file=sys.stderr)
-        return 2
-    print(f"wrote {args.out or source}")
-    return 0
+    options = [(("--source",), {"default": str(OUT), "help": "document whose section is renewed, and written unless --out is given"}),
+               (("--work",), {"default": str(WORK)}),
+               (("--limits",), {"default": str(LIMITS)}),
+               (("--root",), {"default": str(ROOT), "help": argparse.SUPPRESS})]
+    return report.main(__spec__.name, write, argv, None, "second checks of the energy bench", options)
 
 
 if __name__ == "__main__":
