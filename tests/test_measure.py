@@ -293,6 +293,34 @@ def test_energy_switched_energy_against_its_charge(tmp_path):
     assert figures["e_sw_fj"] * 1e-15 - VI * charge == pytest.approx(edges, rel=1e-2)
 
 
+# The edge of half N runs from (N + 0.5) tau - 0.5 ns to (N + 0.5) tau + 0.5 ns. A resistor on a linear ramp
+# draws V tedge / (2 R) over it and takes V^2 tedge / (3 R), rising or falling. The stand-in takes three or
+# four points in an edge, and their trapezoids overstate the square of the ramp by about 4%.
+def test_energy_switched_edge_figures(tmp_path):
+    figures = energy(tmp_path, energy_case("one"), ["one"], "one")["case one"]
+    for half in range(12, 18):
+        assert figures[f"q_edge{half}_fc"] == pytest.approx(VI * TEDGE / (2 * R_SW) * 1e15, rel=1e-2), half
+        assert figures[f"e_edge{half}_fj"] == pytest.approx(VI ** 2 * TEDGE / (3 * R_SW) * 1e15, rel=6e-2), half
+
+
+def test_energy_switched_edges_hold_the_edge_term(tmp_path):
+    figures = energy(tmp_path, energy_case("one"), ["one"], "one")["case one"]
+    edges = figures["e_sw_fj"] - VI * (figures["q_sw_high_fc"] + figures["q_sw_pwr_fc"])
+    within = sum(figures[f"e_edge{half}_fj"] for half in range(12, 18))
+    assert within == pytest.approx(edges, abs=0.05)
+
+
+@pytest.mark.parametrize("time, offset, half", [
+    (12.5, -0.75e-9, None), (12.5, -0.45e-9, 12), (12.5, 0.2e-9, 12), (12.5, 0.55e-9, None),
+    (13.5, -0.75e-9, None), (13.5, -0.45e-9, 13), (13.5, 0.55e-9, None), (15.5, 0.2e-9, 15),
+    (17.5, 0.2e-9, 17), (17.5, 0.55e-9, None)])
+def test_energy_switched_edge_windows(tmp_path, time, offset, half):
+    found = energy(tmp_path, energy_case("one", extra=short_pulse("vphi_sw_one", time, offset)), ["one"], "one")
+    for edge in range(12, 18):
+        expected = VI * TEDGE / (2 * R_SW) + (2e-13 if edge == half else 0)
+        assert found["case one"][f"q_edge{edge}_fc"] == pytest.approx(expected * 1e15, rel=1e-2), edge
+
+
 # VPWR charge: half 12 is the rise, half 15 the fall
 @pytest.mark.parametrize("time, half", [(11.99, None), (12.01, "rise"), (12.99, "rise"), (13.01, None),
                                         (14.99, None), (15.01, "fall"), (15.99, "fall"), (16.01, None)])
