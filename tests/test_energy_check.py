@@ -1,10 +1,14 @@
 import json
+import pathlib
+import re
 import shutil
 
 import pytest
 
 import gittree
-from ovphi.studies import energy_check
+from ovphi.studies import energy_check, energy_edges
+
+STANDINS = pathlib.Path(__file__).resolve().parent / "cases/energy_check"
 
 CORNERS = ["tt_025C_5v00", "ss_125C_4v50"]
 CASES = ["inv", "inv_mat", "nand_a"]
@@ -43,10 +47,12 @@ RUN_SP = """* run at tt, 5 V, 25 C
 .param tedge=1n
 VPWR vpwr 0 {vdd}
 VPHI vphi 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
+VDATA data 0 PULSE({vdd} 0 {2*tau - tau/50} {tau/50} {tau/50} {3*tau - tau/50} {6*tau})
 VSTEP step 0 PULSE({vdd} 0 {2*tau - tedge} {tedge} {tedge} {3*tau - tedge} {6*tau})
 .subckt inv_case data vphi vpwr vphi_dut vpwr_dut y
 xdrive data vphi a vpwr 0 ovphi__adcl_inv_1
 xdut a vphi_dut y vpwr_dut 0 ovphi__adcl_inv_1
+xload y vphi vpwr 0 load4
 .ends
 .subckt inv_mat_case data vphi vpwr vphi_dut vpwr_dut y
 xdrive data vphi a vpwr 0 ovphi__adcl_inv_1
@@ -63,6 +69,9 @@ x2 a vphi z2 vpwr vgnd ovphi__adcl_inv_1
 x3 a vphi z3 vpwr vgnd ovphi__adcl_inv_1
 x4 a vphi z4 vpwr vgnd ovphi__adcl_inv_1
 .ends
+VPHI_SW_INV vphi_sw_inv 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})
+VPWR_SW_INV vpwr_sw_inv 0 {vdd}
+xsw_inv data vphi vpwr vphi_sw_inv vpwr_sw_inv y_sw_inv inv_case
 VPWR_ST vpwr_st 0 {vdd}
 xdrive_st step a_st vpwr 0 ovphi__inv_1
 xdut_st a_st y_st vpwr_st 0 ovphi__inv_1
@@ -77,8 +86,14 @@ set static_case = inv
 .end
 """.replace("CASES", " ".join(CASES))
 
+# A quiet edge moves 5.7 fC for 14.25 fJ, half of V_I q. The rising edge of half 12 draws 14.3 fC beyond that
+# for 65.75 fJ more, and the falling edge of half 15 gives back 4.3 fC more for 1.65 fJ, which leaves the
+# 64.1 fJ edge term within -21.5 to 71.5 fJ.
+EDGE = {"q_edge12_fc": 20.0, "q_edge13_fc": -5.7, "q_edge14_fc": 5.7, "q_edge15_fc": -10.0, "q_edge16_fc": 5.7,
+        "q_edge17_fc": -5.7, "e_edge12_fj": 80.0, "e_edge13_fj": -14.25, "e_edge14_fj": 14.25, "e_edge15_fj": -15.9,
+        "e_edge16_fj": 14.25, "e_edge17_fj": -14.25}
 CASE = {"e_fj": 404.8, "e_sw_fj": 869.1, "q_sw_high_fc": 160.0, "q_sw_pwr_fc": 1.0, "q_pwr_rise_fc": -50.8,
-        "q_pwr_fall_fc": 51.1, "q_rise_fc": 144.0, "vd1_v": 0.92, "vd2_v": 0.77}
+        "q_pwr_fall_fc": 51.1, "q_rise_fc": 144.0, "vd1_v": 0.92, "vd2_v": 0.77, **EDGE}
 # C0's pMOS half of the inverter, 1.06 / 4.85 um, times the 3.31 V held swing
 HALF = 3.9 * 8.854e-12 / 11.75e-9 * 1.06e-12 * 4.85
 HAND = HALF * 3.31 * 1e15
@@ -147,7 +162,284 @@ def test_edge_check_fails_on_any_case(tmp_path, bad):
     cases[CASES[bad]]["e_sw_fj"] = 2 * CASE["e_sw_fj"]
     run = make_run(tmp_path, log(cases))
     failures = energy_check.check_corner(run, CORNERS[0], simulate=False)["failures"]
-    assert len(failures) == 1 and f"case {CASES[bad]}: e_sw" in failures[0]
+    # the band, and the edge term against the energy within the edges
+    assert len(failures) == 2
+    assert f"case {CASES[bad]}: e_sw" in failures[0]
+    assert f"case {CASES[bad]}: the edge term" in failures[1]
+
+
+# EDGE BOUND
+def bound_figures(**changes):
+    figures = dict(CASE)
+    figures.update(changes)
+    return figures
+
+
+def with_edge_term(target):
+    """CASE with its edge term moved to target, and the energy within the edge of half 12 with it."""
+    return bound_figures(e_sw_fj=CASE["e_sw_fj"] + target - 64.1, e_edge12_fj=80.0 + target - 64.1)
+
+
+def test_edge_bound_against_hand_calculation():
+    row = energy_check.edge_bound("inv", CASE, VDD)
+    assert row["edges"] == pytest.approx(64.1)
+    assert row["within"] == pytest.approx(64.1)
+    assert row["capacitive"] == pytest.approx(5.7)
+    assert (row["quiet_low"], row["quiet_high"]) == pytest.approx((0.5, 0.5))
+    assert (row["low"], row["high"]) == pytest.approx((-21.5, 71.5))
+    assert row["share"] == pytest.approx(64.1 / 71.5)
+
+
+@pytest.mark.parametrize("half", [13, 14, 16, 17])
+@pytest.mark.parametrize("ratio, fails", [(0.4805, False), (0.4795, True), (0.5195, False), (0.5205, True)])
+def test_quiet_edge_just_past_its_range(half, ratio, fails):
+    figures = bound_figures(**{f"e_edge{half}_fj": ratio * VDD * EDGE[f"q_edge{half}_fc"]})
+    if fails:
+        with pytest.raises(energy_check.CheckError, match=f"quiet edge of half {half} .* outside 0.48 to 0.52"):
+            energy_check.edge_bound("inv", figures, VDD)
+    else:
+        row = energy_check.edge_bound("inv", figures, VDD)
+        assert ratio in (pytest.approx(row["quiet_low"]), pytest.approx(row["quiet_high"]))
+
+
+@pytest.mark.parametrize("charge", [0.05, 5.7])
+def test_quiet_edge_without_its_charge_fails(charge):
+    # edges that the windows miss move next to nothing, and a falling edge that draws has its sense wrong
+    with pytest.raises(energy_check.CheckError, match="the edge of half 13 moves .* not given back"):
+        energy_check.edge_bound("inv", bound_figures(q_edge13_fc=charge), VDD)
+
+
+@pytest.mark.parametrize("offset, fails", [(1.99, False), (2.01, True), (-1.99, False), (-2.01, True)])
+def test_edge_term_against_the_edges_just_past_its_limit(offset, fails):
+    figures = bound_figures(e_sw_fj=CASE["e_sw_fj"] + offset)
+    if fails:
+        with pytest.raises(energy_check.CheckError, match="the edge term .* fJ from the 64.10 fJ measured within"):
+            energy_check.edge_bound("inv", figures, VDD)
+    else:
+        assert energy_check.edge_bound("inv", figures, VDD)["within"] == pytest.approx(64.1)
+
+
+@pytest.mark.parametrize("target, fails", [(71.5 * 0.999, False), (71.5 * 1.001, True), (-21.5 * 0.999, False),
+                                           (-21.5 * 1.001, True)])
+def test_edge_term_just_past_its_bound(target, fails):
+    figures = with_edge_term(target)
+    if fails:
+        with pytest.raises(energy_check.CheckError, match="outside -21.50 to 71.50 fJ"):
+            energy_check.edge_bound("inv", figures, VDD)
+    else:
+        assert energy_check.edge_bound("inv", figures, VDD)["edges"] == pytest.approx(target)
+
+
+def test_doubled_edge_term_fails():
+    # doubled in e_sw alone, and doubled in e_sw and in the edge of half 12 together
+    with pytest.raises(energy_check.CheckError, match="the edge term 128.20 fJ is \\+64.10 fJ from"):
+        energy_check.edge_bound("inv", bound_figures(e_sw_fj=CASE["e_sw_fj"] + 64.1), VDD)
+    with pytest.raises(energy_check.CheckError, match="the edge term 128.20 fJ is outside"):
+        energy_check.edge_bound("inv", with_edge_term(128.2), VDD)
+
+
+# RECORDED BENCH FIGURES
+# Figures of the bench at tt (three of its cases) as it ran, without its edge grid, at tau/20 without its
+# grid and with its switched edges 5 ns late, and of the rerun of case inv on the clean and the late deck.
+def recorded(tmp_path, monkeypatch, bench, again="rerun_tt.txt"):
+    run = make_run(tmp_path, (STANDINS / bench).read_text())
+    figures = energy_check.parse_rerun((STANDINS / again).read_text(), "inv", again)
+    monkeypatch.setattr(energy_check, "rerun", lambda run, corner, work: figures)
+    return energy_check.edge_checks(run, CORNERS[0], tmp_path / "work")
+
+
+def test_recorded_bench_passes(tmp_path, monkeypatch):
+    result = recorded(tmp_path, monkeypatch, "bench_tt.txt")
+    assert result["failures"] == []
+    assert [row["case"] for row in result["bounds"]] == CASES
+    assert result["bounds"][0]["edges"] == pytest.approx(8.969, abs=1e-3)
+    assert result["rerun"]["moved"] == pytest.approx(864.3644 / 863.6504 - 1, abs=1e-6)
+
+
+@pytest.mark.parametrize("bench, message", [
+    ("bench_no_grid_tt.txt", "case inv: the bench's e_sw 872.0 fJ is \\+0.97% from the rerun's 863.7 fJ"),
+    ("bench_tau20_no_grid_tt.txt", "case inv: the bench's e_sw 906.8 fJ is \\+5.00% from the rerun's 863.7 fJ")])
+def test_recorded_bench_without_its_grid_fails(tmp_path, monkeypatch, bench, message):
+    failures = recorded(tmp_path, monkeypatch, bench)["failures"]
+    assert len(failures) == 4
+    for failure, case in zip(failures, CASES):
+        assert f"case {case}: the quiet edge of half 13" in failure
+    assert re.search(message, failures[3])
+
+
+def test_recorded_bench_with_late_edges_fails(tmp_path, monkeypatch):
+    failures = recorded(tmp_path, monkeypatch, "bench_shifted_tt.txt", "rerun_shifted_tt.txt")["failures"]
+    assert len(failures) == 4
+    for failure, case in zip(failures, CASES):
+        assert f"case {case}: the edge of half 13 moves" in failure
+    assert "case inv: the bench's edge term -87.27 fJ is +3.03 fJ from the rerun's -90.30 fJ" in failures[3]
+
+
+def test_recorded_bench_with_a_doubled_edge_term_fails(tmp_path, monkeypatch):
+    text = (STANDINS / "bench_tt.txt").read_text().replace("e_sw_fj = 8.6436440000e+02", "e_sw_fj = 8.7333300000e+02")
+    failures = recorded(tmp_path, monkeypatch, "bench_tt.txt")["failures"]
+    assert failures == []
+    (tmp_path / "spec/energy" / CORNERS[0] / "run.log").write_text(text)
+    failures = energy_check.edge_checks(tmp_path, CORNERS[0], tmp_path / "work")["failures"]
+    assert len(failures) == 2
+    assert "case inv: the edge term 17.94 fJ is +8.43 fJ from the 9.51 fJ measured within the edges" in failures[0]
+    assert "case inv: the bench's e_sw 873.3 fJ is +1.12% from the rerun's 863.7 fJ" in failures[1]
+
+
+# RERUN
+@pytest.mark.parametrize("ratio, fails", [(1.0029, False), (1.0031, True), (0.9971, False), (0.9969, True)])
+def test_rerun_e_sw_just_past_its_limit(ratio, fails):
+    # the rerun's e_sw and held charge scale together, so its edge term scales with them
+    again = dict(CASE, e_sw_fj=CASE["e_sw_fj"] / ratio, q_sw_high_fc=(CASE["e_sw_fj"] / ratio - 64.1) / VDD - 1.0)
+    if fails:
+        with pytest.raises(energy_check.CheckError, match="the bench's e_sw 869.1 fJ is .* more than 0.3%"):
+            energy_check.rerun_check("inv", CASE, again, VDD)
+    else:
+        assert energy_check.rerun_check("inv", CASE, again, VDD)["moved"] == pytest.approx(ratio - 1)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.99, False), (1.01, True), (-0.99, False), (-1.01, True)])
+def test_rerun_edge_term_just_past_its_limit(offset, fails):
+    again = dict(CASE, q_sw_high_fc=CASE["q_sw_high_fc"] + offset / VDD)
+    if fails:
+        with pytest.raises(energy_check.CheckError, match="the bench's edge term 64.10 fJ .* more than 1.0 fJ"):
+            energy_check.rerun_check("inv", CASE, again, VDD)
+    else:
+        row = energy_check.rerun_check("inv", CASE, again, VDD)
+        assert row["bench_edges"] - row["rerun_edges"] == pytest.approx(offset)
+
+
+def test_rerun_without_energy_fails():
+    with pytest.raises(energy_check.CheckError, match="rerun of case inv gives e_sw"):
+        energy_check.rerun_check("inv", CASE, dict(CASE, e_sw_fj=0.0), VDD)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no case inv"), ("case inv\ne_sw_fj = 8.6e2\n", "has no q_sw_high_fc"),
+    ((STANDINS / "rerun_tt.txt").read_text().replace("e_edge15_fj = -1.83106e+01", "e_edge15_fj = -1.83x06e+01"),
+     "not a number"),
+    ((STANDINS / "rerun_tt.txt").read_text() + "Error: measure e_edge17 failed\n", "ngspice says")])
+def test_rerun_output_missing_or_garbled_fails(text, message):
+    with pytest.raises(energy_check.CheckError, match=message):
+        energy_check.parse_rerun(text, "inv", "rerun.log")
+
+
+@pytest.mark.parametrize("text, value", [("1u", 1e-6), ("0.2n", 0.2e-9), ("5", 5.0), ("{tau/2 - tedge/2}", 0.4995e-6),
+                                         ("{2*tau}", 2e-6), ("{tau - tedge + 5n}", 1.004e-6), ("{-tedge}", -1e-9),
+                                         ("4.5e-1", 0.45), ("2meg", 2e6)])
+def test_values_of_the_deck(text, value):
+    assert energy_check.value_of(text, {"tau": 1e-6, "tedge": 1e-9}, "run.sp") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{tau/2 - width}", "{exp(tau)}", "{tau ** 2}", "{tau/(tedge - tedge)}", "1x",
+                                  "{tau/2 -}"])
+def test_values_beyond_arithmetic_fail(text):
+    with pytest.raises(energy_check.CheckError, match="energy_check: run.sp"):
+        energy_check.value_of(text, {"tau": 1e-6, "tedge": 1e-9}, "run.sp")
+
+
+def test_switched_edges_from_the_deck():
+    names, edges = energy_check.switched_edges(RUN_SP, "inv", "run.sp")
+    assert names == pytest.approx({"tau": 1e-6, "tedge": 1e-9, "vdd": 5.0})
+    assert [time for time, _ in edges] == pytest.approx([(half + 0.5) * 1e-6 - 0.5e-9 for half in range(12, 18)])
+    assert [length for _, length in edges] == pytest.approx([1e-9] * 6)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("VPHI_SW_INV vphi_sw_inv 0 PWL(0 0 1u {vdd})", "not a PULSE source"),
+    ("VPHI_SW_INV vphi_sw_inv 0 PULSE(0 {vdd} {tau/2} {tedge} {tedge} {tau - tedge})", "6 PULSE values, not 7"),
+    ("VPHI_SW_INV vphi_sw_inv 0 PULSE(0 {vdd} {tau/2} 0 {tedge} {tau - tedge} {2*tau})", "no edges that repeat"),
+    ("", "0 lines like VPHI_SW_inv"),
+    ("VPHI_SW_INV vphi_sw_inv 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})\n"
+     "VPHI_SW_INV vphi_sw_inv 0 PULSE(0 {vdd} {tau/2} {tedge} {tedge} {tau - tedge} {2*tau})", "2 lines like")])
+def test_switched_source_that_is_not_read_fails(change, message):
+    text = RUN_SP.replace(
+        "VPHI_SW_INV vphi_sw_inv 0 PULSE(0 {vdd} {tau/2 - tedge/2} {tedge} {tedge} {tau - tedge} {2*tau})", change)
+    with pytest.raises(energy_check.CheckError, match=message):
+        energy_check.switched_edges(text, "inv", "run.sp")
+
+
+def grid_of(deck):
+    return [float(line.split()[1]) for line in deck.splitlines() if line.startswith("+ ")][:-1]
+
+
+@pytest.mark.parametrize("delay, shift", [("{tau/2 - tedge/2}", 0.0), ("{tau/2 - tedge/2 + 5n}", 5e-9)])
+def test_rerun_grid_follows_the_switched_source(delay, shift):
+    text = RUN_SP.replace("PULSE(0 {vdd} {tau/2 - tedge/2}", f"PULSE(0 {{vdd}} {delay}")
+    deck, edges = energy_check.rerun_deck(text, energy_check.header_of(text, "run.sp"), "run.sp")
+    points = grid_of(deck)
+    # 2151 points an edge: 0.5 ns before it, its 1 ns and 20 ns after, every 10 ps
+    assert len(points) == 6 * 2151
+    assert points[0] == pytest.approx(12.5e-6 - 0.5e-9 - 0.5e-9 + shift, abs=1e-15)
+    assert points[2150] == pytest.approx(12.5e-6 + 0.5e-9 + 20e-9 + shift, abs=1e-15)
+    assert points[2151] == pytest.approx(13.5e-6 - 1e-9 + shift, abs=1e-15)
+    assert max(b - a for a, b in zip(points[:2151], points[1:2151])) == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_rerun_deck_holds_one_switched_case_and_no_edge_grid():
+    deck, _ = energy_check.rerun_deck(RUN_SP, energy_check.header_of(RUN_SP, "run.sp"), "run.sp")
+    for line in ["VDATA data 0 PULSE", "xsw_inv data vphi vpwr vphi_sw_inv vpwr_sw_inv y_sw_inv inv_case",
+                 "VPWR_SW_INV vpwr_sw_inv 0 {vdd}", ".subckt load4 a vphi vpwr vgnd", ".subckt inv_case ",
+                 "xload y vphi vpwr 0 load4", ".option minbreak=1e-12", ".tran 1e-09 1.8e-05",
+                 "meas tran e_sw integ p_sw from=1.2e-05 to=1.8e-05",
+                 "meas tran q_top2 integ i_sw from=1.45005e-05 to=1.54995e-05",
+                 "meas tran e_edge15 integ p_sw_phi from=1.54995e-05 to=1.55005e-05"]:
+        assert line in deck, line
+    for absent in ["VGRID", "edge_grid", "xinv_mat", "xdut_st", "VPHI_INV ", ".subckt nand_a_case"]:
+        assert absent not in deck, absent
+
+
+def test_rerun_measures_a_switched_resistor(tmp_path):
+    # stand-in cells: each inverter is 2 MOhm from VPHI to VGND, so the switched copy draws V/R on its three
+    # plateaus and V tedge / (2 R) over each edge, for V^2 tedge / (3 R)
+    run = make_run(tmp_path / "run")
+    (run / "spec/energy" / CORNERS[0] / "cells.spice").write_text(
+        ".subckt ovphi__adcl_inv_1 A VPHI Y VPWR VGND\nR0 VPHI VGND 2e6\nR1 A Y 1e9\n.ends\n")
+    figures = energy_check.rerun(run, CORNERS[0], tmp_path / "work")
+    resistance, tau, tedge = 2e6, 1e-6, 1e-9
+    assert figures["q_sw_high_fc"] == pytest.approx(3 * VDD * (tau - tedge) / resistance * 1e15, rel=1e-4)
+    assert figures["q_sw_pwr_fc"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["e_sw_fj"] == pytest.approx((3 * VDD ** 2 * (tau - tedge) + 2 * VDD ** 2 * tedge) / resistance
+                                               * 1e15, rel=1e-4)
+    for half in range(12, 18):
+        assert figures[f"q_edge{half}_fc"] == pytest.approx(VDD * tedge / (2 * resistance) * 1e15, rel=1e-3)
+        assert figures[f"e_edge{half}_fj"] == pytest.approx(VDD ** 2 * tedge / (3 * resistance) * 1e15, rel=1e-3)
+
+
+def test_rerun_that_ngspice_refuses_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "spec/energy" / CORNERS[0] / "cells.spice").write_text(".subckt ovphi__adcl_inv_1 A\n.ends\n")
+    with pytest.raises(energy_check.CheckError, match="ngspice failed on .*rerun.sp"):
+        energy_check.rerun(run, CORNERS[0], tmp_path / "work")
+
+
+def test_deck_without_the_rerun_case_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "spec/energy" / CORNERS[0] / "run.sp").write_text(RUN_SP.replace("set cases = ( inv ", "set cases = ( "))
+    with pytest.raises(energy_check.CheckError, match="does not run case inv, which is rerun"):
+        energy_check.edge_checks(run, CORNERS[0], tmp_path / "work")
+
+
+# EDGES ALONE
+def test_edges_alone_pass_and_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(energy_check, "rerun", lambda run, corner, work: dict(CASE))
+    run = make_run(tmp_path / "run")
+    assert energy_edges.main(["--run", str(run), "--work", str(tmp_path / "work")]) == 0
+    assert "tt_025C_5v00 inv: edge term 64.10 fJ, bound -21.50 to 71.50 fJ" in capsys.readouterr().out
+    cases = case_figures()
+    cases["inv_mat"]["q_edge13_fc"] = 0.0
+    (run / "spec/energy" / CORNERS[1] / "run.log").write_text(log(cases))
+    assert energy_edges.main(["--run", str(run), "--work", str(tmp_path / "work")]) == 1
+    assert capsys.readouterr().err == "ss_125C_4v50: energy_check: case inv_mat: the edge of half 13 moves 0.00 fC, not given back\n"
+    assert energy_edges.main(["--run", str(run), "--work", str(tmp_path / "work"), "--corner", CORNERS[0]]) == 0
+
+
+@pytest.mark.parametrize("make", [lambda folder: folder, lambda folder: make_run(folder, log(drop=("inv", "e_edge14_fj")))])
+def test_edges_alone_without_a_run_or_a_figure_fail(tmp_path, monkeypatch, capsys, make):
+    monkeypatch.setattr(energy_check, "rerun", lambda run, corner, work: dict(CASE))
+    run = make(tmp_path / "run")
+    assert energy_edges.main(["--run", str(run), "--work", str(tmp_path / "work")]) == 2
+    assert capsys.readouterr().err.startswith(("energy_edges: ", "energy_check: "))
 
 
 # ROW 24
@@ -392,8 +684,10 @@ def arguments(root, run):
 
 @pytest.fixture
 def no_idle_run(monkeypatch):
-    # the idle run needs the kit; 275 fJ idle and the 73.7 fJ estimate put 368.3 fJ at 1.056
+    # the idle run and the rerun need the kit; 275 fJ idle and the 73.7 fJ estimate put 368.3 fJ at 1.056,
+    # and the rerun reads as the bench
     monkeypatch.setattr(energy_check, "idle_run", lambda run, corner, work: 55.0)
+    monkeypatch.setattr(energy_check, "rerun", lambda run, corner, work: dict(CASE))
 
 
 def test_recorded_run_writes_the_section(tree, no_idle_run):
@@ -406,6 +700,8 @@ def test_recorded_run_writes_the_section(tree, no_idle_run):
     assert text.endswith(f"{energy_check.END}\n\nAlso kept.\n")
     assert "placeholder" not in text
     assert "| ss_125C_4v50 | nand_a | 869.1 | 160.0 | 1.00 | 805.0 | +64.1 | 1.080 |" in text
+    assert "| tt_025C_5v00 | inv_mat | 64.10 | 64.10 | 0.500 to 0.500 | 5.70 | -21.5 to 71.5 | 0.897 |" in text
+    assert "| ss_125C_4v50 | inv | 869.1 | 869.1 | 1.0000 | 64.10 | 64.10 |" in text
 
 
 def test_copy_leaves_the_source(tree, no_idle_run):
@@ -451,6 +747,7 @@ def test_section_renewed_after_the_document_changed(tree, no_idle_run):
 
 def test_failed_check_writes_nothing(tree, monkeypatch, capsys):
     monkeypatch.setattr(energy_check, "idle_run", lambda run, corner, work: 100.0)
+    monkeypatch.setattr(energy_check, "rerun", lambda run, corner, work: dict(CASE))
     run = recorded_run(tree)
     assert energy_check.main(arguments(tree, run)) == 2
     error = capsys.readouterr().err
@@ -467,9 +764,11 @@ def test_every_failed_check_is_reported(tree, no_idle_run, capsys):
     (run / "spec/energy" / CORNERS[1] / "run.log").write_text(log(cases))
     assert energy_check.main(arguments(tree, run)) == 2
     error = capsys.readouterr().err.splitlines()
-    assert len(error) == 2
+    assert len(error) == 4
     assert error[0].startswith("ss_125C_4v50: energy_check: case inv: e_sw")
-    assert error[1].startswith("ss_125C_4v50: energy_check: case nand_a: VPWR charge of the fall half")
+    assert error[1].startswith("ss_125C_4v50: energy_check: case inv: the edge term")
+    assert error[2].startswith("ss_125C_4v50: energy_check: case inv: the bench's e_sw")
+    assert error[3].startswith("ss_125C_4v50: energy_check: case nand_a: VPWR charge of the fall half")
 
 
 def test_garbled_vdd_fails(tmp_path):
