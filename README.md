@@ -28,6 +28,7 @@ Other commands, from the project's root (the Python modules with `PYTHONPATH=pyt
 | `python3 -m ovphi.settle` | times each extracted ADCL cell to its swing level after a VPHI step, which sets the logic check's `step_ns` (needs `signoff extract`) |
 | `python3 -m ovphi.step_check` | runs each bench at its step count and at twice it and writes doc/results/step_check.md |
 | `python3 -m ovphi.edge_grid` | writes benches/edge_grid.inc, the time points of the energy bench's 1 ns edges |
+| `python3 -m ovphi.studies.energy_edges --run FOLDER` | checks the energy bench's 1 ns edges alone, on a signoff run or a `signoff sim` folder, and writes no report (the edge_off_grid fault runs it) |
 
 `make test` writes the same reports into build/results/ after signoff. Each report names the signoff run it quotes, by the commit and command in run.json, and refuses to write from a run of another tree or of an uncommitted one.
 
@@ -39,7 +40,7 @@ The specification's ADCL rows are ngspice decks in benches/, which `signoff run`
 |---|---|---|---|
 | benches/swing.sp | each ADCL cell driven by adcl_inv_1 (each NAND with A, B and both inputs moving, a still input held high by an ADCL driver), loaded by four fanout units of the most heavily coupling ADCL input, which is adcl_inv_1's A; adcl_inv_1 also under four adcl_nand2_1 A and four B inputs, to show the ranking | `low_v` and `high_drop_v` of each case, from the VPHI extreme that ends its settling half through the two halves that hold it, from the third operation on (half 10), since the first two start up from the operating point | swing_low, swing_high at tau 1, 2 and 4 us |
 | benches/cascade.sp | four adcl_inv_1 in a chain for each variant, fanout of four at every node; the same with adcl_nand2_1 and its matched variant (B held high) | `low_v` and `high_drop_v` of every node over the whole run after the first operation | cascade_low, cascade_high at tau 1, 2 and 4 us |
-| benches/energy.sp | the swing circuit with the cell on its own VPHI and VPWR sources, for each inverter and for each NAND with A, B and both moving; the same with VPHI switched by 1 ns edges at the triangle's 50% points; inv_1 driven by inv_1 with the same load | for each case, energy per output cycle, `adiabatic_gain`, energy of each half period, charge and diode drops; `static_ratio` of adcl_inv_1 | adiabatic_gain, against_static (stretch) at tau 1 us |
+| benches/energy.sp | the swing circuit with the cell on its own VPHI and VPWR sources, for each inverter and for each NAND with A, B and both moving; the same with VPHI switched by 1 ns edges at the triangle's 50% points; inv_1 driven by inv_1 with the same load | for each case, energy per output cycle, `adiabatic_gain`, energy of each half period, charge and diode drops, charge and energy of the switched copy within each edge; `static_ratio` of adcl_inv_1 | adiabatic_gain, against_static (stretch) at tau 1 us |
 
 Each bench's `.control` block includes its measurement from benches/measure/ (swing.inc, cascade.inc, energy.inc), which the sizing study includes too. tests/test_measure.py runs each of them on stand-in waveforms (PWL sources and resistors, no cells): window edges, both senses, the worst of unequal values in both orders and a missing node.
 
