@@ -596,7 +596,8 @@ def test_missing_log_fails(tmp_path):
         energy_check.check_corner(run, CORNERS[1], simulate=False)
 
 
-@pytest.mark.parametrize("figure", ["q_sw_high_fc", "q_sw_pwr_fc", "e_sw_fj", "q_pwr_rise_fc", "vd1_v"])
+@pytest.mark.parametrize("figure", ["q_sw_high_fc", "q_sw_pwr_fc", "e_sw_fj", "q_pwr_rise_fc", "vd1_v",
+                                    "q_edge15_fc", "e_edge12_fj"])
 def test_missing_figure_fails(tmp_path, figure):
     run = make_run(tmp_path, log(drop=("inv_mat", figure)))
     with pytest.raises(energy_check.CheckError, match=f"case inv_mat has no {figure}"):

@@ -725,13 +725,13 @@ def render(results, command, commit):
         f"until {RERUN_TAIL * 1e9:.0f} ns after it, placed from the",
         f"run deck's own VPHI_SW_{RERUN_CASE.upper()} source, and a {RERUN_STEP * 1e9:g} ns step elsewhere. "
         "Against one run of the case at a 10 ps",
-        "step throughout (tt, on the cells of the run at bdad5c3) its e_sw was 0.004% and its edge term 0.002 fJ",
-        "away, where the bench was 0.079% and 0.17 fJ away. Halves of 50 ns, as in the idle run, moved e_sw by",
-        "10% (tt) and 15% (ss), too far to hold the bench to. The bench's e_sw must lie within "
-        f"{RERUN_E_LIMIT:.1%} of the",
-        f"rerun's and its edge term within {RERUN_EDGE_LIMIT:g} fJ. Without the grid the bench moved by 0.70% "
-        "(ss) to 0.97% (tt),",
-        "and with its switched edges 5 ns past the grid its edge term moved by 3.0 (tt) to 3.2 fJ (ss).",
+        "step throughout (tt, on the cells of the run at bdad5c3: e_sw 863.68 fJ, edge term 9.14 fJ, 6 minutes)",
+        "its e_sw was 0.004% and its edge term 0.002 fJ away, where the bench was 0.079% and 0.17 fJ away.",
+        "Halves of 50 ns, as in the idle run, moved e_sw by 10% (tt) and 15% (ss), too far to hold the bench to.",
+        f"The bench's e_sw must lie within {RERUN_E_LIMIT:.1%} of the rerun's and its edge term within "
+        f"{RERUN_EDGE_LIMIT:g} fJ. Without",
+        "the grid the bench moved by 0.70% (ss) to 0.97% (tt), and with its switched edges 5 ns past the grid",
+        "its edge term moved by 3.0 (tt) to 3.2 fJ (ss).",
         "",
         "| corner | case | e_sw, bench (fJ) | e_sw, rerun (fJ) | bench over rerun | edge term, bench (fJ) "
         "| edge term, rerun (fJ) |",
