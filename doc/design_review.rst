@@ -242,6 +242,11 @@ The table holds every case found against the plan by the first review, the secon
      - low
      - ``spice.load_deck`` keeps the bench's own title line first and puts the includes after it, so every bench stays a plain deck that ``ngspice -b`` also runs.
      - ``tests/test_spice.py::test_load_and_point_decks_run_the_bench_with_its_includes``
+   * - 47
+     - The edge-energy check compared e_sw with V_I times the charge drawn at V_I, both from the same source, window and run, so its 0.9 to 1.1 band left about 86 fJ for an edge term of 9 fJ. With the edge grid removed the edge term nearly doubled (9.0 to 16.7 fJ at tt, inv) while the ratio moved only from 1.010 to 1.020, and at tau/20 without the grid adiabatic_gain read 0.433 instead of 0.468 and the check still passed.
+     - high
+     - The bench prints the switched copy's charge and energy within each of its six edges. Each of the four edges that move no output must take 0.48 to 0.52 of V_I q (a linear capacitance on a linear ramp takes half), the edge term must equal the energy within the edges to 2 fJ and lie between V_I times the charge given back and V_I times the charge drawn beyond a quiet edge's. Case inv is run again at each corner on the same cells without the edge grid, with a time point every 10 ps from 0.5 ns before each switched edge to 20 ns after it, placed from the deck's own switched source, and 1 ns elsewhere; the bench's e_sw must lie within 0.3% of it and its edge term within 1 fJ. Short halves, as in the idle run, moved e_sw by 10% (tt) and 15% (ss) and were not taken.
+     - ``tests/test_energy_check.py`` (a doubled edge term, the bench without its grid, at tau/20 without its grid and with its edges 5 ns late, each from logs kept in ``tests/cases/energy_check/``); the ``[[fault]]`` ``edge_off_grid``, which reruns the patched bench in a copy and must fail ``python -m ovphi.studies.energy_edges``
    * - 48
      - The key-add generator checked levels and logic only. Six extra adcl_inv_1 on one net gave seven ADCL loads, ``python -m ovphi.keyadd`` exited 0, and the swing bench with seven loads dropped a held high by 1.32 V at tt and tau 1 us, past the 1.2 V row.
      - high
