@@ -267,3 +267,8 @@ The table holds every case found against the plan by the first review, the secon
      - low
      - The LEF rule of the Makefile leaves that line out of every built LEF, and the committed LEF files follow.
      - ``tests/test_flow.py`` (the flow log of ``make block`` reads every LEF file and holds no LEFPARS line)
+   * - 52
+     - ngspice in batch mode ran two threads (25.2 s of user time in 13.0 s, idle run at tt) although the energy checks start it with OMP_NUM_THREADS=1, because ngspice sets its own thread count, two unless a deck says otherwise. Two such runs side by side on CI's two cores fight for four threads, which fits the idle runs that took over six minutes side by side at 350b527.
+     - low
+     - Every deck that our own code writes for ``ngspice -b`` (energy checks, settling run, diode-size and sizing studies) sets ``num_threads=1`` in its control block before its analysis, as the study sessions already did. The same idle run then took 12.4 s on one thread.
+     - ``tests/test_energy_check.py::test_idle_and_rerun_decks_run_on_one_thread``

@@ -785,3 +785,12 @@ def test_source_outside_the_tree_is_refused(tree, no_idle_run, tmp_path, capsys)
     outside.write_text((tree / "doc/results/adcl_inv.md").read_text())
     assert energy_check.main([*arguments(tree, run)[:-4], "--source", str(outside)]) == 2
     assert "is not in the tree" in capsys.readouterr().err
+
+
+# ngspice runs two threads unless the deck sets num_threads, whatever OMP_NUM_THREADS says
+def test_idle_and_rerun_decks_run_on_one_thread():
+    header = energy_check.header_of(RUN_SP, "run.sp")
+    decks = [energy_check.idle_deck(RUN_SP, header, "run.sp"), energy_check.rerun_deck(RUN_SP, header, "run.sp")[0]]
+    for deck in decks:
+        control = deck.split(".control\n", 1)[1].splitlines()
+        assert control.index("set num_threads=1") < control.index("run")

@@ -92,7 +92,7 @@ def deck(corner, case_list, netlists):
                 nodes.append(f"{port.lower()}_{name}")
         lines.append(f"X_{name} {' '.join(nodes)} {cell}")
         lines.append(f"C_{name} y_{name} 0 {LOAD:g}")
-    lines += [f".tran {EDGE / 4:.4g} {5 * HOLD:g}", ".control", "run", f"let vi_high = v(vpwr)[0] - {LEVEL}",
+    lines += [f".tran {EDGE / 4:.4g} {5 * HOLD:g}", ".control", "set num_threads=1", "run", f"let vi_high = v(vpwr)[0] - {LEVEL}",
               f"let rise_start = {2 * HOLD:g}", f"let fall_start = {4 * HOLD:g}"]
     for name, *_ in case_list:
         lines += ["unlet rise_at fall_at rise_ns fall_ns",

@@ -325,7 +325,7 @@ def dc_deck(header, points, vdd):
         else:
             lines.append(f"X{index} a{index} vphi{index} y{index} vpwr 0 {cell}")
         lines.append(f"I{index} y{index} 0 {point['current']:.6e}")
-    lines += ["VPWR vpwr 0 {vi}", ".control", "op"]
+    lines += ["VPWR vpwr 0 {vi}", ".control", "set num_threads=1", "op"]
     for index in range(len(points)):
         lines.append(f"let vd1_{index} = v(vphi{index}) - v(y{index})")
         lines.append(f"print vd1_{index}")

@@ -384,7 +384,7 @@ def rerun_deck(run_text, header, where, case=RERUN_CASE, step=RERUN_STEP, spacin
     def window(value):
         return f"{value:.12g}"
 
-    control = [".control", "run",
+    control = [".control", "set num_threads=1", "run",
                f"let i_sw = -i(VPHI_SW_{source})", f"let i_sw_vpwr = -i(VPWR_SW_{source})",
                f"let p_sw_phi = -v(vphi_sw_{node}) * i(VPHI_SW_{source})",
                f"let p_sw = p_sw_phi - v(vpwr_sw_{node}) * i(VPWR_SW_{source})",
@@ -534,7 +534,7 @@ def idle_deck(run_text, header, where, tau=IDLE_TAU, step=IDLE_STEP):
     lines.insert(1, f".param tau={tau:g}")
     lines += [f".subckt {LOAD_SUBCKT} {' '.join(pins)}", body.rstrip("\n"), ".ends", " ".join(words),
               f".tran {step:g} {{18*tau}}",
-              ".control", "run",
+              ".control", "set num_threads=1", "run",
               "let i_idle = -i(VPWR_ST)",
               f"meas tran q_idle integ i_idle from={12 * tau:g} to={18 * tau:g}",
               "let q_idle_fc = q_idle * 1e15",

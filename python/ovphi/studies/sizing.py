@@ -258,7 +258,7 @@ def sweep_deck(corner, sweep, taus, energy_tau, bench=ENERGY_BENCH):
     lines += [f".param {name}={value:g}" for name, value in first.items()]
     lines += [swept_cells(), schematic_cells(["ovphi__inv_1"])]
     lines += netlist_lines(bench)
-    lines += [".control", "set noaskquit"]
+    lines += [".control", "set noaskquit", "set num_threads=1"]
     for index, point in enumerate(sweep):
         for tau in taus:
             for name, value in parameters(point).items():
@@ -291,7 +291,7 @@ def reference_deck(corner, taus, energy_tau, bench=ENERGY_BENCH, idle=False):
     lines += [f".param tau={taus[0]:g}"]
     lines += [schematic_cells([*CELLS, "ovphi__inv_1"])]
     lines += body
-    lines += [".control", "set noaskquit"]
+    lines += [".control", "set noaskquit", "set num_threads=1"]
     for tau in taus:
         lines += [f"alterparam tau = {tau:g}", "reset", f"tran {step(tau, tau == energy_tau):g} {21 * tau:g}"]
         if not idle:
@@ -311,7 +311,7 @@ def cascade_deck(corner, picks, taus, bench=CASCADE_BENCH):
     lines += [f".param {name}={value:g}" for name, value in first.items()]
     lines += [swept_cells()]
     lines += netlist_lines(bench)
-    lines += [".control", "set noaskquit"]
+    lines += [".control", "set noaskquit", "set num_threads=1"]
     for index, point in picks:
         for tau in taus:
             for name, value in parameters(point).items():

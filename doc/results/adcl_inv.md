@@ -64,7 +64,7 @@ The minimum variant saves no area. At tt it holds its high 11 mV lower than the 
 - Charge: with both C0 halves inverted over the whole swing (2.977 fF/um2 for the 11.6 nm oxide), C0 is 20.6 fF (nMOS) plus 15.3 fF (pMOS), the four loads add 5.8 fF of gate and the extracted netlist 2.4 fF of wiring to the rails, 44.2 fF in all. Over the held swing at tt (0.766 V to 4.080 V) that gives 146.4 fC, against the 144.0 fC that the energy bench integrates over the rise.
 - Energy: Q (VD1 + VD2) = 144.0 fC x (0.920 + 0.766) V = 242.7 fJ at tt, against 404.8 fJ simulated (ratio 1.67). The sizing study found the same ratio on the schematic, where the drop from VPHI to Y while the charge flows is larger than the drop left at the extreme.
 
-<!-- energy checks: written by python -m ovphi.energy_check; do not edit -->
+<!-- energy checks: written by python -m ovphi.studies.energy_check; do not edit -->
 ## Energy checks
 
 Run: `make test` at 94a21e5, then `python -m ovphi.energy_check`, which reads the energy bench's
