@@ -272,3 +272,8 @@ The table holds every case found against the plan by the first review, the secon
      - low
      - Every deck that our own code writes for ``ngspice -b`` (energy checks, settling run, diode-size and sizing studies) sets ``num_threads=1`` in its control block before its analysis, as the study sessions already did. The same idle run then took 12.4 s on one thread.
      - ``tests/test_energy_check.py::test_idle_and_rerun_decks_run_on_one_thread``
+   * - 53
+     - ``tests/test_spice.py::test_a_deck_that_numparam_cannot_expand_fails_rather_than_waits`` failed in two of eight full unit runs with "ngspice ... has ended": ngspice takes the next line already sent (the echoed tag) as its answer to "Run Spice anyway? y/n", ends, and the session's own "n" then meets a closed pipe, so the error lost the question.
+     - low
+     - An answer that meets a closed pipe fails the send with the question in the message, like an ngspice that ends after it was answered.
+     - ``tests/test_spice.py::test_ngspice_that_ends_after_it_asks_names_the_question`` (a stand-in ngspice that closes its input before it asks)

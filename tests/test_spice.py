@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import subprocess
 
@@ -42,6 +43,18 @@ def test_ngspice_that_ends_before_answering_fails(folder):
 def test_a_deck_that_numparam_cannot_expand_fails_rather_than_waits(tmp_path):
     (tmp_path / "broken.sp").write_text((CASES / "broken.sp").read_text())
     with pytest.raises(spice.SpiceError, match="y/n"):
+        spice.Session(tmp_path, tmp_path / "broken.sp")
+
+
+# a stand-in ngspice that asks and then closes its input, as one does that took the next line as its answer
+def test_ngspice_that_ends_after_it_asks_names_the_question(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text("#!/bin/sh\nread line\nexec 0<&-\nprintf 'Run Spice anyway? y/n ?'\nsleep 1\n")
+    (bin_folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    (tmp_path / "broken.sp").write_text((CASES / "broken.sp").read_text())
+    with pytest.raises(spice.SpiceError, match="ended after it asked 'Run Spice anyway\\? y/n \\?'"):
         spice.Session(tmp_path, tmp_path / "broken.sp")
 
 

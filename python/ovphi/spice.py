@@ -132,7 +132,13 @@ class Session:
             # a deck that numparam cannot expand makes ngspice ask on stdin, and waits for the answer
             for question in QUESTION.findall(text)[len(asked):]:
                 asked.append(" ".join(question.split()))
-                self.write("n\n")
+                # ngspice may take the next line sent as its answer and end before this one arrives
+                try:
+                    self.write("n\n")
+                except SpiceError:
+                    self.log.write(text)
+                    raise SpiceError(f"spice: ngspice in {self.folder} ended after it asked {asked[-1]!r}; "
+                                     f"see {self.log.name}") from None
             if re.search(rf"^{re.escape(tag)}\s*$", text, re.M):
                 break
         text = text[:re.search(rf"^{re.escape(tag)}\s*$", text, re.M).start()]
