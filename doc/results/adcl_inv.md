@@ -67,9 +67,10 @@ The minimum variant saves no area. At tt it holds its high 11 mV lower than the 
 <!-- energy checks: written by python -m ovphi.studies.energy_check; do not edit -->
 ## Energy checks
 
-Run: `make test` at 94a21e5, then `python -m ovphi.energy_check`, which reads the energy bench's
+Run: `make test` at 167d356, then `python -m ovphi.studies.energy_check`, which reads the energy bench's
 run.log, run.sp and cells.spice at each corner (spec/energy/CORNER/) and runs the idle static circuit on the
-same cells, models and corner (build/energy_check/CORNER/idle.sp).
+same cells, models and corner (build/energy_check/CORNER/idle.sp) and one switched case again without
+the edge grid (rerun.sp).
 
 ### 1 ns edges
 
@@ -96,6 +97,50 @@ so at most a tenth of the charge moves within an edge, and e_sw must lie within 
 | ss_125C_4v50 | nand_mat_a | 739.0 | 162.4 | 0.05 | 731.0 | +8.1 | 1.011 |
 | ss_125C_4v50 | nand_mat_b | 746.1 | 164.0 | 0.05 | 738.1 | +8.0 | 1.011 |
 | ss_125C_4v50 | nand_mat_ab | 743.4 | 162.9 | 0.05 | 733.1 | +10.3 | 1.014 |
+
+That band leaves tens of fJ to an edge term of a few fJ, so the edge term is also held on its own, by
+the charge and energy of VPHI_SW within each edge. The four edges at which the output does not move
+(halves 13, 14, 16 and 17) charge and discharge what is in effect a linear capacitance, which a linear
+ramp fills with exactly half of V_I q, and each must take 0.48 to 0.52 of V_I q. The edge term must
+equal the energy measured within the six edges to 2 fJ. Whatever an edge moves beyond a quiet edge's
+charge passes the diodes at a voltage between 0 and V_I, so the edge term must lie between V_I times the
+charge given back beyond it and V_I times the charge drawn beyond it. A doubled edge term lies past the
+upper bound, and without the edge grid the quiet edges read 0.40 to 0.54.
+
+| corner | case | edge term (fJ) | within the edges (fJ) | quiet edges, e over V_I q | quiet edge charge (fC) | bound (fJ) | edge term over upper bound |
+|---|---|---|---|---|---|---|---|
+| tt_025C_5v00 | inv | 8.97 | 9.51 | 0.495 to 0.505 | 5.69 | -40.6 to 14.2 | 0.629 |
+| tt_025C_5v00 | inv_mat | 10.98 | 11.57 | 0.497 to 0.507 | 6.01 | -40.4 to 16.4 | 0.670 |
+| tt_025C_5v00 | nand_a | 10.96 | 11.52 | 0.495 to 0.505 | 5.77 | -31.4 to 15.6 | 0.702 |
+| tt_025C_5v00 | nand_b | 10.73 | 11.28 | 0.495 to 0.505 | 5.72 | -32.3 to 15.7 | 0.684 |
+| tt_025C_5v00 | nand_ab | 14.26 | 14.82 | 0.495 to 0.506 | 5.72 | -30.2 to 19.3 | 0.738 |
+| tt_025C_5v00 | nand_mat_a | 13.07 | 13.67 | 0.497 to 0.507 | 6.09 | -31.3 to 17.9 | 0.730 |
+| tt_025C_5v00 | nand_mat_b | 12.83 | 13.43 | 0.497 to 0.507 | 6.04 | -32.1 to 17.8 | 0.720 |
+| tt_025C_5v00 | nand_mat_ab | 17.34 | 17.94 | 0.497 to 0.508 | 6.04 | -30.0 to 22.6 | 0.769 |
+| ss_125C_4v50 | inv | 5.55 | 6.00 | 0.496 to 0.505 | 5.30 | -17.3 to 7.7 | 0.724 |
+| ss_125C_4v50 | inv_mat | 6.80 | 7.29 | 0.498 to 0.507 | 5.60 | -17.2 to 9.0 | 0.754 |
+| ss_125C_4v50 | nand_a | 6.76 | 7.22 | 0.496 to 0.505 | 5.36 | -14.2 to 9.0 | 0.747 |
+| ss_125C_4v50 | nand_b | 6.71 | 7.17 | 0.496 to 0.505 | 5.32 | -14.2 to 9.1 | 0.741 |
+| ss_125C_4v50 | nand_ab | 8.41 | 8.87 | 0.496 to 0.505 | 5.32 | -13.4 to 10.9 | 0.773 |
+| ss_125C_4v50 | nand_mat_a | 8.07 | 8.58 | 0.498 to 0.507 | 5.66 | -14.2 to 10.5 | 0.770 |
+| ss_125C_4v50 | nand_mat_b | 8.02 | 8.52 | 0.498 to 0.507 | 5.62 | -14.1 to 10.4 | 0.773 |
+| ss_125C_4v50 | nand_mat_ab | 10.27 | 10.77 | 0.498 to 0.507 | 5.62 | -13.2 to 12.8 | 0.802 |
+
+The bench's step and edge grid are held to a rerun of case inv alone on the same cells, models and
+corner (build/energy_check/CORNER/rerun.sp), which does not use the grid. It takes a time point every
+10 ps from 0.5 ns before each switched edge of halves 12 to 17 until 20 ns after it, placed from the
+run deck's own VPHI_SW_INV source, and a 1 ns step elsewhere. Against one run of the case at a 10 ps
+step throughout (tt, on the cells of the run at bdad5c3: e_sw 863.68 fJ, edge term 9.14 fJ, 6 minutes)
+its e_sw was 0.004% and its edge term 0.002 fJ away, where the bench was 0.079% and 0.17 fJ away.
+Halves of 50 ns, as in the idle run, moved e_sw by 10% (tt) and 15% (ss), too far to hold the bench to.
+The bench's e_sw must lie within 0.3% of the rerun's and its edge term within 1 fJ. Without
+the grid the bench moved by 0.70% (ss) to 0.97% (tt), and with its switched edges 5 ns past the grid
+its edge term moved by 3.0 (tt) to 3.2 fJ (ss).
+
+| corner | case | e_sw, bench (fJ) | e_sw, rerun (fJ) | bench over rerun | edge term, bench (fJ) | edge term, rerun (fJ) |
+|---|---|---|---|---|---|---|
+| tt_025C_5v00 | inv | 864.4 | 863.7 | 1.0008 | 8.97 | 9.14 |
+| ss_125C_4v50 | inv | 726.4 | 725.9 | 1.0007 | 5.55 | 5.70 |
 
 ### Static reference
 

@@ -1,26 +1,28 @@
 # CI step times
 
-The whole `.ci/run` on a clean clone of 94a21e5 with ../shared beside it and an empty HOME, pinned to two cores by `taskset -c 0,1` with nothing else running on the machine, took 861 s and ended green: 665 unit tests passed and sign-off ended SIGNOFF OPEN (liberty, arcs). Each line of its output was stamped with the seconds since the start, and the steps below are read from those stamps, in the order that .ci/run takes them. Two clean-clone runs of the same benches earlier that day, at a29454d and 74265cf, took 674 s and 950 s, with the spec check at 364 s and 539 s of sign-off, so the machine itself moved the times by a third. The runs at c71eb8f (647 s) and e5d494b (547 s) before them had no studies 1 to 3. After the energy checks' two idle runs were tried side by side at 350b527 (each ran for over six minutes on the two pinned cores, against about 30 s alone), they run one after the other.
+The whole `.ci/run` on a clean clone of 167d356 with ../shared beside it and an empty HOME, pinned to two cores by `taskset -c 0,1` with nothing else running on those cores, took 679 s and ended green: 812 unit tests passed and sign-off ended SIGNOFF OPEN (liberty, arcs, and spec for the dual-rail rows that stand on signoff/pending). Each line of its output was stamped with the seconds since the start, and the steps below are read from those stamps, in the order that .ci/run takes them. The clean clone of 936f5ce before it, the same but for the session fix of design review row 53, took 708 s while other work ran on the machine's other cores. Three clean-clone runs of 94a21e5, a29454d and 74265cf, before the edge checks and their fault, took 861 s, 674 s and 950 s, so the machine itself moves the times by a third.
 
 | step | command | time (s, 2 cores) | budget (min) |
 |---|---|---|---|
-| install | `python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt` | 12 | 4, with netlists, layouts and LEF |
-| netlists, layouts, LEF | `make all` without the block | 9 | |
-| block place and route | `make block`: netlist from its mapping, OpenROAD flow (2 s), GDS from KLayout (4 s) | 8 | 5 |
-| unit tests | `make unit` | 39 | 2 |
-| sign-off | `make signoff` | 509 | 7 for drawn checks, logic and release-1 benches |
-| reports | `make studies`, first part: first cells, study 4, energy checks, block report with its picture | 40 | 4, with the studies |
-| studies 1 to 3 | `make studies`, second part: `python -m ovphi.rc_energy`, `diode_margin`, `phase_sweep` | 244 | 5 for studies 1 to 3 |
+| install | `python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt` | 7 | 4, with netlists, layouts and LEF |
+| netlists, layouts, LEF | `make all` without the block | 6 | |
+| block place and route | `make block`: netlist from its mapping and the fanout check, OpenROAD flow, GDS from KLayout | 4 | 2 |
+| unit tests | `make unit` | 36 | 1 |
+| sign-off | `make signoff`, of which the faults check takes 215 s | 457 | 7 for drawn checks, logic and release-1 benches |
+| reports | `make studies`, first part: first cells, study 4, energy checks with their rerun, block report with its picture | 43 | 4, with the studies |
+| studies 1 to 3 | `make studies`, second part: `python -m ovphi.studies.rc_energy`, `diode_margin`, `phase_sweep` | 127 | |
+
+Sign-off takes 37 s more than its line of the budget, because the faults check now reruns the energy bench at tt twice (below). The run as a whole leaves 49 of its 60 minutes unused, and the dual-rail benches, which have their own 10 minutes, are not built yet.
 
 ## Studies 1 to 3
 
 Each study spreads its ngspice sessions, one for each cell and corner, over the usable cores, so on two cores two sessions run side by side.
 
-| study | sessions | time (s, 2 cores) at 94a21e5 | at a29454d | at 74265cf |
-|---|---|---|---|---|
-| 1, RC energy | 1, 50 points | 3 | 4 | 5 |
-| 2, diode drops and margin | 8 (four cells, two corners), 3 tau each | 29 | 37 | 50 |
-| 3, phase sweep | 4 (two inverters, two corners), 10 or 11 points each | 212 | 187 | 244 |
+| study | sessions | time (s, 2 cores) at 167d356 | at 94a21e5 | at a29454d | at 74265cf |
+|---|---|---|---|---|---|
+| 1, RC energy | 1, 50 points | 2 | 3 | 4 | 5 |
+| 2, diode drops and margin | 8 (four cells, two corners), 3 tau each | 16 | 29 | 37 | 50 |
+| 3, phase sweep | 4 (two inverters, two corners), 10 or 11 points each | 108 | 212 | 187 | 244 |
 
 A phase sweep session runs 5 sweep points, 5 bisection rounds and, for adcl_inv_1, one step check at twice the step count, each a transient of 18 tau with eight cases of the cell under test and its load. At 74265cf the benches of studies 2 and 3 used ngspice's default solver and study 2 ran at tau/200; 94a21e5 moved both to KLU, which gives the same figures, and study 2 to tau/100 (the largest difference against the energy bench stayed under 0.01 mV). A shorter phase sweep of 12 tau, whose warm-up operation starts from the operating point, was tried on a deck that was not kept and dropped, because it moved the energy at zero phase and the held low against the 18 tau bench, whose warm-up starts after 6 tau of still data.
 
@@ -36,7 +38,9 @@ signoff runs its checks and each bench's runs side by side on both cores, so a c
 | cascade | 6 | 37 to 46 | tau/100 |
 | energy | 2 (two corners, tau 1 us) | 271 and 275 | tau/200 with benches/edge_grid.inc |
 
-The energy runs start last, because signoff takes the runs in the order of the locked rows, and they run side by side on the two cores. The energy checks spend 22 s of the reports step in their idle static runs, one a corner.
+The energy runs start last, because signoff takes the runs in the order of the locked rows, and they run side by side on the two cores. In the run at 167d356 the spec check ended 242 s into sign-off and the faults check 215 s after it. Of the three faults, `edge_off_grid` takes almost all of that time: it runs `signoff sim` of the energy bench at tt in a clean copy and in a patched one, each followed by the edge checks, 168 s and 143 s when tried alone with `signoff run --only faults`, not pinned to two cores.
+
+The energy checks take 39 s of the reports step at 167d356: at each corner the idle static run (about 12 s) and the rerun of case inv on its own time points (10 to 12 s), one after the other. Every deck that our own code runs with `ngspice -b` now sets `num_threads=1`, because ngspice otherwise runs two threads whatever OMP_NUM_THREADS says (design review row 52).
 
 ## What was changed to fit
 
@@ -79,5 +83,7 @@ The edge grid also corrected the static reference, which tau/2000 alone put at 3
 | c71eb8f | whole `.ci/run` with the block, spec check 541 s | 647 |
 | a29454d | whole `.ci/run` with studies 1 to 3, spec check 364 s of sign-off, studies 228 s | 674 |
 | 74265cf | the same on a slower day, sign-off 546 s, studies 299 s | 950 |
+| 94a21e5 | whole `.ci/run` with studies 1 to 3 on KLU, sign-off 509 s, studies 244 s | 861 |
+| 936f5ce | whole `.ci/run` with the edge checks and their fault, sign-off 478 s (faults 255 s), studies 184 s, other work on the other cores | 708 |
 
 Characterisation is not built yet, so it has no time here.
