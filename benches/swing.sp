@@ -11,11 +11,20 @@ ADCL swing: each ADCL cell driven by adcl_inv_1 and loaded by four fanout units 
 *   nand_a, nand_b, nand_ab adcl_nand2_1 with A, B or both moving
 *   nand_mat_a, _b, _ab     adcl_nand2_1_matched, the same
 *   pin_a, pin_b            adcl_inv_1 under four adcl_nand2_1 A or B pins
+* The second-input cases run on their own schedule of 12 halves, which measure/swing_late.inc
+* describes: the output rises in half 6 as the first input falls, and the second input falls in
+* half 7, with the first input still low and the four loads falling. Each node then holds for
+* three halves or more. The first input falls in half 5 and rises in 14; the second falls in 7
+* and rises in 10; the output falls in 15.
+*   nand_b_late, nand_a_late          adcl_nand2_1, B or A the second input to fall
+*   nand_mat_b_late, nand_mat_a_late  adcl_nand2_1_matched, the same
 
 VPWR vpwr 0 {vdd}
 VPHI vphi 0 PWL(0 0 {tau} {vdd} {2*tau} 0) r=0
 VDATA data 0 PULSE({vdd} 0 {2*tau - tau/50} {tau/50} {tau/50} {3*tau - tau/50} {6*tau})
 VTAU tau_value 0 {tau}
+VFIRST first 0 PULSE(0 {vdd} {5*tau - tau/50} {tau/50} {tau/50} {9*tau - tau/50} {12*tau})
+VSECOND second 0 PULSE(0 {vdd} {7*tau - tau/50} {tau/50} {tau/50} {3*tau - tau/50} {12*tau})
 
 .subckt high out vphi vpwr vgnd
 x1 vgnd vphi out vpwr vgnd ovphi__adcl_inv_1
@@ -86,6 +95,24 @@ xdrive_nand_mat_ab_b data vphi b_nand_mat_ab vpwr 0 ovphi__adcl_inv_1
 xdut_nand_mat_ab a_nand_mat_ab b_nand_mat_ab vphi y_nand_mat_ab vpwr 0 ovphi__adcl_nand2_1_matched
 xload_nand_mat_ab y_nand_mat_ab vphi vpwr 0 inv_a
 
+* NAND2, SECOND INPUT FALLING WHILE THE OUTPUT HOLDS HIGH: B second, then A second
+xfirst_nand_b_late first vphi a_nand_b_late vpwr 0 ovphi__adcl_inv_1
+xsecond_nand_b_late second vphi b_nand_b_late vpwr 0 ovphi__adcl_inv_1
+xdut_nand_b_late a_nand_b_late b_nand_b_late vphi y_nand_b_late vpwr 0 ovphi__adcl_nand2_1
+xload_nand_b_late y_nand_b_late vphi vpwr 0 inv_a
+xfirst_nand_a_late first vphi b_nand_a_late vpwr 0 ovphi__adcl_inv_1
+xsecond_nand_a_late second vphi a_nand_a_late vpwr 0 ovphi__adcl_inv_1
+xdut_nand_a_late a_nand_a_late b_nand_a_late vphi y_nand_a_late vpwr 0 ovphi__adcl_nand2_1
+xload_nand_a_late y_nand_a_late vphi vpwr 0 inv_a
+xfirst_nand_mat_b_late first vphi a_nand_mat_b_late vpwr 0 ovphi__adcl_inv_1
+xsecond_nand_mat_b_late second vphi b_nand_mat_b_late vpwr 0 ovphi__adcl_inv_1
+xdut_nand_mat_b_late a_nand_mat_b_late b_nand_mat_b_late vphi y_nand_mat_b_late vpwr 0 ovphi__adcl_nand2_1_matched
+xload_nand_mat_b_late y_nand_mat_b_late vphi vpwr 0 inv_a
+xfirst_nand_mat_a_late first vphi b_nand_mat_a_late vpwr 0 ovphi__adcl_inv_1
+xsecond_nand_mat_a_late second vphi a_nand_mat_a_late vpwr 0 ovphi__adcl_inv_1
+xdut_nand_mat_a_late a_nand_mat_a_late b_nand_mat_a_late vphi y_nand_mat_a_late vpwr 0 ovphi__adcl_nand2_1_matched
+xload_nand_mat_a_late y_nand_mat_a_late vphi vpwr 0 inv_a
+
 * LOAD PINS: adcl_inv_1 under four adcl_nand2_1 A pins and under four B pins
 xdrive_pin_a data vphi a_pin_a vpwr 0 ovphi__adcl_inv_1
 xdut_pin_a a_pin_a vphi y_pin_a vpwr 0 ovphi__adcl_inv_1
@@ -102,5 +129,7 @@ xload_pin_b y_pin_b vphi vpwr 0 nand_b
 run
 set cases = ( inv inv_mat nand_a nand_b nand_ab nand_mat_a nand_mat_b nand_mat_ab pin_a pin_b )
 .include measure/swing.inc
+set late_cases = ( nand_b_late nand_a_late nand_mat_b_late nand_mat_a_late )
+.include measure/swing_late.inc
 .endc
 .end

@@ -236,7 +236,8 @@ def test_worst_of_nothing_fails():
         diode_size.worst({})
 
 
-@pytest.mark.parametrize("moved, order", [("inv", 0), ("inv", 1), ("nand_b", 0), ("nand_b", 1)])
+@pytest.mark.parametrize("moved, order", [("inv", 0), ("inv", 1), ("nand_b", 0), ("nand_b", 1),
+                                          ("nand_b_late", 0), ("nand_a_late", 1)])
 def test_swing_takes_the_worst_tau_and_case(tmp_path, moved, order):
     run = make_run(tmp_path)
     # one tau holds a worse high drop than the others, first or last in the list
@@ -368,11 +369,11 @@ def test_vdd_set_twice_fails():
 def test_reads_hold_every_file_of_the_tree_the_study_opens():
     files = diode_size.reads(ROOT)
     for name in ("benches/swing.sp", "benches/energy.sp", "benches/measure/swing.inc", "benches/measure/energy.inc",
-                 "benches/edge_grid.inc",
+                 "benches/measure/swing_late.inc", "benches/edge_grid.inc",
                  "signoff/ovphi.limits.toml", "lef/ovphi_site.lef", "lef/ovphi__adcl_nand2_1_matched.lef",
                  "cells/ovphi__adcl_inv_1/ovphi__adcl_inv_1.sch"):
         assert name in files
-    assert len(files) == len(set(files)) == 2 + 8 + 5
+    assert len(files) == len(set(files)) == 2 + 8 + 6
 
 
 def test_reads_without_a_bench_fail(tmp_path):

@@ -72,6 +72,72 @@ def test_swing_missing_node_fails(tmp_path):
         swing(tmp_path, {"one": swing_wave()}, cases=["one", "absent"])
 
 
+
+# SWING, SECOND INPUT FALLING
+def late_wave(bumps=(), swapped=False):
+    """Output of the 12-half schedule: rises in half 6 + 12 m and falls in half 15 + 12 m."""
+    low, high = (HIGH, LOW) if swapped else (LOW, HIGH)
+    points = [(0.0, low)]
+    for start in range(0, SWING_STOP, 12):
+        points += [(start + 6.0, low), (start + 7.0, high), (start + 15.0, high), (start + 16.0, low)]
+    stop = float(SWING_STOP + 1)
+    points = [point for point in points if point[0] < stop] + [(stop, standin.interpolate(points, stop))]
+    return standin.with_bumps(points, bumps)
+
+
+def late(tmp_path, waves, cases=None):
+    sources = [f"VY_{case} y_{case} 0 {standin.pwl(points)}" for case, points in waves.items()]
+    control = [f"set late_cases = ( {' '.join(cases or waves)} )", f".include {MEASURE / 'swing_late.inc'}"]
+    return standin.run(standin.deck("swing second input stand-in", sources, SWING_STOP, control), tmp_path)
+
+
+def test_late_levels(tmp_path):
+    found = late(tmp_path, {"one": late_wave()})
+    assert found["case one"] == pytest.approx({"low_v": LOW, "high_drop_v": VI - HIGH}, abs=1e-6)
+
+
+def test_late_senses_swapped(tmp_path):
+    found = late(tmp_path, {"one": late_wave(swapped=True)})
+    assert found["case one"] == pytest.approx({"low_v": HIGH, "high_drop_v": VI - LOW}, abs=1e-6)
+
+
+# high windows: halves 10 to 14 and 19 to 20; low windows: halves 16 and 17. Half 9 holds the
+# high of the first operation, which is start-up; halves 15 and 18 are the output's own.
+@pytest.mark.parametrize("time, counted", [
+    (9.998, False), (10.002, True), (14.998, True), (15.002, False), (18.998, False), (19.002, True)])
+def test_late_high_window_edges(tmp_path, time, counted):
+    found = late(tmp_path, {"one": late_wave([(time, 3.5)])})
+    assert found["case one"]["high_drop_v"] == pytest.approx(VI - 3.5 if counted else VI - HIGH, abs=1e-6)
+
+
+@pytest.mark.parametrize("time, counted", [(15.998, False), (16.002, True), (17.998, True), (18.002, False)])
+def test_late_low_window_edges(tmp_path, time, counted):
+    found = late(tmp_path, {"one": late_wave([(time, 1.5)])})
+    assert found["case one"]["low_v"] == pytest.approx(1.5 if counted else LOW, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3.7, 3.4), (3.4, 3.7)])
+def test_late_lowest_high_in_either_cycle(tmp_path, first, second):
+    found = late(tmp_path, {"one": late_wave([(11.5, first), (19.5, second)])})
+    assert found["case one"]["high_drop_v"] == pytest.approx(VI - 3.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.6), (1.6, 1.3)])
+def test_late_highest_low_in_either_half(tmp_path, first, second):
+    found = late(tmp_path, {"one": late_wave([(16.5, first), (17.5, second)])})
+    assert found["case one"]["low_v"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_late_cases_kept_apart(tmp_path):
+    found = late(tmp_path, {"one": late_wave([(16.5, 1.6)]), "two": late_wave([(19.5, 3.4)])})
+    assert found["case one"] == pytest.approx({"low_v": 1.6, "high_drop_v": VI - HIGH}, abs=1e-6)
+    assert found["case two"] == pytest.approx({"low_v": LOW, "high_drop_v": VI - 3.4}, abs=1e-6)
+
+
+def test_late_missing_node_fails(tmp_path):
+    with pytest.raises(benchlog.LogError, match="ngspice says"):
+        late(tmp_path, {"one": late_wave()}, cases=["one", "absent"])
+
 # CASCADE
 def chain_waves(chain, bumps=None, swapped=False):
     waves = {}

@@ -435,9 +435,13 @@ def test_decks_hold_no_bench_measurement(no_kit, deck):
 @pytest.mark.parametrize("bench, name", [("swing.sp", "swing"), ("energy.sp", "energy"), ("cascade.sp", "cascade"),
                                          ("sizing/energy.sp", "energy"), ("sizing/cascade.sp", "cascade")])
 def test_benches_and_study_include_one_file(bench, name):
+    # the swing bench's second-input cases have a schedule and a measurement of their own, which the
+    # sizing study's circuits do not hold
     path = ROOT / "benches" / bench
-    [relative] = re.findall(r"(?m)^\.include (\S*measure/\S+)$", path.read_text())
-    assert (path.parent / relative).resolve() == sizing.MEASURE / f"{name}.inc"
+    found = [(path.parent / relative).resolve()
+             for relative in re.findall(r"(?m)^\.include (\S*measure/\S+)$", path.read_text())]
+    own = [sizing.MEASURE / "swing_late.inc"] if bench == "swing.sp" else []
+    assert found == [sizing.MEASURE / f"{name}.inc", *own]
     assert sizing.include(name) == f".include {sizing.MEASURE / f'{name}.inc'}"
 
 

@@ -19,15 +19,19 @@ LIMITS_FILE = "signoff/ovphi.limits.toml"
 BENCHES = ("benches/swing.sp", "benches/energy.sp")
 ROWS = ("swing_low", "swing_high")
 
-# Each family: its two cells and the bench cases that hold each of them.
+# Each family: its two cells, the energy bench's cases of each moving input, and the swing bench's
+# cases, which add the NAND's second input falling while Y holds high.
 FAMILIES = [
     {"family": "inverter", "moving": ["A"],
      "minimum": "ovphi__adcl_inv_1", "matched": "ovphi__adcl_inv_1_matched",
-     "cases": {"minimum": ["inv"], "matched": ["inv_mat"]}},
+     "cases": {"minimum": ["inv"], "matched": ["inv_mat"]},
+     "swing_cases": {"minimum": ["inv"], "matched": ["inv_mat"]}},
     {"family": "nand2", "moving": ["A", "B", "both"],
      "minimum": "ovphi__adcl_nand2_1", "matched": "ovphi__adcl_nand2_1_matched",
      "cases": {"minimum": ["nand_a", "nand_b", "nand_ab"],
-               "matched": ["nand_mat_a", "nand_mat_b", "nand_mat_ab"]}},
+               "matched": ["nand_mat_a", "nand_mat_b", "nand_mat_ab"]},
+     "swing_cases": {"minimum": ["nand_a", "nand_b", "nand_ab", "nand_b_late", "nand_a_late"],
+                     "matched": ["nand_mat_a", "nand_mat_b", "nand_mat_ab", "nand_mat_b_late", "nand_mat_a_late"]}},
 ]
 SWING_FIGURES = ("low_v", "high_drop_v")
 ENERGY_FIGURES = ("e_fj", "q_rise_fc", "vd1_v", "vd2_v")
@@ -278,7 +282,7 @@ def swing(run, family, variant, corner, taus):
     for tau in taus:
         where = pathlib.Path(run) / "spec/swing" / f"{corner}_tau_{tau}" / "run.log"
         found = log_blocks(where)
-        for case in family["cases"][variant]:
+        for case in family["swing_cases"][variant]:
             figures = need(found, case, SWING_FIGURES, where)
             lows[(tau, case)] = figures["low_v"]
             drops[(tau, case)] = figures["high_drop_v"]
@@ -499,7 +503,7 @@ def render(result, record):
         "VD1 is V_I less the output at the VPHI peak that ends its rise, VD2 the output at the trough that ends its",
         f"fall, both in the energy bench at tau 1 us. The swing columns are each variant's worst over tau "
         f"{', '.join(sweep['taus'])}",
-        "and over the moving inputs, as figures. Signoff's verdicts are those of the swing rows above. Energy is the",
+        "and over the swing bench's cases of each variant, the NAND's second input falling while Y holds high among them, as figures. Signoff's verdicts are those of the swing rows above. Energy is the",
         "cell's VPHI plus VPWR energy over one output cycle (halves 12 to 17) at tau 1 us, for each moving input.",
         "",
         "| corner | family | variant | VD1 (V) | VD2 (V) | worst low (V) | worst high drop (V) | energy per cycle (fJ) |",

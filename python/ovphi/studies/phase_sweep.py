@@ -20,7 +20,7 @@ BENCH = "benches/studies/phase_sweep.sp"
 MEASURE = "benches/studies/phase_sweep.inc"
 MODULES = ("python/ovphi/studies/phase_sweep.py", "python/ovphi/spice.py")
 SIGNOFF_BENCHES = ("benches/energy.sp", "benches/measure/energy.inc", "benches/edge_grid.inc", "benches/swing.sp",
-                   "benches/measure/swing.inc")
+                   "benches/measure/swing.inc", "benches/measure/swing_late.inc")
 
 CELLS = ("ovphi__adcl_inv_1", "ovphi__adcl_inv_1_matched")
 TAU = 1e-6

@@ -66,7 +66,7 @@ The specification's ADCL rows are ngspice decks in benches/, which `signoff run`
 
 | bench | circuit | prints | rows |
 |---|---|---|---|
-| benches/swing.sp | each ADCL cell driven by adcl_inv_1 (each NAND with A, B and both inputs moving, a still input held high by an ADCL driver), loaded by four fanout units of the most heavily coupling ADCL input, which is adcl_inv_1's A; adcl_inv_1 also under four adcl_nand2_1 A and four B inputs, to show the ranking | `low_v` and `high_drop_v` of each case, from the VPHI extreme that ends its settling half through the two halves that hold it, from the third operation on (half 10), since the first two start up from the operating point | swing_low, swing_high at tau 1, 2 and 4 us |
+| benches/swing.sp | each ADCL cell driven by adcl_inv_1 (each NAND with A, B and both inputs moving, a still input held high by an ADCL driver), loaded by four fanout units of the most heavily coupling ADCL input, which is adcl_inv_1's A; adcl_inv_1 also under four adcl_nand2_1 A and four B inputs, to show the ranking; each NAND also with its second input falling in the half after Y rose, the first input low and the loads falling, on a schedule of 12 halves (A or B second, both ADCL-driven) | `low_v` and `high_drop_v` of each case, from the VPHI extreme that ends its settling half through the halves that hold it, from half 10 on, since the first operations start up from the operating point (measure/swing.inc; measure/swing_late.inc for the second-input cases) | swing_low, swing_high at tau 1, 2 and 4 us |
 | benches/cascade.sp | four adcl_inv_1 in a chain for each variant, fanout of four at every node; the same with adcl_nand2_1 and its matched variant (B held high) | `low_v` and `high_drop_v` of every node over the whole run after the first operation | cascade_low, cascade_high at tau 1, 2 and 4 us |
 | benches/energy.sp | the swing circuit with the cell on its own VPHI and VPWR sources, for each inverter and for each NAND with A, B and both moving; the same with VPHI switched by 1 ns edges at the triangle's 50% points; inv_1 driven by inv_1 with the same load | for each case, energy per output cycle, `adiabatic_gain`, energy of each half period, charge and diode drops, charge and energy of the switched copy within each edge; `static_ratio` of adcl_inv_1 | adiabatic_gain, against_static (stretch) at tau 1 us |
 
