@@ -18,4 +18,4 @@ set block(strap_spacing) 5.40
 set block(stripe_width) 0.48
 set block(trunk_x) 22.56
 set block(trunk_width) 1.20
-set block(density) 0.6
+set block(density) 0.65

@@ -195,7 +195,7 @@ The table holds every case found against the plan by the first review, the secon
    * - 37
      - ``.ci/run`` took 810 s on two cores at 7593c98, of which the spec check took 793 s, the energy bench 7 minutes a corner at tau/2000 and the logic check 100 ns a vector. That left little room in the 60-minute budget for Liberty arcs, the routed block, the NED benches and the block bench.
      - medium
-     - The logic check gives each vector twice the longest settling time after a VPHI step at ss, rounded up to 5 ns (45 ns, ``python -m ovphi.settle``). The energy bench runs at tau/200 with the edge grid (it was tau/2000 without), and swing and cascade at tau/100 (they were at tau/400); each count is set by a step-halving run that moves no figure by more than 0.5% (``python -m ovphi.step_check``). No case, corner or tau was dropped.
+     - The logic check gives each vector twice the longest settling time after a VPHI step at ss, rounded up to 5 ns (65 ns, ``python -m ovphi.settle``). The energy bench runs at tau/200 with the edge grid (it was tau/2000 without), and swing and cascade at tau/100 (they were at tau/400); each count is set by a step-halving run that moves no figure by more than 0.5% (``python -m ovphi.step_check``). No case, corner or tau was dropped.
      - ``doc/results/ci_time.md``, ``doc/results/step_check.md``, ``tests/test_settle.py``, ``tests/test_step_check.py``
    * - 38
      - A row cell at either end of a row has its p-diffusion 0.27 um from its edge and relies on the neighbour's n-well for the 0.33 um overlap (diff/tap.17). The first routed block, with no cell at the row ends, gave 14 such faults in Magic's rules at the core's left edge.

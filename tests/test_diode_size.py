@@ -474,3 +474,15 @@ def test_narrowing_names_each_diode():
     minimum = {"D1": (0.42, 0.5), "D2": (0.42, 0.5)}
     matched = {"D1": (0.55, 0.5), "D2": (0.42, 0.5)}
     assert diode_size.narrowing(minimum, matched) == "narrows D1 by 0.13 um and keeps D2"
+
+
+def test_why_names_the_c0_length_of_each_family():
+    inverter = diode_size.devices("ovphi__adcl_inv_1")
+    nand = dict(diode_size.devices("ovphi__adcl_nand2_1"), C0N=(1.43, 9.99))
+    result = {"families": [
+        {"family": diode_size.FAMILIES[0], "area": {"drop_percent": 0.0},
+         "devices": {"minimum": inverter, "matched": diode_size.devices("ovphi__adcl_inv_1_matched")}},
+        {"family": diode_size.FAMILIES[1], "area": {"drop_percent": 0.0},
+         "devices": {"minimum": nand, "matched": nand}}]}
+    text = diode_size.why_text(result)
+    assert f"whose gate length is {inverter['C0N'][1]} um in the inverter cells and 9.99 um in the nand2 cells," in text

@@ -20,15 +20,15 @@ module ovphi__adcl_nand2_1 (A, B, VPHI, Y, VPWR, VGND);
 
   specify
     // tau 1 us (VPHI transition 400 ns), load 5 fF
-    (posedge VPHI => (Y : 1'b1)) = 321.499;
-    (negedge VPHI => (Y : 1'b0)) = 262.625;
-    if (VPHI && B) (A => Y) = 0;
+    (posedge VPHI => (Y : 1'b1)) = 335.602;
+    (negedge VPHI => (Y : 1'b0)) = 273.703;
+    if (VPHI && B) (A => Y) = 10.9598;
     if (!VPHI && B) (A => Y) = 0;
-    if (VPHI && A) (B => Y) = 0;
+    if (VPHI && A) (B => Y) = 11.247;
     if (!VPHI && A) (B => Y) = 0;
-    $setuphold(posedge VPHI, posedge A, 1610.783, -321.728);
-    $setuphold(negedge VPHI, negedge A, 1667.03, -393.58);
-    $setuphold(posedge VPHI, posedge B, 1610.786, -329.565);
-    $setuphold(negedge VPHI, negedge B, 1674.86, -393.6);
+    $setuphold(posedge VPHI, posedge A, 1602.966, -337.341);
+    $setuphold(negedge VPHI, negedge A, 1667.03, -393.59);
+    $setuphold(posedge VPHI, posedge B, 1602.971, -337.369);
+    $setuphold(negedge VPHI, negedge B, 1667.05, -393.61);
   endspecify
 endmodule

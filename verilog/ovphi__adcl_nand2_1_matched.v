@@ -20,15 +20,15 @@ module ovphi__adcl_nand2_1_matched (A, B, VPHI, Y, VPWR, VGND);
 
   specify
     // tau 1 us (VPHI transition 400 ns), load 5 fF
-    (posedge VPHI => (Y : 1'b1)) = 316.401;
-    (negedge VPHI => (Y : 1'b0)) = 262.879;
-    if (VPHI && B) (A => Y) = 0;
+    (posedge VPHI => (Y : 1'b1)) = 329.981;
+    (negedge VPHI => (Y : 1'b0)) = 274.004;
+    if (VPHI && B) (A => Y) = 4.4682;
     if (!VPHI && B) (A => Y) = 0;
-    if (VPHI && A) (B => Y) = 0;
+    if (VPHI && A) (B => Y) = 4.738;
     if (!VPHI && A) (B => Y) = 0;
-    $setuphold(posedge VPHI, posedge A, 1610.782, -321.726);
-    $setuphold(negedge VPHI, negedge A, 1667.03, -385.78);
-    $setuphold(posedge VPHI, posedge B, 1610.784, -329.561);
-    $setuphold(negedge VPHI, negedge B, 1667.04, -385.8);
+    $setuphold(posedge VPHI, posedge A, 1602.965, -337.339);
+    $setuphold(negedge VPHI, negedge A, 1659.22, -393.58);
+    $setuphold(posedge VPHI, posedge B, 1602.97, -345.175);
+    $setuphold(negedge VPHI, negedge B, 1667.04, -393.6);
   endspecify
 endmodule

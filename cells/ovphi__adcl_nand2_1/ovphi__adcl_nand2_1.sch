@@ -173,7 +173,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -440 0 0 {name=C0P
 W=1.06
-L=4.85
+L=7.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,7 +187,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 -160 0 0 {name=C0N
 W=1.43
-L=4.85
+L=7.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

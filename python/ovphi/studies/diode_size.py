@@ -627,9 +627,11 @@ def why_text(result):
         f" so shrinking them to 0.42 um removes most of two large devices. Our logic devices are already near the"
         f" minimum ({pull(matched, 'MP')} and {pull(matched, 'MN')} um), so the matched diodes are {matched['D1'][0]} and"
         f" {matched['D2'][0]} um, and the minimum variant {narrowing(minimum, matched)}.")
+    lengths = " and ".join(f"{other['devices']['minimum']['C0N'][1]} um in the {other['family']['family']} cells"
+                           for other in result["families"])
     lines.append(
         "Our gates also stand across the row, so a device's width is its height in its zone and moves no edge of the cell."
-        f" The cell's width is set by C0, whose gate is {minimum['C0N'][1]} um long, and by the strips of the logic.")
+        f" The cell's width is set by C0, whose gate length is {lengths}, and by the strips of the logic.")
     mismatched = [row for row in report if round(row["computed"], 2) != row["printed"]]
     for row in mismatched:
         lines.append(

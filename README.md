@@ -97,8 +97,8 @@ The cell list is `[library] cells` in signoff/ovphi.toml, which the Makefile, th
 |---|---|---|---|
 | ovphi__adcl_inv_1 | ADCL inverter, Y = !A, with minimum diodes. | A, VPHI, Y, VPWR, VGND | 17 |
 | ovphi__adcl_inv_1_matched | ADCL inverter, Y = !A, with diodes as wide as the logic device on their side. | A, VPHI, Y, VPWR, VGND | 17 |
-| ovphi__adcl_nand2_1 | ADCL two-input NAND, Y = !(A & B), with minimum diodes. | A, B, VPHI, Y, VPWR, VGND | 19 |
-| ovphi__adcl_nand2_1_matched | ADCL two-input NAND, Y = !(A & B), with diodes as wide as the logic devices on their side. | A, B, VPHI, Y, VPWR, VGND | 19 |
+| ovphi__adcl_nand2_1 | ADCL two-input NAND, Y = !(A & B), with minimum diodes. | A, B, VPHI, Y, VPWR, VGND | 25 |
+| ovphi__adcl_nand2_1_matched | ADCL two-input NAND, Y = !(A & B), with diodes as wide as the logic devices on their side. | A, B, VPHI, Y, VPWR, VGND | 25 |
 | ovphi__inv_1 | Static inverter from VPWR, Y = !A. | A, Y, VPWR, VGND | 3 |
 | ovphi__buf_2 | Static buffer from VPWR, X = A, twice the output drive. | A, X, VPWR, VGND | 7 |
 | ovphi__tie_1 | Tie cell, HI held at VPWR and LO at VGND. | HI, LO, VPWR, VGND | 3 |

@@ -1,6 +1,6 @@
 # ADCL two-input NAND
 
-Both NAND cells are drawn by `ovphi::adcl::nand2` (cells/adcl_gate.tcl), on the generator and template of the inverters. They keep the inverter's logic widths and C0, and the two series nMOS stay at the minimum width, because the benches pass with them there and a wider device would couple more charge into the driver's held level. The two variants differ only in D1.
+Both NAND cells are drawn by `ovphi::adcl::nand2` (cells/adcl_gate.tcl), on the generator and template of the inverters. They keep the inverter's logic widths, and the two series nMOS stay at the minimum width, because the benches pass with them there and a wider device would couple more charge into the driver's held level. C0 has the inverter's widths but is 7.73 um long against the inverter's 4.85 um: a NAND holds Y high while an input falls whenever its other input is already low, and the falling input's pMOS takes the charge of its channel from Y, which in that half only C0 holds (see Swing). The two variants differ only in D1.
 
 | device | ovphi__adcl_nand2_1 (W / L, um) | ovphi__adcl_nand2_1_matched (W / L, um) | terminals |
 |---|---|---|---|
@@ -9,8 +9,8 @@ Both NAND cells are drawn by `ovphi::adcl::nand2` (cells/adcl_gate.tcl), on the 
 | MN_B | 0.42 / 0.5 | 0.42 / 0.5 | series node to the pull-down node |
 | D1 | 0.42 / 0.5 | 0.55 / 0.5 | VPHI to the pull-up node |
 | D2 | 0.42 / 0.5 | 0.42 / 0.5 | pull-down node to VPHI |
-| C0 nMOS half, to VGND | 1.43 / 4.85 | 1.43 / 4.85 | gate on Y |
-| C0 pMOS half, to VPWR | 1.06 / 4.85 | 1.06 / 4.85 | gate on Y |
+| C0 nMOS half, to VGND | 1.43 / 7.73 | 1.43 / 7.73 | gate on Y |
+| C0 pMOS half, to VPWR | 1.06 / 7.73 | 1.06 / 7.73 | gate on Y |
 
 ## Layout
 
@@ -23,7 +23,7 @@ The nMOS row runs VPHI, D2, pull-down node, MN_B, series node, MN_A and Y from t
 | Y | li1 | track 6 (x = 3.12 um), from the nMOS contact up to the jog, met1 tracks 2 to 6 |
 | VPHI | met2 | strap on met2 track 0, as every ADCL cell |
 
-Each cell is 19 sites, 9.12 um by 4.07 um (37.118 um2, signoff's `area_um2`, which equals 19 x 0.48 x 4.07 by hand). C0 sets the width as in the inverter, and the third gate column of the logic adds two sites.
+Each cell is 25 sites, 12.00 um by 4.07 um (48.84 um2, signoff's `area_um2`, which equals 25 x 0.48 x 4.07 by hand). C0 sets the width: the logic and C0 as long as the inverter's would take 19 sites, and each further site lengthens C0 by 0.48 um.
 
 ## Runs
 
