@@ -357,3 +357,8 @@ The table holds every case found against the plan by the first review, the secon
      - low
      - The characteriser's window bench follows study 3: the pin is driven by an adcl_inv_1 whose own VPHI half is shifted, and data holds for three half periods. The inverters' bounds agree with study 3's within 0.008 tau.
      - ``doc/results/characterisation.md``, against study 3
+   * - 70
+     - A NAND holding Y high while its second input falls, first input low, dropped 1.265 V (tt, tau 1 us).
+     - medium
+     - C0 lengthened to 7.73 um, 25 sites: 1.176 V.
+     - spec row ``swing_high``, cases ``nand_*_late``

@@ -67,7 +67,7 @@ The minimum variant saves no area. At tt it holds its high 11 mV lower than the 
 <!-- energy checks: written by python -m ovphi.studies.energy_check; do not edit -->
 ## Energy checks
 
-Run: `make test` at 36a08d6, then `python -m ovphi.studies.energy_check`, which reads the energy bench's
+Run: `make test` at aba5fbb, then `python -m ovphi.studies.energy_check`, which reads the energy bench's
 run.log, run.sp and cells.spice at each corner (spec/energy/CORNER/) and runs the idle static circuit on the
 same cells, models and corner (build/energy_check/CORNER/idle.sp) and one switched case again without
 the edge grid (rerun.sp).
@@ -83,20 +83,20 @@ so at most a tenth of the charge moves within an edge, and e_sw must lie within 
 |---|---|---|---|---|---|---|---|
 | tt_025C_5v00 | inv | 864.4 | 171.1 | 0.02 | 855.4 | +9.0 | 1.010 |
 | tt_025C_5v00 | inv_mat | 866.0 | 171.0 | 0.02 | 855.0 | +11.0 | 1.013 |
-| tt_025C_5v00 | nand_a | 875.0 | 172.8 | 0.05 | 864.1 | +11.0 | 1.013 |
-| tt_025C_5v00 | nand_b | 884.9 | 174.8 | 0.05 | 874.2 | +10.7 | 1.012 |
-| tt_025C_5v00 | nand_ab | 884.7 | 174.0 | 0.04 | 870.4 | +14.3 | 1.016 |
-| tt_025C_5v00 | nand_mat_a | 876.4 | 172.6 | 0.04 | 863.3 | +13.1 | 1.015 |
-| tt_025C_5v00 | nand_mat_b | 886.3 | 174.7 | 0.04 | 873.5 | +12.8 | 1.015 |
-| tt_025C_5v00 | nand_mat_ab | 886.2 | 173.7 | 0.04 | 868.9 | +17.3 | 1.020 |
+| tt_025C_5v00 | nand_a | 1257.4 | 249.2 | 0.06 | 1246.5 | +10.9 | 1.009 |
+| tt_025C_5v00 | nand_b | 1267.3 | 251.3 | 0.06 | 1256.6 | +10.7 | 1.009 |
+| tt_025C_5v00 | nand_ab | 1267.2 | 250.5 | 0.06 | 1253.0 | +14.2 | 1.011 |
+| tt_025C_5v00 | nand_mat_a | 1259.7 | 249.3 | 0.06 | 1246.7 | +13.0 | 1.010 |
+| tt_025C_5v00 | nand_mat_b | 1269.6 | 251.3 | 0.06 | 1256.9 | +12.8 | 1.010 |
+| tt_025C_5v00 | nand_mat_ab | 1269.6 | 250.4 | 0.05 | 1252.3 | +17.3 | 1.014 |
 | ss_125C_4v50 | inv | 726.4 | 160.2 | 0.04 | 720.9 | +5.5 | 1.008 |
 | ss_125C_4v50 | inv_mat | 730.1 | 160.7 | 0.03 | 723.3 | +6.8 | 1.009 |
-| ss_125C_4v50 | nand_a | 735.4 | 161.9 | 0.06 | 728.7 | +6.8 | 1.009 |
-| ss_125C_4v50 | nand_b | 742.5 | 163.5 | 0.05 | 735.8 | +6.7 | 1.009 |
-| ss_125C_4v50 | nand_ab | 739.7 | 162.5 | 0.06 | 731.3 | +8.4 | 1.012 |
-| ss_125C_4v50 | nand_mat_a | 739.0 | 162.4 | 0.05 | 731.0 | +8.1 | 1.011 |
-| ss_125C_4v50 | nand_mat_b | 746.1 | 164.0 | 0.05 | 738.1 | +8.0 | 1.011 |
-| ss_125C_4v50 | nand_mat_ab | 743.4 | 162.9 | 0.05 | 733.1 | +10.3 | 1.014 |
+| ss_125C_4v50 | nand_a | 1048.9 | 231.5 | 0.07 | 1042.2 | +6.7 | 1.006 |
+| ss_125C_4v50 | nand_b | 1056.3 | 233.2 | 0.07 | 1049.7 | +6.7 | 1.006 |
+| ss_125C_4v50 | nand_ab | 1054.6 | 232.4 | 0.07 | 1046.2 | +8.4 | 1.008 |
+| ss_125C_4v50 | nand_mat_a | 1054.3 | 232.4 | 0.07 | 1046.2 | +8.0 | 1.008 |
+| ss_125C_4v50 | nand_mat_b | 1061.6 | 234.1 | 0.07 | 1053.6 | +8.0 | 1.008 |
+| ss_125C_4v50 | nand_mat_ab | 1059.9 | 233.2 | 0.07 | 1049.6 | +10.2 | 1.010 |
 
 That band leaves tens of fJ to an edge term of a few fJ, so the edge term is also held on its own, by
 the charge and energy of VPHI_SW within each edge. The four edges at which the output does not move
@@ -111,20 +111,20 @@ upper bound, and without the edge grid the quiet edges read 0.40 to 0.54.
 |---|---|---|---|---|---|---|---|
 | tt_025C_5v00 | inv | 8.97 | 9.51 | 0.495 to 0.505 | 5.69 | -40.6 to 14.2 | 0.629 |
 | tt_025C_5v00 | inv_mat | 10.98 | 11.57 | 0.497 to 0.507 | 6.01 | -40.4 to 16.4 | 0.670 |
-| tt_025C_5v00 | nand_a | 10.96 | 11.52 | 0.495 to 0.505 | 5.77 | -31.4 to 15.6 | 0.702 |
-| tt_025C_5v00 | nand_b | 10.73 | 11.28 | 0.495 to 0.505 | 5.72 | -32.3 to 15.7 | 0.684 |
-| tt_025C_5v00 | nand_ab | 14.26 | 14.82 | 0.495 to 0.506 | 5.72 | -30.2 to 19.3 | 0.738 |
-| tt_025C_5v00 | nand_mat_a | 13.07 | 13.67 | 0.497 to 0.507 | 6.09 | -31.3 to 17.9 | 0.730 |
-| tt_025C_5v00 | nand_mat_b | 12.83 | 13.43 | 0.497 to 0.507 | 6.04 | -32.1 to 17.8 | 0.720 |
-| tt_025C_5v00 | nand_mat_ab | 17.34 | 17.94 | 0.497 to 0.508 | 6.04 | -30.0 to 22.6 | 0.769 |
+| tt_025C_5v00 | nand_a | 10.93 | 11.48 | 0.496 to 0.505 | 5.77 | -31.4 to 15.6 | 0.701 |
+| tt_025C_5v00 | nand_b | 10.70 | 11.25 | 0.496 to 0.505 | 5.72 | -32.3 to 15.7 | 0.681 |
+| tt_025C_5v00 | nand_ab | 14.23 | 14.78 | 0.496 to 0.505 | 5.72 | -30.2 to 19.4 | 0.735 |
+| tt_025C_5v00 | nand_mat_a | 13.03 | 13.63 | 0.498 to 0.507 | 6.09 | -31.3 to 17.9 | 0.729 |
+| tt_025C_5v00 | nand_mat_b | 12.79 | 13.38 | 0.498 to 0.507 | 6.03 | -32.1 to 17.9 | 0.716 |
+| tt_025C_5v00 | nand_mat_ab | 17.30 | 17.90 | 0.498 to 0.507 | 6.03 | -30.0 to 22.6 | 0.766 |
 | ss_125C_4v50 | inv | 5.55 | 6.00 | 0.496 to 0.505 | 5.30 | -17.3 to 7.7 | 0.724 |
 | ss_125C_4v50 | inv_mat | 6.80 | 7.29 | 0.498 to 0.507 | 5.60 | -17.2 to 9.0 | 0.754 |
-| ss_125C_4v50 | nand_a | 6.76 | 7.22 | 0.496 to 0.505 | 5.36 | -14.2 to 9.0 | 0.747 |
-| ss_125C_4v50 | nand_b | 6.71 | 7.17 | 0.496 to 0.505 | 5.32 | -14.2 to 9.1 | 0.741 |
-| ss_125C_4v50 | nand_ab | 8.41 | 8.87 | 0.496 to 0.505 | 5.32 | -13.4 to 10.9 | 0.773 |
-| ss_125C_4v50 | nand_mat_a | 8.07 | 8.58 | 0.498 to 0.507 | 5.66 | -14.2 to 10.5 | 0.770 |
-| ss_125C_4v50 | nand_mat_b | 8.02 | 8.52 | 0.498 to 0.507 | 5.62 | -14.1 to 10.4 | 0.773 |
-| ss_125C_4v50 | nand_mat_ab | 10.27 | 10.77 | 0.498 to 0.507 | 5.62 | -13.2 to 12.8 | 0.802 |
+| ss_125C_4v50 | nand_a | 6.73 | 7.19 | 0.496 to 0.504 | 5.36 | -14.2 to 9.0 | 0.746 |
+| ss_125C_4v50 | nand_b | 6.68 | 7.14 | 0.496 to 0.504 | 5.32 | -14.2 to 9.1 | 0.737 |
+| ss_125C_4v50 | nand_ab | 8.39 | 8.85 | 0.496 to 0.505 | 5.32 | -13.3 to 10.9 | 0.770 |
+| ss_125C_4v50 | nand_mat_a | 8.04 | 8.54 | 0.498 to 0.507 | 5.66 | -14.2 to 10.5 | 0.768 |
+| ss_125C_4v50 | nand_mat_b | 7.98 | 8.48 | 0.498 to 0.507 | 5.62 | -14.1 to 10.4 | 0.769 |
+| ss_125C_4v50 | nand_mat_ab | 10.23 | 10.73 | 0.498 to 0.507 | 5.62 | -13.2 to 12.8 | 0.799 |
 
 The bench's step and edge grid are held to a rerun of case inv alone on the same cells, models and
 corner (build/energy_check/CORNER/rerun.sp), which does not use the grid. It takes a time point every
@@ -172,18 +172,18 @@ charge back while Y rises and gives it while Y falls, so the rise is negative. E
 |---|---|---|---|---|---|---|---|
 | tt_025C_5v00 | inv | -50.8 | 51.2 | 15.11 | 50.1 | 1.015 | 1.022 |
 | tt_025C_5v00 | inv_mat | -51.3 | 51.6 | 15.11 | 50.3 | 1.019 | 1.025 |
-| tt_025C_5v00 | nand_a | -51.1 | 50.6 | 15.11 | 50.0 | 1.022 | 1.011 |
-| tt_025C_5v00 | nand_b | -51.1 | 51.1 | 15.11 | 50.0 | 1.022 | 1.023 |
-| tt_025C_5v00 | nand_ab | -52.4 | 51.9 | 15.11 | 50.0 | 1.047 | 1.037 |
-| tt_025C_5v00 | nand_mat_a | -51.5 | 51.0 | 15.11 | 50.3 | 1.026 | 1.014 |
-| tt_025C_5v00 | nand_mat_b | -51.6 | 51.6 | 15.11 | 50.3 | 1.026 | 1.026 |
-| tt_025C_5v00 | nand_mat_ab | -52.7 | 52.3 | 15.11 | 50.3 | 1.048 | 1.040 |
+| tt_025C_5v00 | nand_a | -78.9 | 78.5 | 24.08 | 78.3 | 1.007 | 1.002 |
+| tt_025C_5v00 | nand_b | -78.9 | 79.2 | 24.08 | 78.3 | 1.008 | 1.010 |
+| tt_025C_5v00 | nand_ab | -80.2 | 79.8 | 24.08 | 78.4 | 1.024 | 1.018 |
+| tt_025C_5v00 | nand_mat_a | -79.4 | 79.1 | 24.08 | 78.8 | 1.008 | 1.003 |
+| tt_025C_5v00 | nand_mat_b | -79.4 | 79.7 | 24.08 | 78.8 | 1.008 | 1.011 |
+| tt_025C_5v00 | nand_mat_ab | -80.9 | 80.4 | 24.08 | 78.8 | 1.026 | 1.019 |
 | ss_125C_4v50 | inv | -45.0 | 45.2 | 15.11 | 44.6 | 1.008 | 1.012 |
 | ss_125C_4v50 | inv_mat | -45.5 | 45.7 | 15.11 | 45.1 | 1.010 | 1.015 |
-| ss_125C_4v50 | nand_a | -45.2 | 44.6 | 15.11 | 44.5 | 1.015 | 1.001 |
-| ss_125C_4v50 | nand_b | -45.2 | 45.2 | 15.11 | 44.5 | 1.015 | 1.014 |
-| ss_125C_4v50 | nand_ab | -46.3 | 45.8 | 15.11 | 44.6 | 1.040 | 1.027 |
-| ss_125C_4v50 | nand_mat_a | -45.8 | 45.2 | 15.11 | 45.0 | 1.017 | 1.004 |
-| ss_125C_4v50 | nand_mat_b | -45.8 | 45.7 | 15.11 | 45.0 | 1.018 | 1.016 |
-| ss_125C_4v50 | nand_mat_ab | -47.0 | 46.3 | 15.11 | 45.0 | 1.044 | 1.029 |
+| ss_125C_4v50 | nand_a | -69.3 | 68.7 | 24.08 | 69.3 | 1.001 | 0.991 |
+| ss_125C_4v50 | nand_b | -69.3 | 69.3 | 24.08 | 69.3 | 1.001 | 1.000 |
+| ss_125C_4v50 | nand_ab | -70.5 | 69.9 | 24.08 | 69.3 | 1.017 | 1.007 |
+| ss_125C_4v50 | nand_mat_a | -70.1 | 69.4 | 24.08 | 70.0 | 1.001 | 0.991 |
+| ss_125C_4v50 | nand_mat_b | -70.1 | 70.0 | 24.08 | 70.0 | 1.001 | 1.000 |
+| ss_125C_4v50 | nand_mat_ab | -71.3 | 70.6 | 24.08 | 70.1 | 1.017 | 1.007 |
 <!-- end of energy checks -->

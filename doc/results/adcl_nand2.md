@@ -27,7 +27,7 @@ Each cell is 25 sites, 12.00 um by 4.07 um (48.84 um2, signoff's `area_um2`, whi
 
 ## Runs
 
-Every figure below comes from `signoff run signoff/ovphi.toml` on the tree of ea561ea, on the extracted cells (build/signoff/ovphi/spec). drc, abutment, lvs, pex, lef, original, logic and rebuilt passed on all eleven cells, and every binding spec row passed at both corners. The run took 8.5 minutes on eight cores, 511 s of it in the spec benches.
+Every figure below comes from `make test` in a clean clone of aba5fbb run by `.ci/run` on two cores, on the extracted cells (build/signoff/ovphi/spec). drc, abutment, lvs, pex, lef, original, routed and rebuilt passed, and every binding spec row passed at both corners. logic, liberty and arcs ended open, each failure on signoff/pending.
 
 ## Load pin
 
@@ -35,27 +35,27 @@ Every ADCL input of release 1 has 0.485 um2 of gate, so gate area cannot say whi
 
 | corner | tau (us) | high drop under four adcl_inv_1 A (V) | under four adcl_nand2_1 A (V) | under four adcl_nand2_1 B (V) |
 |---|---|---|---|---|
-| tt_025C_5v00 | 1 | 1.178 | 1.167 | 1.147 |
-| tt_025C_5v00 | 4 | 1.116 | 1.105 | 1.085 |
-| ss_125C_4v50 | 1 | 1.039 | 1.029 | 1.013 |
-| ss_125C_4v50 | 4 | 0.959 | 0.948 | 0.932 |
+| tt_025C_5v00 | 1 | 1.177 | 1.162 | 1.143 |
+| tt_025C_5v00 | 4 | 1.115 | 1.101 | 1.081 |
+| ss_125C_4v50 | 1 | 1.038 | 1.024 | 1.008 |
+| ss_125C_4v50 | 4 | 0.958 | 0.944 | 0.927 |
 
 The NAND's A couples 0.128 fF to Y in the extracted cell, where Y's jog crosses it, against 0.088 fF for the inverter's A, and it still loads less. The extracted capacitances alone do not rank the pins.
 
 ## Swing
 
-Each NAND is driven by adcl_inv_1 on the moving inputs and loaded by four adcl_inv_1 inputs. The worst over the three cases (A, B or both moving) is given for each variant, limits 1.2 V.
+Each NAND is driven by adcl_inv_1 on its inputs and loaded by four adcl_inv_1 inputs. The worst is taken over five cases for each variant: A, B or both moving, and each input falling in the half after Y rose while the other input is low (A or B second), limits 1.2 V.
 
 | corner | tau (us) | low, minimum / matched (V) | high drop, minimum / matched (V) | cascade low, minimum / matched chain (V) | cascade high drop, minimum / matched chain (V) |
 |---|---|---|---|---|---|
-| tt_025C_5v00 | 1 | 1.019 / 1.019 | 1.172 / 1.161 | 1.013 / 1.014 | 1.168 / 1.157 |
-| tt_025C_5v00 | 2 | 0.986 / 0.986 | 1.140 / 1.130 | 0.980 / 0.981 | 1.135 / 1.126 |
-| tt_025C_5v00 | 4 | 0.954 / 0.954 | 1.110 / 1.102 | 0.949 / 0.949 | 1.105 / 1.098 |
-| ss_125C_4v50 | 1 | 0.929 / 0.929 | 1.035 / 1.013 | 0.924 / 0.925 | 1.033 / 1.011 |
-| ss_125C_4v50 | 2 | 0.886 / 0.886 | 0.992 / 0.972 | 0.881 / 0.882 | 0.994 / 0.974 |
-| ss_125C_4v50 | 4 | 0.845 / 0.845 | 0.953 / 0.934 | 0.839 / 0.840 | 0.961 / 0.942 |
+| tt_025C_5v00 | 1 | 0.952 / 0.952 | 1.176 / 1.164 | 0.946 / 0.947 | 1.104 / 1.091 |
+| tt_025C_5v00 | 2 | 0.916 / 0.916 | 1.142 / 1.132 | 0.910 / 0.910 | 1.066 / 1.055 |
+| tt_025C_5v00 | 4 | 0.881 / 0.881 | 1.112 / 1.103 | 0.875 / 0.875 | 1.032 / 1.022 |
+| ss_125C_4v50 | 1 | 0.880 / 0.880 | 1.052 / 1.029 | 0.874 / 0.875 | 0.986 / 0.961 |
+| ss_125C_4v50 | 2 | 0.832 / 0.832 | 1.007 / 0.986 | 0.826 / 0.826 | 0.937 / 0.915 |
+| ss_125C_4v50 | 4 | 0.786 / 0.786 | 0.967 / 0.948 | 0.780 / 0.781 | 0.896 / 0.875 |
 
-The tightest NAND row is swing_high on the minimum variant with B moving, 28 mV inside the limit at tt and tau 1 us. The inverter keeps its 22 mV at the same point. In the cascade bench each NAND chain takes the previous level on A, holds B high and drives three adcl_inv_1 inputs more at every node.
+The tightest NAND row is swing_high on the minimum variant with B falling second, 24 mV inside the limit at tt and tau 1 us; with A, B or both moving alone the high drop is at most 1.109 V there. The inverter keeps its 23 mV at the same point. Every worst low is a second-input case. In the cascade bench each NAND chain takes the previous level on A, holds B high and drives three adcl_inv_1 inputs more at every node.
 
 ## Energy
 
@@ -63,22 +63,22 @@ Energy is the cell's own VPHI plus VPWR energy over halves 12 to 17 at tau 1 us,
 
 | corner | variant | moving | triangle (fJ) | 1 ns edges (fJ) | adiabatic gain | Q_rise (fC) | VD1 (V) | VD2 (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_5v00 | minimum | A | 412.4 | 879.5 | 0.469 | 144.8 | 0.922 | 0.769 |
-| tt_025C_5v00 | minimum | B | 417.4 | 889.5 | 0.469 | 146.7 | 0.922 | 0.769 |
-| tt_025C_5v00 | minimum | both | 420.8 | 889.3 | 0.473 | 149.1 | 0.921 | 0.769 |
-| tt_025C_5v00 | matched | A | 411.5 | 881.2 | 0.467 | 145.7 | 0.904 | 0.769 |
-| tt_025C_5v00 | matched | B | 416.5 | 891.2 | 0.467 | 147.7 | 0.904 | 0.769 |
-| tt_025C_5v00 | matched | both | 419.9 | 891.1 | 0.471 | 150.0 | 0.904 | 0.769 |
-| ss_125C_4v50 | minimum | A | 343.2 | 739.4 | 0.464 | 128.5 | 0.830 | 0.722 |
-| ss_125C_4v50 | minimum | B | 347.7 | 746.5 | 0.466 | 130.3 | 0.830 | 0.722 |
-| ss_125C_4v50 | minimum | both | 350.8 | 743.6 | 0.472 | 132.4 | 0.829 | 0.722 |
-| ss_125C_4v50 | matched | A | 342.7 | 743.2 | 0.461 | 129.9 | 0.801 | 0.722 |
-| ss_125C_4v50 | matched | B | 347.2 | 750.3 | 0.463 | 131.7 | 0.801 | 0.722 |
-| ss_125C_4v50 | matched | both | 350.3 | 747.6 | 0.469 | 133.8 | 0.800 | 0.722 |
+| tt_025C_5v00 | minimum | A | 622.3 | 1257.4 | 0.495 | 212.1 | 0.952 | 0.795 |
+| tt_025C_5v00 | minimum | B | 628.3 | 1267.3 | 0.496 | 214.1 | 0.952 | 0.795 |
+| tt_025C_5v00 | minimum | both | 630.6 | 1267.2 | 0.498 | 216.4 | 0.950 | 0.795 |
+| tt_025C_5v00 | matched | A | 620.8 | 1259.7 | 0.493 | 213.4 | 0.933 | 0.795 |
+| tt_025C_5v00 | matched | B | 626.7 | 1269.6 | 0.494 | 215.4 | 0.933 | 0.795 |
+| tt_025C_5v00 | matched | both | 629.7 | 1269.6 | 0.496 | 218.1 | 0.931 | 0.795 |
+| ss_125C_4v50 | minimum | A | 517.8 | 1048.9 | 0.494 | 186.9 | 0.868 | 0.756 |
+| ss_125C_4v50 | minimum | B | 522.9 | 1056.3 | 0.495 | 188.7 | 0.868 | 0.756 |
+| ss_125C_4v50 | minimum | both | 525.3 | 1054.6 | 0.498 | 190.8 | 0.865 | 0.756 |
+| ss_125C_4v50 | matched | A | 517.1 | 1054.3 | 0.491 | 188.9 | 0.836 | 0.756 |
+| ss_125C_4v50 | matched | B | 522.3 | 1061.6 | 0.492 | 190.8 | 0.836 | 0.756 |
+| ss_125C_4v50 | matched | both | 524.5 | 1059.9 | 0.495 | 192.8 | 0.833 | 0.756 |
 
-A moving costs least. With A held high, MN_A joins the series node to Y, so its diffusion charges with Y when B moves (1.9 fC more at tt), and with both moving the second driver's edge couples in as well. The spread over the three transitions is 2.0% at tt and 2.2% at ss of the highest, which matters for the single-rail references of the NED study, not for a row. Against inv_1 driven by inv_1 (368.3 fJ at tt, 285.7 fJ at ss) the NAND takes 1.12 to 1.14 times (tt) and 1.20 to 1.23 times (ss). The stretch row against_static names adcl_inv_1 only and stays missed as before.
+A moving costs least. With A held high, MN_A joins the series node to Y, so its diffusion charges with Y when B moves (2.0 fC more at tt), and with both moving the second driver's edge couples in as well. The spread over the three transitions is 1.3% at tt and 1.4% at ss of the highest, which matters for the single-rail references of the NED study, not for a row. C0 carries most of the charge that passes the diodes, so the energy follows its length: against adcl_inv_1 (404.9 fJ at tt, 336.6 fJ at ss) the NAND takes 1.54 to 1.56 times, and against inv_1 driven by inv_1 (309.1 fJ at tt, 240.4 fJ at ss) 2.01 to 2.04 times (tt) and 2.15 to 2.19 times (ss). The stretch row against_static names adcl_inv_1 only and stays missed as before.
 
 ## Checks against a hand calculation
 
-- Energy: Q (VD1 + VD2) = 144.8 fC x (0.922 + 0.769) V = 244.9 fJ for the minimum variant with A moving at tt, against 412.4 fJ simulated (ratio 1.68). The inverter's ratio in the same run is 1.67 (doc/results/adcl_inv.md), so the NAND loses its energy as the inverter does.
+- Energy: Q (VD1 + VD2) = 212.1 fC x (0.952 + 0.795) V = 370.5 fJ for the minimum variant with A moving at tt, against 622.3 fJ simulated (ratio 1.68). The inverter's ratio in the same run is 1.67 (144.0 fC x (0.920 + 0.766) V = 242.8 fJ against 404.9 fJ), so the NAND loses its energy as the inverter does.
 - VD1: a DC operating point of each extracted cell with the bench's current drawn from Y gives VD1 within 1.6% of the bench's at both corners (doc/results/diode_size.md).

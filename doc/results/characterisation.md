@@ -2,7 +2,7 @@
 
 Every cell is characterised at both corners on the netlist that `signoff extract` writes, with the kit's combined models, in one ngspice session for each cell and corner (python/ovphi/char/). The set-up is tech/characterisation.toml. Times are 50% points and transitions 30 to 70% of V_I. ADCL arcs start at VPHI's 50% points, with the data pins held at the swing rows' levels (1.2 V and V_I - 1.2 V) and the output toggling every cycle. VPHI's transition is its 30 to 70% time, 0.4 tau. Energies are per ramp from VPHI alone, negative where charge returns, so that a rising and a falling ramp add up to the energy per cycle. VPWR's share (the pMOS half of C0) nets to under 2% of that over a cycle, which the characteriser checks at every point. The Liberty holds each ramp's energy less C_L V_I^2 / 2, which a power tool adds for the load on every output edge.
 
-Run: `make test` at 36a08d6, whose `make` step characterised the cells and whose sign-off recorded the results; this report was written by `python -m ovphi.char.report` from that run. 22 sessions on 2 workers took 470 s, the longest 178 s (adcl_nand2_1, ss_125C_4v50).
+Run: `make test` at aba5fbb, whose `make` step characterised the cells and whose sign-off recorded the results; this report was written by `python -m ovphi.char.report` from that run. 22 sessions on 2 workers took 743 s, the longest 256 s (adcl_nand2_1_matched, ss_125C_4v50).
 
 ## ADCL cells at tau 1 us and 5 fF
 
@@ -14,10 +14,10 @@ Each figure is the worst over the data states that make the output move (three f
 | adcl_inv_1 | ss_125C_4v50 | 350 | 95 | 299 | 123 | 500 | -111 | 389 | 1.47 | 1.19 | 0.051 to 0.109 |
 | adcl_inv_1_matched | tt_025C_5v00 | 316 | 116 | 248 | 159 | 616 | -163 | 454 | 1.49 | 1.19 | 0.057 to 0.079 |
 | adcl_inv_1_matched | ss_125C_4v50 | 342 | 95 | 299 | 122 | 501 | -113 | 389 | 1.48 | 1.26 | 0.051 to 0.109 |
-| adcl_nand2_1 | tt_025C_5v00 | 321 | 121 | 263 | 148 | 629 | -155 | 473 | 1.51 | 1.13 | 0.066 to 0.116 |
-| adcl_nand2_1 | ss_125C_4v50 | 350 | 101 | 317 | 110 | 509 | -104 | 405 | 1.48 | 1.19 | 0.076 to 0.151 |
-| adcl_nand2_1_matched | tt_025C_5v00 | 316 | 123 | 263 | 148 | 629 | -157 | 472 | 1.50 | 1.19 | 0.066 to 0.116 |
-| adcl_nand2_1_matched | ss_125C_4v50 | 342 | 102 | 318 | 108 | 511 | -106 | 405 | 1.48 | 1.26 | 0.076 to 0.151 |
+| adcl_nand2_1 | tt_025C_5v00 | 336 | 117 | 274 | 144 | 916 | -213 | 702 | 1.50 | 1.12 | 0.066 to 0.116 |
+| adcl_nand2_1 | ss_125C_4v50 | 367 | 98 | 331 | 107 | 740 | -138 | 602 | 1.47 | 1.17 | 0.076 to 0.151 |
+| adcl_nand2_1_matched | tt_025C_5v00 | 330 | 118 | 274 | 144 | 917 | -215 | 701 | 1.51 | 1.18 | 0.066 to 0.116 |
+| adcl_nand2_1_matched | ss_125C_4v50 | 358 | 99 | 332 | 105 | 742 | -140 | 602 | 1.48 | 1.24 | 0.076 to 0.151 |
 
 ## Window
 
@@ -49,56 +49,56 @@ Each bound is found by bisection to 1% of tau with the pin driven by an adcl_inv
 | adcl_inv_1_matched | ss_125C_4v50 | A | fall | 2 | -0.554 | +0.105 | -0.846 / -0.187 | 1373 | -692 | 1.077 |
 | adcl_inv_1_matched | ss_125C_4v50 | A | rise | 4 | -0.530 | +0.118 | -0.807 / -0.158 | 2634 | -1229 | 1.065 |
 | adcl_inv_1_matched | ss_125C_4v50 | A | fall | 4 | -0.523 | +0.083 | -0.823 / -0.218 | 2872 | -1293 | 1.079 |
-| adcl_nand2_1 | tt_025C_5v00 | A | rise | 1 | -0.562 | +0.148 | -0.822 / -0.111 | 611 | -322 | 1.066 |
-| adcl_nand2_1 | tt_025C_5v00 | A | fall | 1 | -0.602 | +0.125 | -0.894 / -0.167 | 667 | -394 | 1.076 |
-| adcl_nand2_1 | tt_025C_5v00 | B | rise | 1 | -0.570 | +0.148 | -0.830 / -0.111 | 611 | -330 | 1.061 |
-| adcl_nand2_1 | tt_025C_5v00 | B | fall | 1 | -0.602 | +0.117 | -0.894 / -0.175 | 675 | -394 | 1.076 |
-| adcl_nand2_1 | tt_025C_5v00 | A | rise | 2 | -0.549 | +0.144 | -0.816 / -0.123 | 1246 | -632 | 1.064 |
-| adcl_nand2_1 | tt_025C_5v00 | A | fall | 2 | -0.579 | +0.121 | -0.877 / -0.178 | 1356 | -755 | 1.080 |
-| adcl_nand2_1 | tt_025C_5v00 | B | rise | 2 | -0.557 | +0.153 | -0.824 / -0.114 | 1228 | -647 | 1.058 |
-| adcl_nand2_1 | tt_025C_5v00 | B | fall | 2 | -0.579 | +0.122 | -0.877 / -0.177 | 1354 | -755 | 1.081 |
-| adcl_nand2_1 | tt_025C_5v00 | A | rise | 4 | -0.527 | +0.131 | -0.800 / -0.142 | 2570 | -1201 | 1.063 |
-| adcl_nand2_1 | tt_025C_5v00 | A | fall | 4 | -0.547 | +0.108 | -0.852 / -0.197 | 2789 | -1409 | 1.075 |
-| adcl_nand2_1 | tt_025C_5v00 | B | rise | 4 | -0.535 | +0.131 | -0.808 / -0.143 | 2571 | -1232 | 1.056 |
-| adcl_nand2_1 | tt_025C_5v00 | B | fall | 4 | -0.538 | +0.100 | -0.843 / -0.205 | 2821 | -1372 | 1.078 |
-| adcl_nand2_1 | ss_125C_4v50 | A | rise | 1 | -0.586 | +0.125 | -0.843 / -0.132 | 632 | -343 | 1.071 |
-| adcl_nand2_1 | ss_125C_4v50 | A | fall | 1 | -0.594 | +0.102 | -0.876 / -0.181 | 681 | -376 | 1.082 |
-| adcl_nand2_1 | ss_125C_4v50 | B | rise | 1 | -0.586 | +0.125 | -0.843 / -0.132 | 632 | -343 | 1.064 |
-| adcl_nand2_1 | ss_125C_4v50 | B | fall | 1 | -0.594 | +0.102 | -0.876 / -0.181 | 681 | -376 | 1.083 |
-| adcl_nand2_1 | ss_125C_4v50 | A | rise | 2 | -0.563 | +0.121 | -0.831 / -0.147 | 1294 | -662 | 1.072 |
-| adcl_nand2_1 | ss_125C_4v50 | A | fall | 2 | -0.562 | +0.106 | -0.854 / -0.185 | 1371 | -707 | 1.081 |
-| adcl_nand2_1 | ss_125C_4v50 | B | rise | 2 | -0.563 | +0.121 | -0.831 / -0.147 | 1294 | -662 | 1.063 |
-| adcl_nand2_1 | ss_125C_4v50 | B | fall | 2 | -0.562 | +0.097 | -0.854 / -0.195 | 1389 | -707 | 1.083 |
-| adcl_nand2_1 | ss_125C_4v50 | A | rise | 4 | -0.532 | +0.108 | -0.808 / -0.169 | 2677 | -1234 | 1.079 |
-| adcl_nand2_1 | ss_125C_4v50 | A | fall | 4 | -0.530 | +0.084 | -0.831 / -0.217 | 2867 | -1325 | 1.087 |
-| adcl_nand2_1 | ss_125C_4v50 | B | rise | 4 | -0.532 | +0.108 | -0.808 / -0.169 | 2677 | -1234 | 1.069 |
-| adcl_nand2_1 | ss_125C_4v50 | B | fall | 4 | -0.530 | +0.084 | -0.831 / -0.217 | 2866 | -1325 | 1.087 |
-| adcl_nand2_1_matched | tt_025C_5v00 | A | rise | 1 | -0.562 | +0.148 | -0.822 / -0.111 | 611 | -322 | 1.068 |
-| adcl_nand2_1_matched | tt_025C_5v00 | A | fall | 1 | -0.594 | +0.125 | -0.886 / -0.167 | 667 | -386 | 1.077 |
-| adcl_nand2_1_matched | tt_025C_5v00 | B | rise | 1 | -0.570 | +0.148 | -0.830 / -0.111 | 611 | -330 | 1.062 |
-| adcl_nand2_1_matched | tt_025C_5v00 | B | fall | 1 | -0.594 | +0.125 | -0.886 / -0.167 | 667 | -386 | 1.076 |
-| adcl_nand2_1_matched | tt_025C_5v00 | A | rise | 2 | -0.549 | +0.144 | -0.816 / -0.123 | 1246 | -632 | 1.061 |
-| adcl_nand2_1_matched | tt_025C_5v00 | A | fall | 2 | -0.571 | +0.121 | -0.870 / -0.178 | 1356 | -739 | 1.074 |
-| adcl_nand2_1_matched | tt_025C_5v00 | B | rise | 2 | -0.557 | +0.144 | -0.824 / -0.123 | 1246 | -647 | 1.054 |
-| adcl_nand2_1_matched | tt_025C_5v00 | B | fall | 2 | -0.571 | +0.121 | -0.870 / -0.178 | 1356 | -739 | 1.074 |
-| adcl_nand2_1_matched | tt_025C_5v00 | A | rise | 4 | -0.536 | +0.131 | -0.809 / -0.142 | 2570 | -1238 | 1.073 |
-| adcl_nand2_1_matched | tt_025C_5v00 | A | fall | 4 | -0.558 | +0.108 | -0.863 / -0.197 | 2789 | -1452 | 1.081 |
-| adcl_nand2_1_matched | tt_025C_5v00 | B | rise | 4 | -0.535 | +0.131 | -0.808 / -0.142 | 2570 | -1232 | 1.064 |
-| adcl_nand2_1_matched | tt_025C_5v00 | B | fall | 4 | -0.558 | +0.108 | -0.863 / -0.197 | 2789 | -1452 | 1.080 |
-| adcl_nand2_1_matched | ss_125C_4v50 | A | rise | 1 | -0.586 | +0.117 | -0.843 / -0.140 | 640 | -343 | 1.072 |
-| adcl_nand2_1_matched | ss_125C_4v50 | A | fall | 1 | -0.594 | +0.109 | -0.876 / -0.173 | 673 | -376 | 1.080 |
-| adcl_nand2_1_matched | ss_125C_4v50 | B | rise | 1 | -0.594 | +0.125 | -0.851 / -0.132 | 632 | -351 | 1.065 |
-| adcl_nand2_1_matched | ss_125C_4v50 | B | fall | 1 | -0.594 | +0.109 | -0.876 / -0.173 | 673 | -376 | 1.080 |
-| adcl_nand2_1_matched | ss_125C_4v50 | A | rise | 2 | -0.563 | +0.113 | -0.831 / -0.155 | 1310 | -662 | 1.074 |
-| adcl_nand2_1_matched | ss_125C_4v50 | A | fall | 2 | -0.553 | +0.105 | -0.844 / -0.187 | 1373 | -689 | 1.082 |
-| adcl_nand2_1_matched | ss_125C_4v50 | B | rise | 2 | -0.562 | +0.121 | -0.830 / -0.147 | 1294 | -659 | 1.065 |
-| adcl_nand2_1_matched | ss_125C_4v50 | B | fall | 2 | -0.553 | +0.105 | -0.844 / -0.187 | 1374 | -689 | 1.081 |
-| adcl_nand2_1_matched | ss_125C_4v50 | A | rise | 4 | -0.541 | +0.109 | -0.818 / -0.168 | 2671 | -1271 | 1.075 |
-| adcl_nand2_1_matched | ss_125C_4v50 | A | fall | 4 | -0.531 | +0.101 | -0.831 / -0.199 | 2798 | -1325 | 1.078 |
-| adcl_nand2_1_matched | ss_125C_4v50 | B | rise | 4 | -0.540 | +0.117 | -0.816 / -0.160 | 2640 | -1266 | 1.064 |
-| adcl_nand2_1_matched | ss_125C_4v50 | B | fall | 4 | -0.531 | +0.083 | -0.831 / -0.218 | 2872 | -1325 | 1.077 |
+| adcl_nand2_1 | tt_025C_5v00 | A | rise | 1 | -0.578 | +0.156 | -0.837 / -0.103 | 603 | -337 | 1.052 |
+| adcl_nand2_1 | tt_025C_5v00 | A | fall | 1 | -0.602 | +0.125 | -0.894 / -0.167 | 667 | -394 | 1.061 |
+| adcl_nand2_1 | tt_025C_5v00 | B | rise | 1 | -0.578 | +0.156 | -0.837 / -0.103 | 603 | -337 | 1.049 |
+| adcl_nand2_1 | tt_025C_5v00 | B | fall | 1 | -0.602 | +0.125 | -0.894 / -0.167 | 667 | -394 | 1.061 |
+| adcl_nand2_1 | tt_025C_5v00 | A | rise | 2 | -0.565 | +0.152 | -0.831 / -0.115 | 1230 | -663 | 1.051 |
+| adcl_nand2_1 | tt_025C_5v00 | A | fall | 2 | -0.579 | +0.130 | -0.877 / -0.169 | 1338 | -755 | 1.063 |
+| adcl_nand2_1 | tt_025C_5v00 | B | rise | 2 | -0.565 | +0.152 | -0.831 / -0.115 | 1230 | -663 | 1.048 |
+| adcl_nand2_1 | tt_025C_5v00 | B | fall | 2 | -0.579 | +0.130 | -0.877 / -0.169 | 1338 | -755 | 1.063 |
+| adcl_nand2_1 | tt_025C_5v00 | A | rise | 4 | -0.542 | +0.139 | -0.816 / -0.135 | 2539 | -1263 | 1.052 |
+| adcl_nand2_1 | tt_025C_5v00 | A | fall | 4 | -0.547 | +0.117 | -0.852 / -0.188 | 2753 | -1409 | 1.057 |
+| adcl_nand2_1 | tt_025C_5v00 | B | rise | 4 | -0.542 | +0.139 | -0.816 / -0.135 | 2539 | -1263 | 1.046 |
+| adcl_nand2_1 | tt_025C_5v00 | B | fall | 4 | -0.547 | +0.117 | -0.852 / -0.188 | 2753 | -1409 | 1.056 |
+| adcl_nand2_1 | ss_125C_4v50 | A | rise | 1 | -0.602 | +0.141 | -0.858 / -0.116 | 616 | -358 | 1.051 |
+| adcl_nand2_1 | ss_125C_4v50 | A | fall | 1 | -0.617 | +0.125 | -0.899 / -0.157 | 657 | -399 | 1.059 |
+| adcl_nand2_1 | ss_125C_4v50 | B | rise | 1 | -0.602 | +0.141 | -0.858 / -0.116 | 616 | -358 | 1.047 |
+| adcl_nand2_1 | ss_125C_4v50 | B | fall | 1 | -0.617 | +0.125 | -0.899 / -0.157 | 657 | -399 | 1.059 |
+| adcl_nand2_1 | ss_125C_4v50 | A | rise | 2 | -0.570 | +0.127 | -0.837 / -0.141 | 1281 | -675 | 1.053 |
+| adcl_nand2_1 | ss_125C_4v50 | A | fall | 2 | -0.576 | +0.111 | -0.868 / -0.180 | 1360 | -736 | 1.062 |
+| adcl_nand2_1 | ss_125C_4v50 | B | rise | 2 | -0.570 | +0.127 | -0.837 / -0.141 | 1281 | -675 | 1.047 |
+| adcl_nand2_1 | ss_125C_4v50 | B | fall | 2 | -0.576 | +0.111 | -0.868 / -0.180 | 1360 | -736 | 1.062 |
+| adcl_nand2_1 | ss_125C_4v50 | A | rise | 4 | -0.538 | +0.114 | -0.815 / -0.163 | 2650 | -1260 | 1.058 |
+| adcl_nand2_1 | ss_125C_4v50 | A | fall | 4 | -0.545 | +0.098 | -0.845 / -0.202 | 2809 | -1382 | 1.066 |
+| adcl_nand2_1 | ss_125C_4v50 | B | rise | 4 | -0.538 | +0.114 | -0.815 / -0.163 | 2650 | -1260 | 1.051 |
+| adcl_nand2_1 | ss_125C_4v50 | B | fall | 4 | -0.545 | +0.098 | -0.846 / -0.202 | 2809 | -1382 | 1.065 |
+| adcl_nand2_1_matched | tt_025C_5v00 | A | rise | 1 | -0.578 | +0.156 | -0.837 / -0.103 | 603 | -337 | 1.048 |
+| adcl_nand2_1_matched | tt_025C_5v00 | A | fall | 1 | -0.602 | +0.133 | -0.894 / -0.159 | 659 | -394 | 1.057 |
+| adcl_nand2_1_matched | tt_025C_5v00 | B | rise | 1 | -0.586 | +0.156 | -0.845 / -0.103 | 603 | -345 | 1.046 |
+| adcl_nand2_1_matched | tt_025C_5v00 | B | fall | 1 | -0.602 | +0.125 | -0.894 / -0.167 | 667 | -394 | 1.058 |
+| adcl_nand2_1_matched | tt_025C_5v00 | A | rise | 2 | -0.565 | +0.152 | -0.831 / -0.115 | 1230 | -663 | 1.048 |
+| adcl_nand2_1_matched | tt_025C_5v00 | A | fall | 2 | -0.579 | +0.128 | -0.877 / -0.170 | 1340 | -755 | 1.058 |
+| adcl_nand2_1_matched | tt_025C_5v00 | B | rise | 2 | -0.563 | +0.161 | -0.830 / -0.106 | 1212 | -660 | 1.046 |
+| adcl_nand2_1_matched | tt_025C_5v00 | B | fall | 2 | -0.579 | +0.130 | -0.877 / -0.169 | 1338 | -755 | 1.060 |
+| adcl_nand2_1_matched | tt_025C_5v00 | A | rise | 4 | -0.533 | +0.139 | -0.807 / -0.135 | 2539 | -1226 | 1.058 |
+| adcl_nand2_1_matched | tt_025C_5v00 | A | fall | 4 | -0.547 | +0.115 | -0.852 / -0.189 | 2758 | -1409 | 1.063 |
+| adcl_nand2_1_matched | tt_025C_5v00 | B | rise | 4 | -0.532 | +0.129 | -0.805 / -0.144 | 2576 | -1221 | 1.053 |
+| adcl_nand2_1_matched | tt_025C_5v00 | B | fall | 4 | -0.538 | +0.117 | -0.843 / -0.188 | 2753 | -1372 | 1.063 |
+| adcl_nand2_1_matched | ss_125C_4v50 | A | rise | 1 | -0.602 | +0.133 | -0.858 / -0.124 | 624 | -358 | 1.053 |
+| adcl_nand2_1_matched | ss_125C_4v50 | A | fall | 1 | -0.602 | +0.125 | -0.884 / -0.157 | 657 | -384 | 1.060 |
+| adcl_nand2_1_matched | ss_125C_4v50 | B | rise | 1 | -0.602 | +0.133 | -0.858 / -0.124 | 624 | -358 | 1.048 |
+| adcl_nand2_1_matched | ss_125C_4v50 | B | fall | 1 | -0.602 | +0.125 | -0.884 / -0.157 | 657 | -384 | 1.059 |
+| adcl_nand2_1_matched | ss_125C_4v50 | A | rise | 2 | -0.570 | +0.119 | -0.837 / -0.148 | 1297 | -675 | 1.054 |
+| adcl_nand2_1_matched | ss_125C_4v50 | A | fall | 2 | -0.570 | +0.102 | -0.861 / -0.189 | 1379 | -723 | 1.063 |
+| adcl_nand2_1_matched | ss_125C_4v50 | B | rise | 2 | -0.570 | +0.128 | -0.837 / -0.139 | 1278 | -675 | 1.049 |
+| adcl_nand2_1_matched | ss_125C_4v50 | B | fall | 2 | -0.570 | +0.102 | -0.861 / -0.189 | 1379 | -723 | 1.063 |
+| adcl_nand2_1_matched | ss_125C_4v50 | A | rise | 4 | -0.538 | +0.106 | -0.815 / -0.170 | 2682 | -1260 | 1.062 |
+| adcl_nand2_1_matched | ss_125C_4v50 | A | fall | 4 | -0.538 | +0.089 | -0.839 / -0.211 | 2845 | -1356 | 1.068 |
+| adcl_nand2_1_matched | ss_125C_4v50 | B | rise | 4 | -0.538 | +0.097 | -0.815 / -0.180 | 2719 | -1260 | 1.055 |
+| adcl_nand2_1_matched | ss_125C_4v50 | B | fall | 4 | -0.538 | +0.089 | -0.839 / -0.211 | 2845 | -1356 | 1.068 |
 
-The window effect row asks for at least 1.02 0.1 tau past the late bound. The least is 1.054 (adcl_nand2_1_matched, tt_025C_5v00, pin B rise, tau 2 us).
+The window effect row asks for at least 1.02 0.1 tau past the late bound. The least is 1.046 (adcl_nand2_1_matched, tt_025C_5v00, pin B rise, tau 2 us).
 
 Against study 3 (doc/results/phase_sweep.md, ADCL edges, tau 1 us), at most 0.02 tau apart:
 

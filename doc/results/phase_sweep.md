@@ -10,8 +10,8 @@ driver's whole ramp moves). The cell under test has its own VPHI and VPWR source
 four adcl_inv_1 inputs, as in the swing bench. Data toggles every three half periods, and the steps
 are those of the phase-difference study's Table 1 and 2, from +tau to -3/4 tau.
 
-Run: `make test` at 36a08d6, then `python -m ovphi.studies.phase_sweep` on the extracted
-cells of that run (benches/studies/phase_sweep.sp, tau 1 us, 100 steps a tau). The 4 ngspice sessions, one for each cell and corner, took 124 s side by side.
+Run: `make test` at aba5fbb, then `python -m ovphi.studies.phase_sweep` on the extracted
+cells of that run (benches/studies/phase_sweep.sp, tau 1 us, 100 steps a tau). The 4 ngspice sessions, one for each cell and corner, took 231 s side by side.
 
 ## Sweep
 

@@ -7,7 +7,7 @@ A source v_i charges C = 1 pF through R = 1 kOhm (RC = 1 ns). C starts at 0 V an
 - Ramp, eq. (7) to (9). v_i rises from 0 to V_I over tau and holds.
 - Late ramp, eq. (1) to (3), with a phase phi from 0 to tau. v_i jumps to V_I phi / tau at t = 0, rises with slope V_I / tau, reaches V_I at T = tau - phi and holds. phi = 0 is the ramp and phi = tau the step.
 
-Run: `make test` at 36a08d6, then `python -m ovphi.studies.rc_energy`.
+Run: `make test` at aba5fbb, then `python -m ovphi.studies.rc_energy`.
 
 ## Method
 
