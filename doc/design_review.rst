@@ -362,3 +362,8 @@ The table holds every case found against the plan by the first review, the secon
      - medium
      - C0 lengthened to 7.73 um, 25 sites: 1.176 V.
      - spec row ``swing_high``, cases ``nand_*_late``
+   * - 71
+     - The README gave no port timing for the block, whose ports reach ADCL pins of both senses.
+     - low
+     - The Block section names the test's port timing; the SDC convention cannot time these ports.
+     - README, Block; pending ``project:bench:block_function``
