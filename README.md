@@ -86,7 +86,7 @@ Studies 1 to 3 run their own ngspice sessions, one for each cell and corner, on 
 
 ovphi_keyadd_sr (y = d ^ k on four bits, single rail) proves that the row cells place, route and pass DRC and LVS together, which is signoff's routed check. Its netlist is generated from tests/cases/keyadd/mapping.toml, with every path through the same number of ADCL levels, and committed as block/ovphi_keyadd_sr.v. The flow in flow/ runs in OpenROAD on the kit's sky130_fd_sc_hd technology LEF, our LEF files and our site and tracks, one Tcl file a step, with the library's cells named by role in flow/cells.tcl and the block's floorplan in block/config.tcl. Every row ends in a tap_1, because a row cell relies on its neighbour's n-well over its edge p-diffusion.
 
-tests/test_keyadd.py runs the block's netlist on the library's Verilog models through all 256 vectors: each vector is applied at the ports while VPHI is low, after its falling edge, and held for six VPHI cycles before y is read. That is the port timing and vector rate at which the block is run, at the logic level only. Each d[i] and k[i] reaches one ADCL pin through buf_2 and another through inv_1, so every port reaches ADCL pins of both senses, and the SDC convention above cannot time it. No port timing has been shown to put both pins inside their windows on the extracted cells, where ports moved at the VPHI trough give wrong outputs on some vectors (signoff/pending, project:bench:block_function).
+tests/test_keyadd.py runs the block's netlist on the library's Verilog models through all 256 vectors: each vector is applied at the ports while VPHI is low and held for six VPHI cycles before y is read. That is the port timing and vector rate at which the block is run, at the logic level only. Each d[i] and k[i] reaches one ADCL pin through buf_2 and another through inv_1, so every port reaches ADCL pins of both senses, and the SDC convention above cannot time it. No port timing has been shown to put both pins inside their windows on the extracted cells, where ports moved at the VPHI trough give wrong outputs on some vectors (signoff/pending, project:bench:block_function).
 
 VPHI never reaches the router. flow/vphi.tcl draws it after placement as special wiring: a met3 stripe over each row on the track nearest the row's middle, a via2 onto the met2 strap of every ADCL cell and a met4 trunk to the VPHI port at the top edge. VPWR and VGND are met1 followpin rails with met4 straps, and signal routing stays on met1 to met3. KLayout writes the GDS from the DEF with the cells' own layouts (flow/gds.py). doc/results/keyadd_sr.md gives the block's figures and a picture.
 
