@@ -14,10 +14,15 @@ def swing_wave(bumps=(), swapped=False):
     return standin.with_bumps(standin.gate(3, SWING_STOP, sense), bumps)
 
 
-def swing(tmp_path, waves, cases=None):
+def held_levels(tmp_path, waves, cases, variable, measure):
+    """Each wave as v(y_CASE), measured by MEASURE over the cases set in VARIABLE."""
     sources = [f"VY_{case} y_{case} 0 {standin.pwl(points)}" for case, points in waves.items()]
-    control = [f"set cases = ( {' '.join(cases or waves)} )", f".include {MEASURE / 'swing.inc'}"]
-    return standin.run(standin.deck("swing stand-in", sources, SWING_STOP, control), tmp_path)
+    control = [f"set {variable} = ( {' '.join(cases or waves)} )", f".include {MEASURE / measure}"]
+    return standin.run(standin.deck(f"{measure} stand-in", sources, SWING_STOP, control), tmp_path)
+
+
+def swing(tmp_path, waves, cases=None):
+    return held_levels(tmp_path, waves, cases, "cases", "swing.inc")
 
 
 def test_swing_levels(tmp_path):
@@ -72,7 +77,6 @@ def test_swing_missing_node_fails(tmp_path):
         swing(tmp_path, {"one": swing_wave()}, cases=["one", "absent"])
 
 
-
 # SWING, SECOND INPUT FALLING
 def late_wave(bumps=(), swapped=False):
     """Output of the 12-half schedule: rises in half 6 + 12 m and falls in half 15 + 12 m."""
@@ -86,9 +90,7 @@ def late_wave(bumps=(), swapped=False):
 
 
 def late(tmp_path, waves, cases=None):
-    sources = [f"VY_{case} y_{case} 0 {standin.pwl(points)}" for case, points in waves.items()]
-    control = [f"set late_cases = ( {' '.join(cases or waves)} )", f".include {MEASURE / 'swing_late.inc'}"]
-    return standin.run(standin.deck("swing second input stand-in", sources, SWING_STOP, control), tmp_path)
+    return held_levels(tmp_path, waves, cases, "late_cases", "swing_late.inc")
 
 
 def test_late_levels(tmp_path):
@@ -137,6 +139,7 @@ def test_late_cases_kept_apart(tmp_path):
 def test_late_missing_node_fails(tmp_path):
     with pytest.raises(benchlog.LogError, match="ngspice says"):
         late(tmp_path, {"one": late_wave()}, cases=["one", "absent"])
+
 
 # CASCADE
 def chain_waves(chain, bumps=None, swapped=False):

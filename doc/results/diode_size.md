@@ -40,8 +40,9 @@ signoff's figure.
 
 VD1 is V_I less the output at the VPHI peak that ends its rise, VD2 the output at the trough that ends its
 fall, both in the energy bench at tau 1 us. The swing columns are each variant's worst over tau 1u, 2u, 4u
-and over the swing bench's cases of each variant, the NAND's second input falling while Y holds high among them, as figures. Signoff's verdicts are those of the swing rows above. Energy is the
-cell's VPHI plus VPWR energy over one output cycle (halves 12 to 17) at tau 1 us, for each moving input.
+and over the swing bench's cases of each variant, the NAND's second input falling while Y holds high among
+them, as figures. Signoff's verdicts are those of the swing rows above. Energy is the cell's VPHI plus VPWR
+energy over one output cycle (halves 12 to 17) at tau 1 us, for each moving input.
 
 | corner | family | variant | VD1 (V) | VD2 (V) | worst low (V) | worst high drop (V) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|
